@@ -15,7 +15,7 @@ PROBE = 0.005
 RON_LIMIT_KOHM = 12.0
 
 # L, W_n, W_p (um)
-SIZES = [(length, wn, 2 * wn) for length in (0.13, 0.5) for wn in (1, 2, 4)]
+SIZES = [(length, wn, wp) for length in (0.13, 0.5) for wn in (1, 2, 4) for wp in (wn, 2 * wn)]
 
 
 # ----------------------------------------------------------------------------
@@ -28,13 +28,14 @@ def build_deck(corner, sizes=SIZES):
              f"vddd vddd 0 {corner.vddd}",
              f"vin in 0 {VIN_LOW}"]
     saves, lets, names = [], [], []
+    # PMOS well on the input node, as in the sampler
     for k, (length, wn, wp) in enumerate(sizes):
         for tag, offset in (("p", PROBE), ("m", -PROBE)):
             node = f"b{k}{tag}"
             lines += [
                 f"v{k}{tag} {node} in {offset}",
                 f"xn{k}{tag} in vddd {node} 0 sg13_lv_nmos w={wn}u l={length}u ng=1 {diffusion(wn)}",
-                f"xp{k}{tag} in 0 {node} vddd sg13_lv_pmos w={wp}u l={length}u ng=1 {diffusion(wp)}",
+                f"xp{k}{tag} in 0 {node} in sg13_lv_pmos w={wp}u l={length}u ng=1 {diffusion(wp)}",
             ]
             saves.append(f"i(v{k}{tag})")
             lets.append(f"let i{k}{tag} = -i(v{k}{tag})")

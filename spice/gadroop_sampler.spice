@@ -7,11 +7,12 @@
 * ----------------------------------------------------------------------------
 * Tracking gate
 * ----------------------------------------------------------------------------
-* L 0.5u keeps R_on under 10 kOhm from 0.45 to 0.8 V at ss, -40 C and 1.08 V
-* (sizing/tables/ron_lv_tgate.csv); 0.13u runs out of overdrive near 0.65 V.
+* L 0.5u keeps R_on at 9.1 kOhm or less from 0.45 to 0.8 V at ss, -40 C and
+* 1.08 V (sizing/tables/ron_lv_tgate.csv); 0.13u of the same W runs out of
+* overdrive near 0.53 V and reaches 22 kOhm.
 * The PMOS n-well is tied to vin, not vddd. With the well on vddd its drain
 * junction and gate overlap put 24 pA into the held node at ff and 85 C.
-XMtn   vin gate_n top vss   sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ R_on 1.8 to 9.1k over corners with Mtp, sizing/tables/ron_lv_tgate.csv
+XMtn   vin gate_n top vss   sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ R_on 1.4 to 9.1k over corners with Mtp, sizing/tables/ron_lv_tgate.csv
 XMtp   vin gate_p top vin   sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ well on vin, no body effect; same W as Mtn halves its gate leakage
 
 * ----------------------------------------------------------------------------

@@ -237,6 +237,16 @@ def test_ron_choice_takes_the_worst_corner_in_either_order():
     assert ron.recommend({(0.5, 1, 2): 30.0}) is None
 
 
+def test_ron_deck_puts_the_pmos_well_on_the_input():
+    deck, names = ron.build_deck(CORNERS[0], [(0.5, 2, 2)])
+    pmos = [line.split() for line in deck.splitlines() if line.startswith("xp")]
+    assert len(pmos) == 2 and len(names) == 2
+    for device in pmos:
+        drain, gate, source, body = device[1:5]
+        assert (drain, gate, body) == ("in", "0", "in")
+        assert source.startswith("b0")
+
+
 def test_delay_table_from_synthetic_waveforms():
     corner = CORNERS[0]
     fall_at = 4.2
