@@ -209,3 +209,49 @@ def test_decoder_reads_twos_complement(tmp_path, droop, energy, flags):
     done = subprocess.run(["ngspice", "-b", "decoder.sp"], cwd=tmp_path, capture_output=True, text=True)
     figures = casedeck.read_figures(done.stdout)
     assert (figures["droop"], figures["energy"], figures["flags"]) == (droop, energy, flags), done.stdout[-1500:]
+
+
+# ----------------------------------------------------------------------------
+# hold: drift of node A between a short and a long hold
+# ----------------------------------------------------------------------------
+
+def hold_nodes(step_uv, hold_long=10e-6, pedestal=16.2e-3, v1=0.6):
+    """Two holds of 0.5 us and hold_long, each ending in a 0.4 us pedestal state."""
+    open_1, open_2 = 0.31e-6, 2.51e-6
+    shut_1, shut_2 = open_1 + 0.5e-6, open_2 + hold_long
+    trk_a = waveform(1.2, [(open_1, 0.0), (shut_1 + 0.41e-6, 1.2), (open_2, 0.0)])
+    ped = waveform(0.0, [(shut_1, 1.2), (shut_1 + 0.4e-6, 0.0), (shut_2, 1.2), (shut_2 + 0.4e-6, 0.0)])
+    # node A wanders while it floats, so a read outside the pedestal states shows
+    va = waveform(v1, [(open_1, v1 - 4e-3), (shut_1, v1 + pedestal), (shut_1 + 0.41e-6, v1),
+                       (open_2, v1 + 7e-3), (shut_2, v1 + pedestal + step_uv * 1e-6)])
+    return {"trk_a": trk_a, "ped": ped, "va": va, "vsense": f"dc {v1}"}, shut_2 + 0.6e-6
+
+
+@pytest.mark.parametrize("step_uv", [20.0, -20.0])
+def test_hold_reads_a_known_drift_with_its_sign(tmp_path, step_uv):
+    nodes, stop = hold_nodes(step_uv)
+    figures = simulate("hold", nodes, stop, tmp_path)
+    rate = step_uv * 1e-6 / 9.5e-6
+    assert figures["hold_long_us"] == pytest.approx(10.0, abs=0.01)
+    assert figures["leak_a_pa"] == pytest.approx(1e12 * 8.15e-12 * rate, rel=0.01)
+    assert figures["drift_long_lsb"] == pytest.approx(rate * 40.95e-6 / 0.25e-3, rel=0.01)
+
+
+def test_hold_drift_is_taken_against_the_hold_time(tmp_path):
+    nodes, stop = hold_nodes(20.0, hold_long=20e-6)
+    figures = simulate("hold", nodes, stop, tmp_path)
+    assert figures["drift_long_lsb"] == pytest.approx(20e-6 / 19.5e-6 * 40.95e-6 / 0.25e-3, rel=0.01)
+
+
+def test_hold_fails_without_the_second_pedestal(tmp_path):
+    nodes, stop = hold_nodes(20.0)
+    nodes["ped"] = waveform(0.0, [(0.81e-6, 1.2), (1.21e-6, 0.0)])
+    with pytest.raises(RuntimeError):
+        simulate("hold", nodes, stop, tmp_path)
+
+
+def test_hold_fails_without_a_tracking_edge(tmp_path):
+    nodes, stop = hold_nodes(20.0)
+    nodes["trk_a"] = "dc 1.2"
+    with pytest.raises(RuntimeError):
+        simulate("hold", nodes, stop, tmp_path)
