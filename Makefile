@@ -9,8 +9,10 @@ CONFIG      := signoff/gadroop.toml
 RTL         := rtl/gadroop_sync.sv rtl/gadroop_counter.sv rtl/gadroop_seq.sv rtl/gadroop_logic.sv
 COSIM_TOP   := benches/cosim/gadroop_cosim.sv
 VVP         := build/rtl/gadroop_logic.vvp
+CROSSINGS   := crossings/gadroop_crossings.toml
+CROSS_BENCH := comp_offset ramp hold bias core
 
-.PHONY: all rtl measure check test test-python test-logic signoff pending tables clean
+.PHONY: all rtl measure check test test-python test-logic signoff pending tables crossings clean
 
 # ----------------------------------------------------------------------------
 # Main job: logic and one measurement at typical
@@ -51,6 +53,26 @@ signoff: rtl
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ----------------------------------------------------------------------------
+# Each block's shortest bench once at every crossing, and the sampler gate's
+# R_on from the sizing deck. A bench whose deck is not there yet is named and
+# fails the target.
+crossings:
+	@mkdir -p build/crossings; set -o pipefail; status=0; \
+	for bench in $(CROSS_BENCH); do \
+	  if [ -f benches/$$bench.sp ]; then \
+	    signoff sim $(CROSSINGS) $$bench -j 2 --out build/crossings/$$bench \
+	      | tee build/crossings/$$bench.log || status=1; \
+	  else \
+	    echo "crossings: $$bench not run, benches/$$bench.sp does not exist"; status=1; \
+	  fi; \
+	done; \
+	GADROOP_SIZING_WORK=$(CURDIR)/build/crossings/ron $(PYTHON) -m sizing.ron --corners-of $(CROSSINGS) \
+	  | tee build/crossings/ron.log || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Sizing tables (generated, committed)

@@ -7,7 +7,7 @@ Gadroop hold: leakage into node A over the longest window
 .include ../spice/gadroop_comp.spice
 
 .param vdd=3.3 vddd=1.2
-.param v1=0.6
+.param v1=0.6 droop=0
 .param tcycle=10n tshort=0.5u thold=40.95u
 
 * ----------------------------------------------------------------------------
@@ -19,7 +19,11 @@ Vddd     vddd     0        {vddd}
 * ----------------------------------------------------------------------------
 * Sensed domain
 * ----------------------------------------------------------------------------
-Vreg     reg_out  0        {v1}
+* During the long hold vsense can fall by droop, as in a measurement window,
+* and it comes back in the pedestal state. The tracking PMOS's well follows
+* vin, so a droop puts its drain junction on node A in forward bias.
+Vreg     reg_out  0        pwl(0 {v1} {tbot2+tcycle} {v1} {tped2-66*tcycle} {v1-droop}
++                              {tped2} {v1-droop} {tped2+tcycle} {v1})
 Rreg     reg_out  vsense   10
 Cdomain  vsense   0        1n
 

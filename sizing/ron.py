@@ -3,10 +3,11 @@
 # ============================================================================
 
 import sys
+import tomllib
 
 from sizing import measure
-from sizing.simulate import CORNERS, TABLE_DIR, diffusion, read_wrdata, run_deck, \
-    write_csv, wrdata_line
+from sizing.simulate import CORNERS, TABLE_DIR, Corner, SimulationError, diffusion, \
+    read_wrdata, run_deck, write_csv, wrdata_line
 
 VIN_LOW = 0.45
 VIN_HIGH = 0.80
@@ -16,6 +17,7 @@ RON_LIMIT_KOHM = 12.0
 
 # L, W_n, W_p (um)
 SIZES = [(length, wn, wp) for length in (0.13, 0.5) for wn in (1, 2, 4) for wp in (wn, 2 * wn)]
+SAMPLER = (0.5, 2, 2)
 
 
 # ----------------------------------------------------------------------------
@@ -103,7 +105,63 @@ def report(worst):
     return "\n".join(lines)
 
 
+# ----------------------------------------------------------------------------
+# Sampler gate at other corners
+# ----------------------------------------------------------------------------
+
+def corners_from_config(path):
+    """Sizing corners from the [[corner]] entries of a signoff configuration."""
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    corners = []
+    for entry in config.get("corner", []):
+        try:
+            corners.append(Corner(entry["name"], entry["process"], entry.get("res", "typ"),
+                                  entry.get("cap", "typ"), entry["temp"],
+                                  entry["params"]["vddd"], entry["vdd"]))
+        except KeyError as error:
+            raise SimulationError(f"{path}: corner {entry.get('name', '?')} has no {error}") from None
+    if not corners:
+        raise SimulationError(f"{path}: no [[corner]] entries")
+    return corners
+
+
+def worst_by_corner(rows, size):
+    """Highest R_on of one size at each corner, with the input voltage where it falls."""
+    worst = {}
+    for corner, length, wn, wp, vin, ron in rows:
+        if (length, wn, wp) == size and (corner not in worst or ron > worst[corner][1]):
+            worst[corner] = (vin, ron)
+    if not worst:
+        raise SimulationError(f"no rows of size {size}")
+    return worst
+
+
+def at_corners(corners, size=SAMPLER):
+    rows = []
+    points = int(round((VIN_HIGH - VIN_LOW) / VIN_STEP)) + 1
+    for corner in corners:
+        deck, names = build_deck(corner, [size])
+        folder = run_deck(f"ron_{corner.name}", deck)
+        rows += tabulate(read_wrdata(folder / "sweep.dat", names, min_rows=points), corner, [size])
+    return worst_by_corner(rows, size)
+
+
+def report_corners(worst, size=SAMPLER):
+    lines = ["worst R_on of L={:g} Wn/Wp={:g}/{:g} over {:g} to {:g} V (kOhm):".format(
+        *size, VIN_LOW, VIN_HIGH)]
+    for corner, (vin, ron) in worst.items():
+        verdict = "under" if ron < RON_LIMIT_KOHM else "OVER"
+        lines.append(f"  {corner:<14} {ron:7.2f} at {vin:.3f} V  {verdict} {RON_LIMIT_KOHM:g}")
+    return "\n".join(lines)
+
+
 if __name__ == "__main__":
+    if len(sys.argv) == 3 and sys.argv[1] == "--corners-of":
+        print(report_corners(at_corners(corners_from_config(sys.argv[2]))))
+        sys.exit(0)
+    if len(sys.argv) != 1:
+        sys.exit("usage: python3 -m sizing.ron [--corners-of CONFIG.toml]")
     table, worst = build()
     print(table)
     print(report(worst))

@@ -247,6 +247,39 @@ def test_ron_deck_puts_the_pmos_well_on_the_input():
         assert source.startswith("b0")
 
 
+def test_ron_worst_by_corner_in_either_order():
+    rows = [("hot", 0.5, 2, 2, 0.45, 1.4), ("hot", 0.5, 2, 2, 0.8, 2.5),
+            ("cold", 0.5, 2, 2, 0.65, 9.1), ("cold", 0.5, 2, 2, 0.8, 3.7),
+            ("cold", 0.13, 2, 2, 0.525, 22.4)]
+    for ordered in (rows, rows[::-1]):
+        worst = ron.worst_by_corner(ordered, (0.5, 2, 2))
+        assert worst == {"hot": (0.8, 2.5), "cold": (0.65, 9.1)}
+    with pytest.raises(SimulationError):
+        ron.worst_by_corner(rows, (0.5, 4, 4))
+
+
+def test_ron_corners_come_from_a_configuration(tmp_path):
+    path = tmp_path / "crossings.toml"
+    path.write_text('[[corner]]\nname = "fast_hot_low"\nprocess = "ff"\nvdd = 3.0\ntemp = 85\n'
+                    'res = "bcs"\ncap = "bcs"\nparams = { vddd = 1.08 }\n\n'
+                    '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n'
+                    'params = { vddd = 1.2 }\n')
+    fast, typical = ron.corners_from_config(path)
+    assert (fast.name, fast.mos, fast.res, fast.cap, fast.temp, fast.vddd, fast.vdd) == \
+        ("fast_hot_low", "ff", "bcs", "bcs", 85, 1.08, 3.0)
+    assert (typical.res, typical.cap, typical.vddd) == ("typ", "typ", 1.2)
+    assert "mos_ff" in ron.build_deck(fast, [(0.5, 2, 2)])[0]
+
+
+@pytest.mark.parametrize("text", ["", '[[corner]]\nname = "x"\nprocess = "ss"\nvdd = 3.0\ntemp = -40\n',
+                                  "[[corner]\nname = 1\n"])
+def test_ron_corners_reject_a_bad_configuration(tmp_path, text):
+    path = tmp_path / "bad.toml"
+    path.write_text(text)
+    with pytest.raises((SimulationError, ValueError)):
+        ron.corners_from_config(path)
+
+
 def test_delay_table_from_synthetic_waveforms():
     corner = CORNERS[0]
     fall_at = 4.2
