@@ -131,11 +131,12 @@ this project that covers it.
      - The hold budget covers 3 us, but the sequencer accepts a 41 us
        window, over which a leakage at the limit moves node A by 1.3 LSB.
      - serious
-     - Still open. A zero droop held through the longest window at ff_hot
-       reads 0 counts, but its unrounded residual is 0.57 LSB against
-       0.10 to 0.12 LSB after a 2 us window, which points to about 20 pA
-       on node A.
-       The leakage must come down to about 5 pA, or the window time-out
-       must be shortened (pending).
-     - row offset_residual_long_window (project row, ff_hot, 40.9 us
-       window); ``ramp`` bench drift figure
+     - The tracking PMOS, which put 22.5 pA into node A at ff_hot, has its
+       n-well on the input node and the width of the NMOS. At the locked
+       corners node A now takes 4.3 pA at most (ff_hot, V1 = 0.45 V),
+       0.087 LSB over 4095 cycles, and the unrounded residual after the longest window at
+       ff_hot fell from 0.57 to 0.137 LSB.
+     - ``hold`` bench and row hold_drift_long_window (every corner, V1
+       0.45 and 0.8 V, with and without a 36 mV droop); rows
+       offset_residual_long_window and offset_residual_long_window_analog
+       (ff_hot, 40.9 us window)

@@ -11,7 +11,9 @@ note gives the cause and the fix that the design now carries. The figures
 of sections 1, 3 and 4 come from runs of the block benches (comp_offset,
 comp_speed, ramp) and of the sizing scripts on the schematic while each
 block was designed, with mismatch enabled by hand for the offset sigma.
-Those of section 5 come from `signoff run` and `signoff sim`.
+Those of section 5 come from `signoff run` and `signoff sim`, and those
+of section 6 from an operating point of the core with node A held by a
+source and from `signoff sim` runs of the residual and hold benches.
 
 1 Comparator
 ============
@@ -128,3 +130,25 @@ fallback. Reset opens every switch, so the hold nodes and bottom plates had
 no DC path at the operating point. The channel testbench now starts them
 from an .ic at the end of tracking (V1 on both hold nodes, 0 V on both
 plates), and every run converges at the first gmin step.
+
+6 Sampler
+=========
+
+6.1 Node A leaked 22 pA at ff_hot
+---------------------------------
+
+A zero droop held through a 40.9 us window at ff_hot read 0 counts, but
+0.57 LSB unrounded against 0.10 to 0.12 LSB after a 2 us window. An
+operating point of the core at ff_hot with node A held at 0.6 V by a
+source showed 22.5 pA into node A whatever the droop. Almost all of it came
+from the tracking PMOS, whose n-well was on vddd, through the gate-edge
+component of its drain junction (17 pA) and gate-overlap tunnelling
+(7 pA). The NMOS and the sink's steering device took about 2 pA out. The
+PMOS well was moved to the input node (vin), which leaves its drain
+junction on node A with no more than the droop across it, and the PMOS was
+narrowed from 4 to 2 um, the width of the NMOS. The same operating point
+now gives 1.8 pA at ff_hot. The hold bench gives 4.3 pA at V1 = 0.45 V
+and -2.9 pA at 0.8 V with a 36 mV droop, a drift of 0.087 LSB at most over
+4095 cycles, and the unrounded residual after 40.9 us is now 0.137 LSB.
+With the well on vin the gate's R_on is 9.1 kOhm at most (ss_cold, 0.65 V)
+against the 12 kOhm of the tracking budget.

@@ -48,12 +48,18 @@ the logic runs in Icarus inside ngspice.
 | flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 | not built | | pending |
 | inl_stretch (stretch) | at most 1 LSB | 0.007 LSB | 0.016 LSB | met on the schematic |
 | psrr_100m (stretch) | within 1 LSB | -0.008 LSB | -0.029 LSB (ff_hot) | met on the schematic |
-| offset_residual_long_window (own row, 40.9 us window) | within 1 LSB | ff_hot only | 0 LSB, 0.57 LSB unrounded | met on the schematic |
+| offset_residual_long_window (own row, 40.9 us window) | within 1 LSB | ff_hot only | 0 LSB | met on the schematic |
+| offset_residual_long_window_analog (own row, unrounded) | within 0.25 LSB | ff_hot only | 0.137 LSB | met on the schematic |
+| hold_drift_long_window (own row, 4095 cycles) | within 0.25 LSB | 0.012 LSB | 0.087 LSB (ff_hot, V1 0.45 V) | met on the schematic |
 
 Every figure above is from the schematic, not from an extracted layout,
 since the core is not drawn yet. The figures come from the whole `signoff
-run signoff/gadroop.toml` inside `.ci/run` on a clean clone of this
-revision (section 4), which ended in SIGNOFF OPEN. Items that are not built
+run signoff/gadroop.toml` inside `.ci/run` on a clean clone (section 4),
+which ended in SIGNOFF OPEN, except the three own rows on the longest
+window. Those come from `signoff sim` runs of the residual bench (ff_hot,
+40.9 us window) and of the hold bench (every corner) after the tracking
+PMOS's well was moved to its input, and the whole run has not been
+repeated since. Items that are not built
 or not met are listed in `signoff/pending`, which `make check` prints.
 
 ## 2 Use
@@ -75,6 +81,11 @@ open items:
 
     make check
 
+Each block's shortest bench at the corner crossings, outside CI (the
+target ends in an error while a bench that it names is missing):
+
+    make crossings
+
 `.ci/run` installs what CI needs and calls `make check`. The sizing tables
 in `sizing/tables/` are generated files, rebuilt with `make tables`.
 
@@ -89,8 +100,9 @@ The table lists where each part of the design is kept.
 | `benches/` | ngspice testbenches of every row, the co-simulation wrapper of the logic |
 | `sizing/` | gm/ID, on-resistance and delay table generators and their tables |
 | `signoff/` | sign-off configuration, the locked limits, and the pending list |
+| `crossings/` | configuration of the corner crossings, run by `make crossings` outside CI |
 | `tests/` | logic directed tests, table and runner tests, listed bench cases |
-| `doc/` | design review table and design failures |
+| `doc/` | design review table, design failures and the corner crossings |
 
 ## 4 CI
 
