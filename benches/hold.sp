@@ -1,6 +1,6 @@
 Gadroop hold: leakage into node A over the longest window
 * ============================================================================
-* hold.sp  Drift of the held node A through the longest window
+* hold.sp  Drift of held node A over the longest window
 * ============================================================================
 
 .include ../spice/gadroop_core.spice
