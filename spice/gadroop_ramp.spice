@@ -9,16 +9,28 @@
 * ----------------------------------------------------------------------------
 * The stacked diodes set the sink's cascode gate, so every bottom device,
 * reference and sink alike, sits at the same VDS (one VGS).
-XMCR1 iramp iramp ref vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; gm/ID 23 (tt) at 50 nA/um, L 10u for low DIBL, gmid_lv_nmos_tt.csv
-XMCR2 iramp iramp ref vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMCR1
-XMCR3 iramp iramp ref vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMCR1
-XMCR4 iramp iramp ref vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMCR1
-XMCR5 iramp iramp ref vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMCR1
-XMR1  ref   ref   vss vss sg13_lv_nmos w=4u l=5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; gm/ID 26 (tt) to 32 (ss_cold) at 50 nA/um, VGS 0.12 to 0.27 V, gmid_lv_nmos_*.csv
-XMR2  ref   ref   vss vss sg13_lv_nmos w=4u l=5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as XMR1
-XMR3  ref   ref   vss vss sg13_lv_nmos w=4u l=5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as XMR1
-XMR4  ref   ref   vss vss sg13_lv_nmos w=4u l=5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as XMR1
-XMR5  ref   ref   vss vss sg13_lv_nmos w=4u l=5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; as XMR1
+* Each 4 um unit is split into two 2 um halves so the sink can sit at the
+* centroid of one interdigitated row.
+XMCR1a iramp iramp ref vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm/ID 23 (tt) at 50 nA/um, L 10u for low DIBL, gmid_lv_nmos_tt.csv
+XMCR1b iramp iramp ref vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; other half
+XMCR2a iramp iramp ref vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMCR1a
+XMCR2b iramp iramp ref vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; other half
+XMCR3a iramp iramp ref vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMCR1a
+XMCR3b iramp iramp ref vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; other half
+XMCR4a iramp iramp ref vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMCR1a
+XMCR4b iramp iramp ref vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; other half
+XMCR5a iramp iramp ref vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMCR1a
+XMCR5b iramp iramp ref vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; other half
+XMR1a  ref   ref   vss vss sg13_lv_nmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; gm/ID 26 (tt) to 32 (ss_cold) at 50 nA/um, VGS 0.12 to 0.27 V, gmid_lv_nmos_*.csv
+XMR1b  ref   ref   vss vss sg13_lv_nmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; other half
+XMR2a  ref   ref   vss vss sg13_lv_nmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMR1a
+XMR2b  ref   ref   vss vss sg13_lv_nmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; other half
+XMR3a  ref   ref   vss vss sg13_lv_nmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMR1a
+XMR3b  ref   ref   vss vss sg13_lv_nmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; other half
+XMR4a  ref   ref   vss vss sg13_lv_nmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMR1a
+XMR4b  ref   ref   vss vss sg13_lv_nmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; other half
+XMR5a  ref   ref   vss vss sg13_lv_nmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XMR1a
+XMR5b  ref   ref   vss vss sg13_lv_nmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; other half
 
 * ----------------------------------------------------------------------------
 * Gate filters
@@ -33,8 +45,10 @@ XCC   cgate vss   cap_cmim w=18u l=18u                                          
 * ----------------------------------------------------------------------------
 * Sink, one unit
 * ----------------------------------------------------------------------------
-XMS   tail  gate  vss  vss sg13_lv_nmos w=4u l=5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; one unit of XMR1, 5:1
-XMC   drain cgate tail vss sg13_lv_nmos w=4u l=10u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit of XMCR1
+XMSa   tail  gate  vss  vss sg13_lv_nmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one unit of XMR1a, 5:1
+XMSb   tail  gate  vss  vss sg13_lv_nmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; other half
+XMCa   drain cgate tail vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one unit of XMCR1a
+XMCb   drain cgate tail vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; other half
 
 * ----------------------------------------------------------------------------
 * Steering
@@ -53,11 +67,5 @@ XI1N  off   ramp  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p
 XI1P  off   ramp  vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; as XI1N
 XI2N  on    off   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; as XI1N
 XI2P  on    off   vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; as XI1N
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-XWO   out   vss   cparasitic c=3f
-XWD   drain vss   cparasitic c=2f
 
 .ends gadroop_ramp

@@ -48,10 +48,4 @@ XMd5p  ped_n    ped      vddd vddd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=
 XMd6n  gate_ped ped_n    vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as Md1n
 XMd6p  gate_ped ped_n    vddd vddd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ as Md1p
 
-* ----------------------------------------------------------------------------
-* Estimated wiring
-* ----------------------------------------------------------------------------
-XWtop  top vss   cparasitic c=15f                                          $ top plate strap to the switches
-XWbot  plate vss cparasitic c=160f                                         $ bottom plate over substrate, 5300 um2
-
 .ends gadroop_sampler
