@@ -70,6 +70,40 @@ def place(cell, device, x, y, x_reflection=False):
     cell.add(gdstk.Reference(device, (snap(x), snap(y)), x_reflection=x_reflection))
 
 
+class Mos:
+    """A kit transistor placed at (x, y), with its terminal columns and gate."""
+
+    def __init__(self, cell, name, x, y):
+        device = kit[name]
+        place(cell, device, x, y)
+        metal = sorted(p.bounding_box() for p in device.polygons if (p.layer, p.datatype) == METAL[1])
+        gate = [p.bounding_box() for p in device.polygons if (p.layer, p.datatype) == POLY][0]
+        active = [p.bounding_box() for p in device.polygons if (p.layer, p.datatype) == ACTIV]
+        self.cell = cell
+        self.left = x + (metal[0][0][0] + metal[0][1][0]) / 2
+        self.right = x + (metal[-1][0][0] + metal[-1][1][0]) / 2
+        self.gate = x + (gate[0][0] + gate[1][0]) / 2
+        self.length = gate[1][0] - gate[0][0]
+        self.bottom = y + min(box[0][1] for box in active)
+        self.top = y + max(box[1][1] for box in active)
+
+    def gate_contact(self, above=True, height=0.42):
+        """Poly contact beyond the active, centred on the gate."""
+        edge = self.top if above else self.bottom
+        y = edge + height if above else edge - height
+        half = min(self.length, 0.3) / 2
+        box(self.cell, POLY, self.gate - half, edge, self.gate + half, y)
+        poly_contact(self.cell, self.gate, y)
+        return self.gate, y
+
+    def column(self, side, y):
+        """Metal1 strip from one source or drain column out to height y."""
+        x = self.left if side == "left" else self.right
+        edge = self.top if y > self.top else self.bottom
+        box(self.cell, METAL[1], x - 0.08, edge - 0.01 if y > self.top else edge + 0.01, x + 0.08, y)
+        return x, y
+
+
 library = gdstk.Library("gadroop", unit=1e-6, precision=1e-9)
 kit = {device.name: device for device in gdstk.read_gds(DEVICES).cells}
 for device in kit.values():
@@ -115,6 +149,102 @@ for level in (5, 6):
     for shape in (BRIDGE, CHANNEL_BAR, CHANNEL_UP, CHANNEL_DOWN, TRUNK, TRUNK_LEFT, TRUNK_RIGHT):
         box(core, METAL[level], *shape)
         box(core, METAL[level], *rotated(*shape))
+
+# ----------------------------------------------------------------------------
+# Switch group, drawn once for A above the array and mirrored for B
+# ----------------------------------------------------------------------------
+# Local y grows away from the array. Six inverters drive the tracking gate,
+# the bottom-plate switch and the pedestal switch, and each switch gate sits
+# straight below the driver output that feeds it.
+switches = library.new_cell("gadroop_switches")
+GROUP_X = 71.2
+GROUP_Y = 92.0
+DRIVER_PITCH = 3.0
+NMOS_Y, PMOS_Y, GATE_Y = 8.0, 9.7, 9.1
+VSS_RAIL = (6.6, 7.2)
+VDDD_RAIL = (11.8, 12.4)
+SWITCH_Y = 2.0
+SOURCE_Y, DRAIN_Y = 1.3, 0.5
+INPUT_TOP = 15.5
+
+
+def inverter(cell, x, nmos, pmos, nmos_y, pmos_y, middle, vss_top, vddd_bottom):
+    """NMOS under PMOS on one poly gate; returns the input and output points."""
+    lower = Mos(cell, nmos, x, nmos_y)
+    upper = Mos(cell, pmos, x, pmos_y)
+    box(cell, POLY, lower.gate - lower.length / 2, lower.top, lower.gate + lower.length / 2, upper.bottom)
+    box(cell, POLY, x - 0.45, middle - 0.15, lower.gate + lower.length / 2, middle + 0.15)
+    box(cell, CONT, x - 0.38, middle - 0.08, x - 0.22, middle + 0.08)
+    box(cell, METAL[1], x - 0.48, middle - 0.18, x - 0.12, middle + 0.18)
+    box(cell, METAL[1], lower.right - 0.08, lower.top - 0.01, lower.right + 0.08, upper.bottom + 0.01)
+    lower.column("left", vss_top)
+    upper.column("left", vddd_bottom)
+    via(cell, x - 0.30, middle, 1, 2)
+    via(cell, lower.right, middle, 1, 2)
+    return (x - 0.30, middle), (lower.right, middle)
+
+
+# drivers: trk, gate_p, bot, bot_n, ped, ped_n in; gate_p, gate_n, bot_n, gate_bot, ped_n, gate_ped out
+drivers = []
+for index in range(6):
+    x = GROUP_X + index * DRIVER_PITCH
+    drivers.append(inverter(switches, x, "n0p5", "p1", NMOS_Y, PMOS_Y, GATE_Y, VSS_RAIL[1], VDDD_RAIL[0]))
+    place(switches, kit["ptap"], x + 1.5, VSS_RAIL[0] - 0.2)
+    if index % 2 == 0:
+        place(switches, kit["ntap"], x + 1.5, VDDD_RAIL[0] - 0.2)
+box(switches, METAL[1], GROUP_X - 1.0, VSS_RAIL[0], GROUP_X + 18.5, VSS_RAIL[1])
+box(switches, METAL[1], GROUP_X - 1.0, VDDD_RAIL[0], GROUP_X + 17.0, VDDD_RAIL[1])
+box(switches, NWELL, GROUP_X - 1.0, PMOS_Y - 0.31, GROUP_X + 17.0, VDDD_RAIL[0] + 1.04)
+
+for first in (0, 2, 4):
+    wire(switches, 2, [drivers[first][1], drivers[first + 1][0]], 0.3)
+    x, y = drivers[first][0]
+    via(switches, x, y, 2, 3)
+    wire(switches, 3, [(x, y), (x, INPUT_TOP)], 0.3)
+
+# switches under their drivers: tracking pair, bottom-plate and pedestal
+tracking_p = Mos(switches, "p2_l0p5", GROUP_X + 0.07, SWITCH_Y)
+tracking_n = Mos(switches, "n2_l0p5", GROUP_X + 3.07, SWITCH_Y)
+bottom = Mos(switches, "n2_l0p13", GROUP_X + 9.255, SWITCH_Y)
+pedestal = Mos(switches, "n2_l0p13", GROUP_X + 15.255, SWITCH_Y)
+for device, driver in ((tracking_p, 0), (tracking_n, 1), (bottom, 3), (pedestal, 5)):
+    x, y = device.gate_contact()
+    via(switches, x, y, 1, 3)
+    out = drivers[driver][1]
+    via(switches, *out, 2, 3)
+    wire(switches, 3, [out, (x, y)], 0.3)
+    via(switches, *device.column("left", SOURCE_Y), 1, 2)
+    via(switches, *device.column("right", DRAIN_Y), 1, 2)
+
+# the tracking PMOS sits in its own n-well on vsense
+place(switches, kit["ntap"], GROUP_X - 3.0, SWITCH_Y + 0.5)
+box(switches, NWELL, GROUP_X - 3.5, SWITCH_Y - 0.5, GROUP_X + 1.6, SWITCH_Y + 2.5)
+box(switches, METAL[1], GROUP_X - 2.1, SWITCH_Y + 0.8, tracking_p.left, SWITCH_Y + 1.2)
+
+# vsense, top plate, bottom plate and pedestal reference
+wire(switches, 2, [(GROUP_X - 4.0, SOURCE_Y), (tracking_n.left, SOURCE_Y)], 0.3)
+wire(switches, 2, [(tracking_p.right, DRAIN_Y), (tracking_n.right, DRAIN_Y)], 0.3)
+wire(switches, 2, [(bottom.right, DRAIN_Y), (pedestal.right, DRAIN_Y)], 0.3)
+wire(switches, 2, [(pedestal.left, SOURCE_Y), (GROUP_X + 18.0, SOURCE_Y)], 0.3)
+wire(switches, 2, [(bottom.left, SOURCE_Y), (GROUP_X + 7.0, SOURCE_Y)], 0.3)
+via(switches, GROUP_X + 7.0, SOURCE_Y, 2, 3)
+wire(switches, 3, [(GROUP_X + 7.0, SOURCE_Y), (GROUP_X + 7.0, sum(VSS_RAIL) / 2)], 0.3)
+via(switches, GROUP_X + 7.0, sum(VSS_RAIL) / 2, 1, 3)
+
+# drops to the trunks: top plate through TopMetal1, bottom plate through Metal4
+TOP_X, PLATE_X = GROUP_X + 2.6, GROUP_X + 12.9
+TRUNK_LOCAL = TRUNK_Y - GROUP_Y
+wire(switches, 2, [(TOP_X, DRAIN_Y), (TOP_X, TRUNK_LOCAL + 5.8)], 0.3)
+via(switches, TOP_X, TRUNK_LOCAL + 5.8, 2, 5)
+wire(switches, 5, [(TOP_X, TRUNK_LOCAL + 5.8), (TOP_X, TRUNK_LOCAL + 4.6)], 0.62)
+via(switches, TOP_X, TRUNK_LOCAL + 4.6, 5, 6)
+box(switches, METAL[6], TOP_X - 1.0, TRUNK_LOCAL + 1.0, TOP_X + 1.0, TRUNK_LOCAL + 4.6)
+via(switches, PLATE_X, TRUNK_LOCAL + 1.0, 4, 5)
+wire(switches, 4, [(PLATE_X, TRUNK_LOCAL + 1.0), (PLATE_X, DRAIN_Y)], 0.3)
+via(switches, PLATE_X, DRAIN_Y, 2, 4)
+
+place(core, switches, 0, GROUP_Y)
+place(core, switches, 0, 2 * CENTRE_Y - GROUP_Y, x_reflection=True)
 
 if __name__ == "__main__":
     library.write_gds(sys.argv[1] if len(sys.argv) > 1 else TARGET)
