@@ -246,5 +246,207 @@ via(switches, PLATE_X, DRAIN_Y, 2, 4)
 place(core, switches, 0, GROUP_Y)
 place(core, switches, 0, 2 * CENTRE_Y - GROUP_Y, x_reflection=True)
 
+# ----------------------------------------------------------------------------
+# Ramp sink
+# ----------------------------------------------------------------------------
+# Two interdigitated rows with the sink halves at the centroid: the 5 um
+# bottom devices and, above them, the 10 um cascodes. Dummies at both ends
+# have every terminal on vss.
+RAMP_X, RAMP_Y = CENTRE_X, 110.0
+RAIL = (RAMP_Y, RAMP_Y + 0.6)
+REFERENCE_Y, CASCODE_Y = RAMP_Y + 1.5, RAMP_Y + 6.8
+GATE_LINE, TAIL_LINE, REF_LINE = RAMP_Y + 3.92, RAMP_Y + 4.65, RAMP_Y + 5.5
+TAIL_DROP, CGATE_LINE, DRAIN_LINE, IRAMP_LINE = RAMP_Y + 6.3, RAMP_Y + 9.22, RAMP_Y + 10.0, RAMP_Y + 10.8
+ROLES = ["dummy"] + ["unit"] * 5 + ["sink"] * 2 + ["unit"] * 5 + ["dummy"]
+
+box(core, METAL[1], RAMP_X - 85.0, RAIL[0], RAMP_X + 85.0, RAIL[1])
+# substrate ties in the gaps of the lower row and between the end cascodes
+for offset in [7.2 * step for step in range(-7, 8)] + [-84.3, -78.0, -66.0, -58.0, 58.0, 66.0, 78.0, 84.3]:
+    place(core, kit["ptap"], RAMP_X + offset - 0.5, RAIL[0] - 0.2)
+
+
+def tie_gate_to(device, side, gate):
+    """Metal1 from a gate contact across to one column (diodes and dummies)."""
+    x, y = device.column(side, gate[1] + 0.18)
+    box(core, METAL[1], min(x, gate[0]), gate[1] - 0.18, max(x, gate[0]), gate[1] + 0.18)
+
+
+bottom_row, cascode_row = [], []
+for index, role in enumerate(ROLES):
+    lower = Mos(core, "n2_l5", RAMP_X + (index - 6.5) * 7.2 - 2.84, REFERENCE_Y)
+    upper = Mos(core, "n2_l10", RAMP_X + (index - 6.5) * 12.0 - 5.34, CASCODE_Y)
+    bottom_row.append(lower)
+    cascode_row.append(upper)
+    lower_gate, upper_gate = lower.gate_contact(), upper.gate_contact()
+    lower.column("left", RAIL[1] - 0.1)
+    if role == "dummy":
+        for device, gate in ((lower, lower_gate), (upper, upper_gate)):
+            tie_gate_to(device, "left", gate)
+            device.column("right", RAIL[1] - 0.1)
+        upper.column("left", RAIL[1] - 0.1)
+    elif role == "unit":
+        tie_gate_to(lower, "right", lower_gate)
+        via(core, *lower.column("right", REF_LINE), 1, 2)
+        via(core, *upper.column("left", REF_LINE), 1, 2)
+        tie_gate_to(upper, "right", upper_gate)
+        via(core, *upper.column("right", IRAMP_LINE), 1, 2)
+    else:
+        via(core, *lower_gate, 1, 2)
+        via(core, *lower.column("right", TAIL_LINE), 1, 2)
+        x, y = upper.column("left", TAIL_DROP)
+        via(core, x, y, 1, 3)
+        wire(core, 3, [(x, y), (x, TAIL_LINE)], 0.3)
+        via(core, x, TAIL_LINE, 2, 3)
+        via(core, *upper_gate, 1, 2)
+        via(core, *upper.column("right", DRAIN_LINE), 1, 2)
+
+sink = [index for index, role in enumerate(ROLES) if role == "sink"]
+units = [index for index, role in enumerate(ROLES) if role == "unit"]
+wire(core, 2, [(bottom_row[sink[0]].gate, GATE_LINE), (bottom_row[sink[1]].gate, GATE_LINE)], 0.39)
+wire(core, 2, [(cascode_row[sink[0]].left, TAIL_LINE), (bottom_row[sink[1]].right, TAIL_LINE)], 0.39)
+wire(core, 2, [(cascode_row[units[0]].left, REF_LINE), (cascode_row[units[-1]].left, REF_LINE)], 0.4)
+wire(core, 2, [(cascode_row[sink[0]].gate, CGATE_LINE), (cascode_row[sink[1]].gate, CGATE_LINE)], 0.39)
+wire(core, 2, [(cascode_row[units[0]].right, IRAMP_LINE), (cascode_row[units[-1]].right, IRAMP_LINE)], 0.4)
+
+# gate filters and dump diode, long narrow devices
+FILTER_Y = RAMP_Y + 14.0
+filter_ref = Mos(core, "n0p15_l10", RAMP_X - 8.09, FILTER_Y)
+filter_cascode = Mos(core, "n0p15_l10", RAMP_X + 5.0, FILTER_Y)
+dump_diode = Mos(core, "n0p15_l10", RAMP_X + 18.0, FILTER_Y)
+PAD_Y = FILTER_Y + 0.15
+for x, line in ((filter_ref.left, REF_LINE), (filter_ref.right, GATE_LINE),
+                (filter_cascode.left, CGATE_LINE), (filter_cascode.right, IRAMP_LINE)):
+    via(core, x, PAD_Y, 1, 3)
+    wire(core, 3, [(x, PAD_Y), (x, line)], 0.3)
+    via(core, x, line, 2, 3)
+x, y = filter_ref.gate_contact()
+via(core, x, y, 1, 3)
+wire(core, 3, [(x, y), (x, IRAMP_LINE)], 0.3)
+via(core, x, IRAMP_LINE, 2, 3)
+
+# steering pair and its two inverters
+STEER_Y = RAMP_Y + 13.5
+STEER_VSS = (RAMP_Y + 12.2, RAMP_Y + 12.8)
+STEER_VDDD = (RAMP_Y + 16.7, RAMP_Y + 17.3)
+LEFT_Y, DUMP_LINE, OFF_LINE, ON_LINE = RAMP_Y + 12.8, RAMP_Y + 11.5, RAMP_Y + 18.3, RAMP_Y + 18.9
+ramp_in, off = inverter(core, RAMP_X + 31.0, "n0p3", "p0p6", STEER_Y, STEER_Y + 1.5, STEER_Y + 0.9,
+                        STEER_VSS[1], STEER_VDDD[0])
+off_in, on = inverter(core, RAMP_X + 34.0, "n0p3", "p0p6", STEER_Y, STEER_Y + 1.5, STEER_Y + 0.9,
+                      STEER_VSS[1], STEER_VDDD[0])
+wire(core, 2, [off, off_in], 0.3)
+via(core, *ramp_in, 2, 3)
+wire(core, 3, [ramp_in, (ramp_in[0], RAMP_Y + 20.0)], 0.3)
+place(core, kit["ptap"], RAMP_X + 36.0, STEER_VSS[0] - 0.2)
+place(core, kit["ntap"], RAMP_X + 36.0, STEER_VDDD[0] - 0.2)
+box(core, NWELL, RAMP_X + 30.0, STEER_Y + 1.19, RAMP_X + 37.3, STEER_VDDD[0] + 1.6)
+box(core, METAL[1], RAMP_X + 29.6, STEER_VSS[0], RAMP_X + 36.5, STEER_VSS[1])
+box(core, METAL[1], RAMP_X + 9.5, STEER_VDDD[0], RAMP_X + 37.0, STEER_VDDD[1])
+via(core, RAMP_X + 29.8, sum(STEER_VSS) / 2, 1, 3)
+wire(core, 3, [(RAMP_X + 29.8, sum(STEER_VSS) / 2), (RAMP_X + 29.8, sum(RAIL) / 2)], 0.3)
+via(core, RAMP_X + 29.8, sum(RAIL) / 2, 1, 3)
+
+dump_switch = Mos(core, "n0p5", RAMP_X + 38.0, STEER_Y)
+out_switch = Mos(core, "n0p5", RAMP_X + 42.0, STEER_Y)
+for device, line, driver in ((dump_switch, OFF_LINE, off), (out_switch, ON_LINE, on)):
+    x, y = device.gate_contact()
+    via(core, x, y, 1, 3)
+    via(core, *driver, 2, 3)
+    for point in ((x, y), driver):
+        wire(core, 3, [point, (point[0], line)], 0.3)
+        via(core, point[0], line, 2, 3)
+    wire(core, 2, [(x, line), (driver[0], line)], 0.3)
+    x, y = device.column("right" if device is out_switch else "left", LEFT_Y if device is dump_switch else DUMP_LINE)
+    via(core, x, y, 1, 3)
+    wire(core, 3, [(x, y), (x, DRAIN_LINE)], 0.3)
+    via(core, x, DRAIN_LINE, 2, 3)
+wire(core, 2, [(cascode_row[sink[0]].right, DRAIN_LINE), (out_switch.right, DRAIN_LINE)], 0.39)
+
+# dump node and vddd ties
+via(core, *dump_switch.column("right", DUMP_LINE), 1, 2)
+via(core, dump_diode.left, PAD_Y, 1, 2)
+wire(core, 2, [(dump_diode.left, PAD_Y), (dump_diode.left, DUMP_LINE), (dump_switch.right, DUMP_LINE)], 0.3)
+for x, y in (filter_cascode.gate_contact(), dump_diode.gate_contact()):
+    box(core, METAL[1], x - 0.18, y, x + 0.18, STEER_VDDD[0] + 0.1)
+box(core, METAL[1], dump_diode.right - 0.08, PAD_Y, dump_diode.right + 0.08, STEER_VDDD[0] + 0.1)
+
+# node A from the steering switch down to the tracking switches on Metal4
+VA_X = GROUP_X + 2.0
+x, y = out_switch.column("left", LEFT_Y)
+via(core, x, y, 1, 4)
+wire(core, 4, [(x, y), (VA_X, y), (VA_X, GROUP_Y + DRAIN_Y)], 0.3)
+via(core, VA_X, GROUP_Y + DRAIN_Y, 2, 4)
+
+# filter capacitors, top plates to their filter devices through Metal4
+CAP_Y = RAMP_Y + 20.0
+place(core, kit["cmim26"], RAMP_X - 30.0, CAP_Y)
+place(core, kit["cmim18"], RAMP_X + 5.0, CAP_Y)
+for strap_x, target in ((RAMP_X - 7.0, filter_ref.right), (RAMP_X + 7.0, filter_cascode.left)):
+    box(core, METAL[6], strap_x - 1.0, CAP_Y + 1.0, strap_x + 1.0, CAP_Y - 2.0)
+    via(core, strap_x, CAP_Y - 2.0, 5, 6)
+    wire(core, 5, [(strap_x, CAP_Y - 2.0), (strap_x, CAP_Y - 3.0)], 0.62)
+    via(core, strap_x, CAP_Y - 3.0, 4, 5)
+    wire(core, 4, [(strap_x, CAP_Y - 3.0), (target, CAP_Y - 3.0), (target, PAD_Y)], 0.3)
+    via(core, target, PAD_Y, 3, 4)
+for x in (RAMP_X - 30.3, RAMP_X + 4.7):
+    via(core, x, CAP_Y + 5.0, 2, 5)
+
+# ----------------------------------------------------------------------------
+# Shared nets on the left of the array, and the ports
+# ----------------------------------------------------------------------------
+# Each bus is a Metal3 column met by Metal2 runs from both switch groups;
+# the run nearest the array goes to the innermost column, so none cross.
+BUS = {"vsense": -14.0, "vss": -16.0, "vddd": -18.0, "ped": -20.0}
+VSS_LOCAL, VDDD_LOCAL, PED_LOCAL = sum(VSS_RAIL) / 2, sum(VDDD_RAIL) / 2, 14.0
+
+
+def group_y(local, side):
+    return GROUP_Y + local if side == "a" else 2 * CENTRE_Y - GROUP_Y - local
+
+
+for side in ("a", "b"):
+    y = group_y(SOURCE_Y, side)
+    wire(core, 2, [(GROUP_X - 4.0, y), (BUS["vsense"], y)], 0.3)
+    via(core, BUS["vsense"], y, 2, 3)
+    for net, local in (("vss", VSS_LOCAL), ("vddd", VDDD_LOCAL)):
+        y = group_y(local, side)
+        via(core, GROUP_X - 0.8, y, 1, 2)
+        wire(core, 2, [(GROUP_X - 0.8, y), (BUS[net], y)], 0.3)
+        via(core, BUS[net], y, 2, 3)
+    x, y = drivers[4][0][0], group_y(PED_LOCAL, side)
+    via(core, x, y, 2, 3)
+    wire(core, 2, [(x, y), (BUS["ped"], y)], 0.3)
+    via(core, BUS["ped"], y, 2, 3)
+    label(core, "trk_" + side, 3, drivers[0][0][0], group_y(INPUT_TOP - 0.2, side))
+    label(core, "bot_" + side, 3, drivers[2][0][0], group_y(INPUT_TOP - 0.2, side))
+
+# A's pedestal switch takes vped, B's goes to vss
+label(core, "vped", 2, GROUP_X + 17.9, group_y(SOURCE_Y, "a"))
+x = GROUP_X + 18.0
+via(core, x, group_y(SOURCE_Y, "b"), 2, 3)
+wire(core, 3, [(x, group_y(SOURCE_Y, "b")), (x, group_y(VSS_LOCAL, "b"))], 0.3)
+via(core, x, group_y(VSS_LOCAL, "b"), 1, 3)
+
+# ramp sink rails and filter capacitor plates
+CAP_VSS_Y, RAMP_VDDD_Y = CAP_Y + 5.0, sum(STEER_VDDD) / 2
+via(core, RAMP_X - 84.8, sum(RAIL) / 2, 1, 2)
+wire(core, 2, [(RAMP_X - 84.8, sum(RAIL) / 2), (BUS["vss"], sum(RAIL) / 2)], 0.3)
+via(core, BUS["vss"], sum(RAIL) / 2, 2, 3)
+wire(core, 2, [(RAMP_X + 4.7, CAP_VSS_Y), (BUS["vss"], CAP_VSS_Y)], 0.3)
+via(core, BUS["vss"], CAP_VSS_Y, 2, 3)
+via(core, RAMP_X + 9.7, RAMP_VDDD_Y, 1, 2)
+wire(core, 2, [(RAMP_X + 9.7, RAMP_VDDD_Y), (BUS["vddd"], RAMP_VDDD_Y)], 0.3)
+via(core, BUS["vddd"], RAMP_VDDD_Y, 2, 3)
+
+ends = {"vsense": (SOURCE_Y, SOURCE_Y), "vss": (VSS_LOCAL, None), "vddd": (VDDD_LOCAL, None), "ped": (PED_LOCAL, PED_LOCAL)}
+tops = {"vsense": group_y(SOURCE_Y, "a"), "vss": CAP_VSS_Y, "vddd": RAMP_VDDD_Y, "ped": group_y(PED_LOCAL, "a")}
+for net, x in BUS.items():
+    wire(core, 3, [(x, tops[net]), (x, group_y(ends[net][0], "b"))], 0.8)
+    label(core, net, 3, x, CENTRE_Y)
+
+label(core, "va", 6, CENTRE_X, TRUNK_Y + 1.0)
+label(core, "vb", 6, CENTRE_X, 2 * CENTRE_Y - TRUNK_Y - 1.0)
+label(core, "iramp", 2, RAMP_X - 50.0, IRAMP_LINE)
+label(core, "ramp", 3, ramp_in[0], RAMP_Y + 19.8)
+
 if __name__ == "__main__":
     library.write_gds(sys.argv[1] if len(sys.argv) > 1 else TARGET)
