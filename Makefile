@@ -9,8 +9,12 @@ CONFIG      := signoff/gadroop.toml
 RTL         := rtl/gadroop_sync.sv rtl/gadroop_counter.sv rtl/gadroop_seq.sv rtl/gadroop_logic.sv
 COSIM_TOP   := benches/cosim/gadroop_cosim.sv
 VVP         := build/rtl/gadroop_logic.vvp
+PYTHON_EXE  ?= python3
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DEVICES     := build/layout/gadroop_devices.gds
+LAYOUT      := build/layout/gadroop_core.gds
 
-.PHONY: all rtl measure check test test-python test-logic signoff pending tables clean
+.PHONY: all rtl layout layout-plot measure check test test-python test-logic signoff pending tables clean
 
 # ----------------------------------------------------------------------------
 # Main job: logic and one measurement at typical
@@ -25,6 +29,21 @@ $(VVP): $(RTL) $(COSIM_TOP)
 
 measure: rtl
 	signoff sim $(CONFIG) function --corner tt
+
+# ----------------------------------------------------------------------------
+# Drawn core: kit PCells under KLayout's Python, then the gdstk script
+# ----------------------------------------------------------------------------
+layout: $(LAYOUT)
+
+$(DEVICES): layout/gadroop_devices.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/gadroop_devices.py $@
+
+$(LAYOUT): layout/gadroop_core.py $(DEVICES)
+	$(PYTHON) layout/gadroop_core.py $@
+
+layout-plot: $(LAYOUT)
+	GDS=$(LAYOUT) PNG=doc/gadroop_core.png klayout -zz -r layout/gadroop_plot.py
 
 # ----------------------------------------------------------------------------
 # Checks
@@ -44,7 +63,7 @@ test-python:
 test-logic:
 	bash tests/logic/run.sh
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

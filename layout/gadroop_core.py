@@ -118,7 +118,7 @@ core = library.new_cell("gadroop_core")
 # axes. Row 0 is the lower row.
 UNIT = 36.5
 COLUMN_PITCH = 39.5
-ROW_PITCH = 42.5
+ROW_PITCH = 46.5
 ARRAY = {(0, 0): "B", (1, 0): "A", (2, 0): "A", (3, 0): "B",
          (0, 1): "A", (1, 1): "B", (2, 1): "B", (3, 1): "A"}
 CENTRE_X = (3 * COLUMN_PITCH + UNIT) / 2
@@ -137,13 +137,13 @@ def rotated(x0, y0, x1, y1):
 # each capacitor's wiring lies over its own bottom plate. B's path is A's
 # turned by 180 degrees, which gives both exactly the same length.
 BRIDGE = (UNIT + COLUMN_PITCH - 1.0, 13.25, 2 * COLUMN_PITCH + 1.0, 23.25)
-CHANNEL_BAR = (20.0, CENTRE_Y - 1.0, 56.0, CENTRE_Y + 1.0)
+CHANNEL_BAR = (20.0, CENTRE_Y - 1.0, COLUMN_PITCH + 16.5, CENTRE_Y + 1.0)
 CHANNEL_UP = (20.0, CENTRE_Y, 24.0, ROW_PITCH + 0.1)
-CHANNEL_DOWN = (52.0, UNIT - 0.1, 56.0, CENTRE_Y)
-TRUNK_Y = ROW_PITCH + UNIT + 2.0
-TRUNK = (20.0, TRUNK_Y, 135.0, TRUNK_Y + 2.0)
+CHANNEL_DOWN = (COLUMN_PITCH + 12.5, UNIT - 0.1, COLUMN_PITCH + 16.5, CENTRE_Y)
+TRUNK_Y = ROW_PITCH + UNIT + 4.0
+TRUNK = (20.0, TRUNK_Y, 2 * CENTRE_X - 20.0, TRUNK_Y + 2.0)
 TRUNK_LEFT = (20.0, ROW_PITCH + UNIT - 0.1, 24.0, TRUNK_Y + 1.0)
-TRUNK_RIGHT = (131.0, ROW_PITCH + UNIT - 0.1, 135.0, TRUNK_Y + 1.0)
+TRUNK_RIGHT = (2 * CENTRE_X - 24.0, ROW_PITCH + UNIT - 0.1, 2 * CENTRE_X - 20.0, TRUNK_Y + 1.0)
 
 for level in (5, 6):
     for shape in (BRIDGE, CHANNEL_BAR, CHANNEL_UP, CHANNEL_DOWN, TRUNK, TRUNK_LEFT, TRUNK_RIGHT):
@@ -157,8 +157,8 @@ for level in (5, 6):
 # the bottom-plate switch and the pedestal switch, and each switch gate sits
 # straight below the driver output that feeds it.
 switches = library.new_cell("gadroop_switches")
-GROUP_X = 71.2
-GROUP_Y = 92.0
+GROUP_X = CENTRE_X - 6.3
+GROUP_Y = TRUNK_Y + 11.0
 DRIVER_PITCH = 3.0
 NMOS_Y, PMOS_Y, GATE_Y = 8.0, 9.7, 9.1
 VSS_RAIL = (6.6, 7.2)
@@ -252,7 +252,7 @@ place(core, switches, 0, 2 * CENTRE_Y - GROUP_Y, x_reflection=True)
 # Two interdigitated rows with the sink halves at the centroid: the 5 um
 # bottom devices and, above them, the 10 um cascodes. Dummies at both ends
 # have every terminal on vss.
-RAMP_X, RAMP_Y = CENTRE_X, 110.0
+RAMP_X, RAMP_Y = CENTRE_X, GROUP_Y + 18.0
 RAIL = (RAMP_Y, RAMP_Y + 0.6)
 REFERENCE_Y, CASCODE_Y = RAMP_Y + 1.5, RAMP_Y + 6.8
 GATE_LINE, TAIL_LINE, REF_LINE = RAMP_Y + 3.92, RAMP_Y + 4.65, RAMP_Y + 5.5
