@@ -328,7 +328,7 @@ via(core, x, IRAMP_LINE, 2, 3)
 STEER_Y = RAMP_Y + 13.5
 STEER_VSS = (RAMP_Y + 12.2, RAMP_Y + 12.8)
 STEER_VDDD = (RAMP_Y + 16.7, RAMP_Y + 17.3)
-LEFT_Y, DUMP_LINE, OFF_LINE, ON_LINE = RAMP_Y + 12.8, RAMP_Y + 11.5, RAMP_Y + 18.3, RAMP_Y + 18.9
+UPPER_TAP, DUMP_LINE, OFF_LINE, ON_LINE = RAMP_Y + 12.8, RAMP_Y + 11.5, RAMP_Y + 18.3, RAMP_Y + 18.9
 ramp_in, off = inverter(core, RAMP_X + 31.0, "n0p3", "p0p6", STEER_Y, STEER_Y + 1.5, STEER_Y + 0.9,
                         STEER_VSS[1], STEER_VDDD[0])
 off_in, on = inverter(core, RAMP_X + 34.0, "n0p3", "p0p6", STEER_Y, STEER_Y + 1.5, STEER_Y + 0.9,
@@ -347,7 +347,9 @@ via(core, RAMP_X + 29.8, sum(RAIL) / 2, 1, 3)
 
 dump_switch = Mos(core, "n0p5", RAMP_X + 38.0, STEER_Y)
 out_switch = Mos(core, "n0p5", RAMP_X + 42.0, STEER_Y)
-for device, line, driver in ((dump_switch, OFF_LINE, off), (out_switch, ON_LINE, on)):
+# each switch's column on the drain node, taken down to the cascode drain line
+steering = ((dump_switch, OFF_LINE, off, "left", UPPER_TAP), (out_switch, ON_LINE, on, "right", DUMP_LINE))
+for device, line, driver, side, height in steering:
     x, y = device.gate_contact()
     via(core, x, y, 1, 3)
     via(core, *driver, 2, 3)
@@ -355,7 +357,7 @@ for device, line, driver in ((dump_switch, OFF_LINE, off), (out_switch, ON_LINE,
         wire(core, 3, [point, (point[0], line)], 0.3)
         via(core, point[0], line, 2, 3)
     wire(core, 2, [(x, line), (driver[0], line)], 0.3)
-    x, y = device.column("right" if device is out_switch else "left", LEFT_Y if device is dump_switch else DUMP_LINE)
+    x, y = device.column(side, height)
     via(core, x, y, 1, 3)
     wire(core, 3, [(x, y), (x, DRAIN_LINE)], 0.3)
     via(core, x, DRAIN_LINE, 2, 3)
@@ -371,7 +373,7 @@ box(core, METAL[1], dump_diode.right - 0.08, PAD_Y, dump_diode.right + 0.08, STE
 
 # node A from the steering switch down to the tracking switches on Metal4
 VA_X = GROUP_X + 2.0
-x, y = out_switch.column("left", LEFT_Y)
+x, y = out_switch.column("left", UPPER_TAP)
 via(core, x, y, 1, 4)
 wire(core, 4, [(x, y), (VA_X, y), (VA_X, GROUP_Y + DRAIN_Y)], 0.3)
 via(core, VA_X, GROUP_Y + DRAIN_Y, 2, 4)
@@ -437,10 +439,10 @@ via(core, RAMP_X + 9.7, RAMP_VDDD_Y, 1, 2)
 wire(core, 2, [(RAMP_X + 9.7, RAMP_VDDD_Y), (BUS["vddd"], RAMP_VDDD_Y)], 0.3)
 via(core, BUS["vddd"], RAMP_VDDD_Y, 2, 3)
 
-ends = {"vsense": (SOURCE_Y, SOURCE_Y), "vss": (VSS_LOCAL, None), "vddd": (VDDD_LOCAL, None), "ped": (PED_LOCAL, PED_LOCAL)}
-tops = {"vsense": group_y(SOURCE_Y, "a"), "vss": CAP_VSS_Y, "vddd": RAMP_VDDD_Y, "ped": group_y(PED_LOCAL, "a")}
+lowest = {"vsense": SOURCE_Y, "vss": VSS_LOCAL, "vddd": VDDD_LOCAL, "ped": PED_LOCAL}
+highest = {"vsense": group_y(SOURCE_Y, "a"), "vss": CAP_VSS_Y, "vddd": RAMP_VDDD_Y, "ped": group_y(PED_LOCAL, "a")}
 for net, x in BUS.items():
-    wire(core, 3, [(x, tops[net]), (x, group_y(ends[net][0], "b"))], 0.8)
+    wire(core, 3, [(x, highest[net]), (x, group_y(lowest[net], "b"))], 0.8)
     label(core, net, 3, x, CENTRE_Y)
 
 label(core, "va", 6, CENTRE_X, TRUNK_Y + 1.0)
