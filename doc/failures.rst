@@ -128,3 +128,61 @@ fallback. Reset opens every switch, so the hold nodes and bottom plates had
 no DC path at the operating point. The channel testbench now starts them
 from an .ic at the end of tracking (V1 on both hold nodes, 0 V on both
 plates), and every run converges at the first gmin step.
+
+6 Drawn core
+============
+
+These failures were met in `signoff run signoff/gadroop_core.toml --only
+drc,lvs,pex` and `signoff extract signoff/gadroop_core.toml gadroop_core`
+while the core was drawn.
+
+6.1 NBL.b between the driver well ties
+--------------------------------------
+
+The ntap1 cell, drawn 1 um wide for NBL.a, carries a 1.48 um square of
+nBuLay. With one tie beside each of the six drivers, 3 um apart, the nBuLay
+squares came closer than the 1.5 um of NBL.b. A tie now sits beside every
+second driver, which keeps every P+ active well inside the 20 um of LU.a.
+
+6.2 NBL.a on a short n-well
+---------------------------
+
+The deck derives nBuLay from NWell shrunk by 1.5 um and grown by 0.5 um. The
+steering inverters' well was 3.05 um tall, which left a sliver that, joined
+to the tie's own nBuLay, was under 1 um wide. The well was made 3.6 um tall.
+
+6.3 Via1 spacing on the reference line
+--------------------------------------
+
+At a 7.0 um pitch of the lower row, the drain via of one reference half and
+the source via of the cascode above it landed 0.38 um apart on the same
+Metal2 line, under the 0.22 um cut spacing of V1.b. The lower row now has a
+7.2 um pitch, which puts the two pads 0.29 um apart.
+
+6.4 Metal1 notch at a substrate tie
+-----------------------------------
+
+Substrate ties placed every 10 um along the sink's vss rail landed 0.01 um
+from the source column of a 5 um device, a notch that M1.b flags even on one
+net. The ties now sit in the gaps between the devices of the lower row.
+
+6.5 Coupling from node A to node B
+----------------------------------
+
+The first extraction gave 24 fF between va and vb, nearly all from TopMetal1
+of one capacitor running 2 um from the top plates of the other (the row
+channel bars and the trunks). The row gap was widened from 6 to 10 um and
+each trunk moved 4 um from the plates, which brought it to 15 fF. Node A
+now carries 69 fF of extracted wiring, inside the 0.15 pF budget of the
+node (Gadroop architecture, section 4).
+
+6.6 A planted fault that LVS could not see
+------------------------------------------
+
+A first layout fault moved the plate bridge of the lower row, on both
+TopMetal1 and Metal5, one column to the right. LVS still matched, because
+the fault only exchanged one unit of A with one unit of B, and both nets
+kept four units. LVS checks connectivity, not the common-centroid pattern,
+which only the script's placement table keeps. The planted fault
+(tests/faults/layout_plate_swap.patch) now ties A's bottom-plate net to
+B's, and the match fails.
