@@ -78,6 +78,17 @@ open items:
 `.ci/run` installs what CI needs and calls `make check`. The sizing tables
 in `sizing/tables/` are generated files, rebuilt with `make tables`.
 
+The drawn core (hold capacitors, switches and ramp sink) is built with
+`make layout`, which makes the kit's PCells under KLayout's Python and then
+runs the gdstk script `layout/gadroop_core.py` to write
+`build/layout/gadroop_core.gds`. `make check` builds it before sign-off.
+`signoff run signoff/gadroop_core.toml --only drc,lvs,pex` gave zero DRC
+errors and an LVS match on 35,345 um2, and its extraction puts 69 fF of
+wiring on va and 63 fF on vb. The drain junctions on each add about 2 fF,
+from their extracted areas at the models' zero-bias junction capacitance.
+`doc/gadroop_core.png` is a generated plot of that GDS, remade with
+`make layout-plot`.
+
 ## 3 Layout of the repository
 
 The table lists where each part of the design is kept.
@@ -90,7 +101,8 @@ The table lists where each part of the design is kept.
 | `sizing/` | gm/ID, on-resistance and delay table generators and their tables |
 | `signoff/` | sign-off configuration, the locked limits, and the pending list |
 | `tests/` | logic directed tests, table and runner tests, listed bench cases |
-| `doc/` | design review table and design failures |
+| `layout/` | PCell step, gdstk script and plot script of the drawn core |
+| `doc/` | design review table, design failures and the layout plot |
 
 ## 4 CI
 
@@ -99,6 +111,6 @@ on this 8-core machine, about 160 CPU minutes in all. The 90 mismatch runs of th
 residual bench take most of it. On a 2-core machine the same run should take
 about 80 minutes by that CPU time (an estimate, not a run), inside the 120 minutes that CI allows.
 
-The package registry serves pytest and NumPy under those names, and `.ci/run`
-installs them with pip. ngspice, Icarus Verilog, the kit and `signoff` come
+The package registry serves pytest, NumPy and gdstk under those names, and
+`.ci/run` installs them with pip. ngspice, Icarus Verilog, KLayout, the kit and `signoff` come
 with the machine, and `.ci/run` stops with a message if one is missing.
