@@ -3,13 +3,11 @@
 # ============================================================================
 
 import os
-import sys
 
 import pya
 
 source = os.environ.get("GDS", "build/layout/gadroop_core.gds")
 target = os.environ.get("PNG", "doc/gadroop_core.png")
-width, height = int(os.environ.get("WIDTH", "900")), int(os.environ.get("HEIGHT", "900"))
 
 view = pya.LayoutView()
 view.load_layout(source, True)
@@ -18,10 +16,5 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-window = os.environ.get("WINDOW")
-if window:
-    view.zoom_box(pya.DBox(*[float(value) for value in window.split(",")]))
-else:
-    view.zoom_fit()
-view.save_image(target, width, height)
-sys.exit(0)
+view.zoom_fit()
+view.save_image(target, 900, 900)
