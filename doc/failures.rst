@@ -173,7 +173,7 @@ The first extraction gave 24 fF between va and vb, nearly all from TopMetal1
 of one capacitor running 2 um from the top plates of the other (the row
 channel bars and the trunks). The row gap was widened from 6 to 10 um and
 each trunk moved 4 um from the plates, which brought it to 15 fF. Node A
-now carries 69 fF of extracted wiring, inside the 0.15 pF budget of the
+now carries about 70 fF of extracted wiring, inside the 0.15 pF budget of the
 node (Gadroop architecture, section 4).
 
 6.6 A planted fault that LVS could not see

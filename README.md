@@ -83,8 +83,8 @@ The drawn core (hold capacitors, switches and ramp sink) is built with
 runs the gdstk script `layout/gadroop_core.py` to write
 `build/layout/gadroop_core.gds`. `make check` builds it before sign-off.
 `signoff run signoff/gadroop_core.toml --only drc,lvs,pex` gave zero DRC
-errors and an LVS match on 35,345 um2, and its extraction puts 69 fF of
-wiring on va and 63 fF on vb. The drain junctions on each add about 2 fF,
+errors and an LVS match on 35,345 um2, and its extraction puts about 70 fF of
+wiring on va and about 64 fF on vb. The drain junctions on each add about 2 fF,
 from their extracted areas at the models' zero-bias junction capacitance.
 `doc/gadroop_core.png` is a generated plot of that GDS, remade with
 `make layout-plot`.
