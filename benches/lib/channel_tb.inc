@@ -76,9 +76,12 @@ XLOGIC   vddd 0 clk rst_n start window_done cmp c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
 * End of tracking
 * ----------------------------------------------------------------------------
 * Reset opens every switch, so the hold nodes have no DC path at the
-* operating point. They start where tracking leaves them.
+* operating point. They start where tracking leaves them, and a 10 TOhm
+* shunt on every node holds the floating bottom plates at 0 V (0.06 pA at
+* 0.6 V). The plates are not named here, because the extracted core names
+* its inner nets apart from the schematic.
 .ic v(vsense)={v1} v(xdut.va)={v1} v(xdut.vb)={v1}
-+   v(xdut.xcore.xa.plate)=0 v(xdut.xcore.xb.plate)=0
+.options rshunt=1e13
 
 * ----------------------------------------------------------------------------
 * Output decoding
