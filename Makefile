@@ -79,7 +79,7 @@ pending:
 # Each block's shortest bench once at every crossing, and the sampler gate's
 # R_on from the sizing deck. A bench whose deck is not there yet is named and
 # fails the target.
-crossings:
+crossings: rtl layout
 	@mkdir -p build/crossings; set -o pipefail; status=0; \
 	for bench in $(CROSS_BENCH); do \
 	  if [ -f benches/$$bench.sp ]; then \
