@@ -27,23 +27,23 @@ meas tran v_first find v(vsense) when v(bot_a)=0.6 fall=1
 meas tran v_second find v(vsense) when v(bot_b)=0.6 fall=1
 let droop_uv = (v_first - v_second) * 1e6
 
-* unrounded counts of both conversions
-meas tran ramp_1 when v(ramp)=0.6 rise=1
-meas tran trip_1 when v(cmp)=0.6 fall=1 td=$&ramp_1
-meas tran ramp_2 when v(ramp)=0.6 rise=2
-meas tran trip_2 when v(cmp)=0.6 fall=1 td=$&ramp_2
-let count_analog = (trip_1 - ramp_1) / 10n
-let zero_count = (trip_2 - ramp_2) / 10n
-let residual_analog_lsb = count_analog - zero_count
-
 meas tran flags find v(flag_code) when v(done)=0.6 fall=1
 meas tran reading find v(droop_code) when v(done)=0.6 fall=1
-
 echo "droop_uv = $&droop_uv"
-echo "zero_count = $&zero_count"
-echo "residual_analog_lsb = $&residual_analog_lsb"
 echo "flags = $&flags"
+
+* A clipped conversion has no ramp, so the crossings are only measured on
+* an unflagged reading.
 if flags < 0.5
+  meas tran ramp_1 when v(ramp)=0.6 rise=1
+  meas tran trip_1 when v(cmp)=0.6 fall=1 td=$&ramp_1
+  meas tran ramp_2 when v(ramp)=0.6 rise=2
+  meas tran trip_2 when v(cmp)=0.6 fall=1 td=$&ramp_2
+  let count_analog = (trip_1 - ramp_1) / 10n
+  let zero_count = (trip_2 - ramp_2) / 10n
+  let residual_analog_lsb = count_analog - zero_count
+  echo "zero_count = $&zero_count"
+  echo "residual_analog_lsb = $&residual_analog_lsb"
   echo "residual_lsb = $&reading"
 else
   echo "residual: reading void, flags set"

@@ -1,21 +1,14 @@
 # ============================================================================
-# casedeck.py  Runs a bench deck on a listed test case
+# casedeck.py  Runs a listed test case through signoff sim
 # ============================================================================
 
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", 27, 3.3, 1.2),
-    "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", -40, 3.0, 1.08),
-    "ff_hot": ("mos_ff", "res_bcs", "cap_bcs", 85, 3.6, 1.32),
-}
+CONFIG = "signoff/gadroop.toml"
 
 
 def read_case(path):
@@ -35,62 +28,46 @@ def read_case(path):
     return settings
 
 
-def read_figures(text):
-    """Every 'name = number' line that a deck echoes."""
+def parameters(case):
+    """The deck parameters that the case sets."""
+    return {key: value for key, value in case.items()
+            if key not in ("bench", "corner") and not key.startswith("expect_")}
+
+
+def command(case, folder):
+    words = ["signoff", "sim", CONFIG, case["bench"], "--corner", case["corner"],
+             "--samples", "0", "-j", "1", "--out", str(folder)]
+    for key, value in parameters(case).items():
+        words += ["--at", f"{key}={value}"]
+    return words
+
+
+def read_figures(text, case):
+    """The figures of the case's one run, from the line that signoff sim prints for it."""
+    head = f"{case['bench']} {case['corner']}"
+    lines = [line for line in text.splitlines() if re.match(rf"{re.escape(head)}[ :]", line)]
+    if len(lines) != 1:
+        raise ValueError(f"expected one line for '{head}', found {len(lines)}")
+    conditions, _, listing = lines[0].partition(": ")
+    for key, value in parameters(case).items():
+        if f" {key}={value}" not in f" {conditions} ":
+            raise ValueError(f"run '{conditions}' does not carry {key}={value}")
     figures = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*", line)
-        if match:
-            figures[match[1]] = float(match[2])
+    for item in listing.split(", "):
+        match = re.fullmatch(r"([A-Za-z_]\w*)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", item.strip())
+        if not match:
+            raise ValueError(f"cannot read '{item}' in: {lines[0]}")
+        figures[match[1]] = float(match[2])
     return figures
 
 
-def header(corner):
-    mos, res, cap, temp, vdd, vddd = CORNERS[corner]
-    models = MODELS / "models"
-    return "\n".join([
-        f".lib {models}/cornerMOSlv.lib {mos}",
-        f".lib {models}/cornerMOShv.lib {mos}",
-        f".lib {models}/cornerRES.lib {res}",
-        f".lib {models}/cornerCAP.lib {cap}",
-        f".temp {temp}",
-        f".param vdd={vdd} vddd={vddd}",
-    ])
-
-
-def build(case, folder):
-    """A runnable copy of the case's bench in folder, with its parameters set."""
-    folder = Path(folder)
-    for part in ("spice", "benches"):
-        shutil.copytree(ROOT / part, folder / part)
-    for path in (folder / "benches").rglob("*"):
-        if path.is_file():
-            path.write_text(path.read_text().replace("$ROOT", str(ROOT)))
-    deck = folder / "benches" / f"{case['bench']}.sp"
-    lines = deck.read_text().splitlines()
-    overrides = {key: value for key, value in case.items() if key not in ("bench", "corner") and not key.startswith("expect_")}
-    for key, value in overrides.items():
-        pattern = re.compile(rf"^(\.param\b.*\b{key}\s*=\s*)(\S+)")
-        hits = [number for number, line in enumerate(lines) if pattern.match(line)]
-        if not hits:
-            raise ValueError(f"{deck.name} has no .param {key}")
-        lines[hits[0]] = pattern.sub(lambda match: match[1] + value, lines[hits[0]])
-    # corner last, so that it overrides the deck's own supply values
-    end = max(number for number, line in enumerate(lines) if line.strip().lower() == ".end")
-    lines.insert(end, header(case["corner"]))
-    deck.write_text("\n".join(lines) + "\n")
-    init = (MODELS / ".spiceinit").read_text()
-    osdi = [line for line in init.splitlines() if line.startswith("osdi")]
-    (deck.parent / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-                                            + "\n".join(osdi).replace("$PDK_ROOT/$PDK", str(MODELS.parents[1])) + "\n")
-    return deck
-
-
 def run(case, folder):
-    """Simulate the case and return its figures and the whole log."""
-    deck = build(case, folder)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {deck.name}:\n{log[-2000:]}")
-    return read_figures(log), log
+    """Simulate the case and return its figures and the whole output."""
+    if shutil.which("signoff") is None:
+        raise RuntimeError("signoff is not on the path")
+    done = subprocess.run(command(case, folder), cwd=ROOT, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    # Exit 1 only says that a row missed, which a listed case may expect.
+    if done.returncode not in (0, 1):
+        raise RuntimeError(f"signoff sim failed ({done.returncode}):\n{output[-2000:]}")
+    return read_figures(output, case), output

@@ -5,6 +5,7 @@
 # that give its nodes known edges and levels.
 
 import re
+import subprocess
 
 import pytest
 
@@ -18,6 +19,16 @@ def control_of(bench):
     return text[text.index(".control"):text.index(".endc") + len(".endc")]
 
 
+def echoed(text):
+    """Every 'name = number' line of an ngspice log."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*", line)
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures
+
+
 def waveform(start, events):
     """PWL text of a node that starts at a level and steps at the given times."""
     points, level = [(0.0, start)], start
@@ -27,21 +38,24 @@ def waveform(start, events):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
-def simulate(bench, nodes, stop, folder):
-    """Run the bench's read-out on sources; raise where ngspice or a measure fails."""
-    lines = [f"{bench} read-out on known signals"]
-    lines += [f"V{name} {name} 0 {text}" for name, text in nodes.items()]
-    lines += [f".tran 1n {stop:.6g}", control_of(bench), ".end"]
+def run_readout(bench, netlist, folder):
+    """Run the bench's read-out on a netlist; raise where ngspice or a measure fails."""
+    lines = [f"{bench} read-out on known signals"] + netlist + [control_of(bench), ".end"]
     deck = folder / f"{bench}_known.sp"
     deck.write_text("\n".join(lines) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
-    import subprocess
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     failed = re.findall(r"(?im)^\s*(?:meas\w*\s+)?(\w+)\s*(?:=\s*)?failed", log)
     if done.returncode or failed or re.search(r"(?m)^Error", log):
         raise RuntimeError(f"read-out failed: {failed}\n{log[-1500:]}")
-    return casedeck.read_figures(log)
+    return echoed(log)
+
+
+def simulate(bench, nodes, stop, folder):
+    """Run the bench's read-out on sources that drive the named nodes."""
+    netlist = [f"V{name} {name} 0 {text}" for name, text in nodes.items()]
+    return run_readout(bench, netlist + [f".tran 1n {stop:.6g}"], folder)
 
 
 # ----------------------------------------------------------------------------
@@ -181,6 +195,21 @@ def test_residual_prints_no_value_under_a_flag(tmp_path, flags):
     assert figures["flags"] == flags
 
 
+def test_residual_survives_a_clip_without_ramps(tmp_path):
+    nodes = residual_nodes(2, 0)
+    nodes["ramp"] = "dc 0"
+    figures = simulate("residual", nodes, 10e-6, tmp_path)
+    assert figures["flags"] == 2
+    assert "residual_lsb" not in figures and "residual_analog_lsb" not in figures
+
+
+def test_residual_fails_without_ramps_when_unflagged(tmp_path):
+    nodes = residual_nodes(0, 0)
+    nodes["ramp"] = "dc 0"
+    with pytest.raises(RuntimeError):
+        simulate("residual", nodes, 10e-6, tmp_path)
+
+
 # ----------------------------------------------------------------------------
 # Output decoding of the channel testbench
 # ----------------------------------------------------------------------------
@@ -205,7 +234,6 @@ def test_decoder_reads_twos_complement(tmp_path, droop, energy, flags):
               "print droop energy flags", ".endc", ".end"]
     (tmp_path / "decoder.sp").write_text("\n".join(lines) + "\n")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
-    import subprocess
     done = subprocess.run(["ngspice", "-b", "decoder.sp"], cwd=tmp_path, capture_output=True, text=True)
-    figures = casedeck.read_figures(done.stdout)
+    figures = echoed(done.stdout)
     assert (figures["droop"], figures["energy"], figures["flags"]) == (droop, energy, flags), done.stdout[-1500:]

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_cases.py  Listed bench cases and their deck runner
+# test_cases.py  Listed bench cases and their runner
 # ============================================================================
 
 import pytest
@@ -8,15 +8,12 @@ import casedeck
 
 CASES = sorted((casedeck.ROOT / "tests" / "cases").glob("*.case"))
 
+CASE = {"bench": "residual", "corner": "tt", "droop": "-30m", "expect_flags": "2"}
+
 
 # ----------------------------------------------------------------------------
-# Runner pieces
+# Case files
 # ----------------------------------------------------------------------------
-
-def test_figures_are_read_with_sign_and_exponent():
-    text = "droop = 81\nenergy = -4.86e+04\nflags = 0\nv_first  =  5.99e-01 from= 1\n"
-    assert casedeck.read_figures(text) == {"droop": 81.0, "energy": -48600.0, "flags": 0.0}
-
 
 def test_case_file_is_read(tmp_path):
     path = tmp_path / "one.case"
@@ -32,16 +29,45 @@ def test_garbled_case_file_fails(tmp_path, text):
         casedeck.read_case(path)
 
 
-def test_unknown_parameter_fails(tmp_path):
+def test_case_parameters_become_one_at_each():
+    words = casedeck.command({"bench": "residual", "corner": "ss_cold", "droop": "-30m", "v1": "0.45",
+                              "expect_flags": "2"}, "out")
+    assert words[:6] == ["signoff", "sim", "signoff/gadroop.toml", "residual", "--corner", "ss_cold"]
+    assert [words[index + 1] for index, word in enumerate(words) if word == "--at"] == ["droop=-30m", "v1=0.45"]
+    assert words[words.index("--samples") + 1] == "0"
+
+
+# ----------------------------------------------------------------------------
+# Printed figures
+# ----------------------------------------------------------------------------
+
+def test_figures_are_read_with_sign_and_exponent():
+    text = ("residual tt droop=-30m twindow=4.09e-05: droop_uv=-29740, flags=2, zero_count=7.6437e+01\n"
+            "row offset_residual_long_window, not measured: 1 of 1 runs gave no value\n")
+    assert casedeck.read_figures(text, CASE) == {"droop_uv": -29740.0, "flags": 2.0, "zero_count": 76.437}
+
+
+@pytest.mark.parametrize("text", [
+    "",                                                                        # no line
+    "residual tt droop=-30m: the measure ramp_1 found nothing; see run.log\n",  # voided run
+    "residual tt droop=-30m: flags=2, droop_uv=\n",                          # empty value
+    "residual tt droop=-20m: flags=2\n",                                      # another run
+    "residual tt droop=-30m: flags=2\nresidual tt droop=-30m: flags=0\n",     # two runs
+])
+def test_unreadable_figure_line_fails(text):
     with pytest.raises(ValueError):
-        casedeck.build({"bench": "residual", "corner": "tt", "nosuchparam": "1"}, tmp_path)
+        casedeck.read_figures(text, CASE)
 
 
-def test_corner_goes_after_the_deck_parameters(tmp_path):
-    deck = casedeck.build({"bench": "residual", "corner": "ss_cold", "droop": "-30m"}, tmp_path)
-    text = deck.read_text()
-    assert text.index(".param vdd=3.0 vddd=1.08") > text.index(".param vdd=3.3 vddd=1.2")
-    assert "droop=-30m" in text and "$ROOT" not in text
+def test_unknown_parameter_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        casedeck.run({"bench": "residual", "corner": "tt", "nosuchparam": "1"}, tmp_path)
+
+
+def test_missing_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(RuntimeError):
+        casedeck.run(CASE, tmp_path)
 
 
 # ----------------------------------------------------------------------------
@@ -51,8 +77,8 @@ def test_corner_goes_after_the_deck_parameters(tmp_path):
 @pytest.mark.parametrize("path", CASES, ids=[path.stem for path in CASES])
 def test_listed_case(path, tmp_path):
     case = casedeck.read_case(path)
-    figures, log = casedeck.run(case, tmp_path)
-    assert "flags" in figures, log[-2000:]
-    assert figures["flags"] == float(case["expect_flags"]), log[-2000:]
+    figures, output = casedeck.run(case, tmp_path / "run")
+    assert "flags" in figures, output[-2000:]
+    assert figures["flags"] == float(case["expect_flags"]), output[-2000:]
     if figures["flags"]:
         assert "residual_lsb" not in figures
