@@ -1,76 +1,87 @@
-Gadroop ramp sink: compliance, current and hold leakage
+Gadroop ramp: sink current and compliance at node A of the core
 * ============================================================================
-* ramp.sp  ramp sink current, compliance and hold drift
+* ramp.sp  Ramp sink current over node A, through the core
 * ============================================================================
-
-.include ../spice/gadroop_ramp.spice
 
 .param vdd=3.3 vddd=1.2
+.param v1=0.6
+
+.include ../spice/gadroop_bias.spice
+.include ../spice/gadroop_core.spice
+.include ../spice/gadroop_comp.spice
 
 * ----------------------------------------------------------------------------
-* Supplies
+* Supplies and reference
 * ----------------------------------------------------------------------------
-vdda  vdda 0 {vdd}
-vddd  vddd 0 {vddd}
+Vdda     vdda 0       {vdd}
+Vddd     vddd 0       {vddd}
+Iref     vdda iref    5u
+Rref     vdda iref    1g
 
 * ----------------------------------------------------------------------------
-* Compliance, ramp high
+* Sensed domain
 * ----------------------------------------------------------------------------
-iref1   vdda    iramp1  1u
-rref1   vdda    iramp1  1g
-vramp1  rampin1 0       {vddd}
-rramp1  rampin1 ramp1   1k
-vout    out1    0       0.82
-xsweep  vddd 0 out1 iramp1 ramp1 gadroop_ramp
+Vdomain  dom 0        {v1}
+Rdomain  dom vsense   10
+Cdomain  vsense 0     1n
 
 * ----------------------------------------------------------------------------
-* Hold, ramp low
+* Switch vector
 * ----------------------------------------------------------------------------
-iref2   vdda    iramp2  1u
-rref2   vdda    iramp2  1g
-vramp2  rampin2 0       0
-rramp2  rampin2 ramp2   1k
-xhold   vddd 0 out2 iramp2 ramp2 gadroop_ramp
-xhold1  out2 0 cap_cmim w=36.5u l=36.5u
-xhold2  out2 0 cap_cmim w=36.5u l=36.5u
-xhold3  out2 0 cap_cmim w=36.5u l=36.5u
-xhold4  out2 0 cap_cmim w=36.5u l=36.5u
-.ic v(out2)=0.6
+* Every switch of capacitor A is open and the ramp is on, so the only DC
+* path from node A is the sink. Capacitor B tracks the domain.
+Vtrka    trka_s 0     0
+Vbota    bota_s 0     0
+Vped     ped_s  0     0
+Vramp    ramp_s 0     {vddd}
+Vtrkb    trkb_s 0     {vddd}
+Vbotb    botb_s 0     {vddd}
+Rtrka    trka_s trk_a 1k
+Rbota    bota_s bot_a 1k
+Rped     ped_s  ped   1k
+Rramp    ramp_s ramp  1k
+Rtrkb    trkb_s trk_b 1k
+Rbotb    botb_s bot_b 1k
 
-* The floating hold node spoiled the first DC sweep point (+7 % at ss_cold).
-* A 10 TOhm shunt on every node cures it and adds 0.06 pA at 0.6 V.
+* ----------------------------------------------------------------------------
+* Channel blocks
+* ----------------------------------------------------------------------------
+XBIAS    vdda 0 iref iramp icomp vped gadroop_bias
+XCORE    vddd 0 vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp gadroop_core
+XCOMP    vdda vddd 0 va vb icomp cmp gadroop_comp
+
+* synchroniser input on the comparator
+XMln     cmp_b cmp 0 0       sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.14p ad=0.14p ps=1.52u pd=1.52u
+XMlp     cmp_b cmp vddd vddd sg13_lv_pmos w=0.84u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.36u pd=2.36u
+
+* node A held by the sweep source
+Vforce   va 0         0.82
+
+* The probe reads the current into the core's iramp port (its seventh).
+.probe i(xcore,7)
+
+* Capacitor A's bottom plate has no DC path with its switches open. A
+* 10 TOhm shunt on every node defines it and adds 0.08 pA at 0.82 V.
 .options rshunt=1e13
 
 .control
 set num_threads=1
-save i(vout) v(vdda) v(iramp1) v(out2)
+save i(vforce) i(xcore:iramp)
 
 * ----------------------------------------------------------------------------
-* Sink current over out
+* Sink current over node A
 * ----------------------------------------------------------------------------
-dc vout 0.40 0.82 0.01
-let isink = -i(vout)
+dc Vforce 0.40 0.82 0.01
+let isink = -i(vforce)
 let top = length(isink) - 1
 let i_ref = isink[top]
 let current_error_pct = 100 * vecmax(abs(isink - i_ref)) / i_ref
 let i_sink_na = 1e9 * i_ref
-let i_iramp_na = 1e9 * (1u + (v(vdda)[top] - v(iramp1)[top]) / 1g)
+let iramp_in = i(xcore:iramp)
+let i_iramp_na = 1e9 * iramp_in[top]
 print current_error_pct
 print i_sink_na
 print i_iramp_na
-
-* ----------------------------------------------------------------------------
-* Hold drift, sink steered away
-* ----------------------------------------------------------------------------
-* The hold figures are magnitudes. leak_pa takes the nominal 8 pF, so at the
-* cap_cmim corners it is off by up to 10 percent.
-tran 20n 3u
-let last = length(v(out2)) - 1
-let drift = v(out2)[last] - v(out2)[0]
-let drift_mv = 1e3 * abs(drift)
-let leak_pa = 1e12 * 8p * abs(drift) / 3u
-print drift_mv
-print leak_pa
 .endc
 
 .end

@@ -58,6 +58,19 @@ def simulate(bench, nodes, stop, folder):
     return run_readout(bench, netlist + [f".tran 1n {stop:.6g}"], folder)
 
 
+def port_stub(instance, ports, port, current):
+    """A block whose named port sinks a known current (negative: sources it), with a probe on it."""
+    names = [port if number == ports.index(port) else f"p{number}" for number in range(len(ports))]
+    ground = next(name for name in names if name != port)
+    return [f".subckt {instance}_stub {' '.join(names)}", f"Iport {port} {ground} {current}", f".ends",
+            f"V{instance}_{port} {instance}_{port} 0 0.5",
+            f"{instance} {' '.join(f'{instance}_{port}' if name == port else '0' for name in names)} {instance}_stub",
+            f".probe i({instance},{ports.index(port) + 1})"]
+
+
+CORE_PORTS = ["vddd", "vss", "vsense", "va", "vb", "vped", "iramp", "trk_a", "bot_a", "trk_b", "bot_b", "ped", "ramp"]
+
+
 # ----------------------------------------------------------------------------
 # inl: end-point line through five raw conversions
 # ----------------------------------------------------------------------------
@@ -208,6 +221,43 @@ def test_residual_fails_without_ramps_when_unflagged(tmp_path):
     nodes["ramp"] = "dc 0"
     with pytest.raises(RuntimeError):
         simulate("residual", nodes, 10e-6, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# ramp: sink current over node A
+# ----------------------------------------------------------------------------
+
+def ramp_netlist(sink, iramp=1e-6):
+    # the default reltol lets each sweep point settle 0.2 nA off
+    return (["Vforce va 0 0.82", f"Bsink va 0 I = {sink}", ".options reltol=1e-6"]
+            + port_stub("xcore", CORE_PORTS, "iramp", iramp))
+
+
+@pytest.mark.parametrize("sink, error_pct", [
+    ("200n + 1n * (0.82 - v(va)) / 0.42", 0.5),                                           # worst at 0.40 V
+    ("200n - 2n * exp(-(v(va) - 0.61) * (v(va) - 0.61) / 9e-4) + 0.5n * (0.82 - v(va)) / 0.42", 0.875),  # at 0.61 V
+])
+def test_ramp_takes_the_largest_change_from_the_top(tmp_path, sink, error_pct):
+    figures = run_readout("ramp", ramp_netlist(sink), tmp_path)
+    assert figures["current_error_pct"] == pytest.approx(error_pct, abs=0.005)
+    assert figures["i_sink_na"] == pytest.approx(200.0, abs=0.01)
+    assert figures["i_iramp_na"] == pytest.approx(1000.0, abs=0.01)
+
+
+def test_ramp_reads_the_currents_with_their_sign(tmp_path):
+    figures = run_readout("ramp", ramp_netlist("400n", iramp=0.5e-6), tmp_path)
+    assert figures["current_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["i_sink_na"] == pytest.approx(400.0, abs=0.01)
+    assert figures["i_iramp_na"] == pytest.approx(500.0, abs=0.01)
+
+
+@pytest.mark.parametrize("drop", ["Vforce", ".probe"])
+def test_ramp_fails_without_an_input(tmp_path, drop):
+    netlist = [line for line in ramp_netlist("200n") if not line.startswith(drop)]
+    if drop == "Vforce":
+        netlist.append("Vother va 0 0.82")
+    with pytest.raises(RuntimeError):
+        run_readout("ramp", netlist, tmp_path)
 
 
 # ----------------------------------------------------------------------------
