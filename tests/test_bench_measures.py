@@ -69,6 +69,7 @@ def port_stub(instance, ports, port, current):
 
 
 CORE_PORTS = ["vddd", "vss", "vsense", "va", "vb", "vped", "iramp", "trk_a", "bot_a", "trk_b", "bot_b", "ped", "ramp"]
+COMP_PORTS = ["vdda", "vddd", "vss", "inp", "inn", "icomp", "out"]
 
 
 # ----------------------------------------------------------------------------
@@ -258,6 +259,39 @@ def test_ramp_fails_without_an_input(tmp_path, drop):
         netlist.append("Vother va 0 0.82")
     with pytest.raises(RuntimeError):
         run_readout("ramp", netlist, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# bias: outputs over the last microsecond
+# ----------------------------------------------------------------------------
+
+def bias_netlist(iramp=1e-6, icomp=5e-6, load_ohm=206.25e3):
+    # vped settles at 16.2 mV only after 0.5 us, so a mean taken too early reads low
+    return (["Vvped vped 0 pwl(0 0 0.5u 0 0.6u 16.2m)", "Vbias vdda_bias 0 3.3", f"Rbias vdda_bias 0 {load_ohm}",
+             ".tran 10n 2u"]
+            + port_stub("xcore", CORE_PORTS, "iramp", iramp)
+            + port_stub("xcomp", COMP_PORTS, "icomp", -icomp))
+
+
+def test_bias_reads_each_output(tmp_path):
+    figures = run_readout("bias", bias_netlist(), tmp_path)
+    assert figures["iramp_na"] == pytest.approx(1000.0, abs=0.01)
+    assert figures["icomp_ua"] == pytest.approx(5.0, abs=1e-4)
+    assert figures["vped_mv"] == pytest.approx(16.2, abs=0.01)
+    assert figures["idda_ua"] == pytest.approx(16.0, abs=1e-3)
+
+
+def test_bias_keeps_the_outputs_apart(tmp_path):
+    figures = run_readout("bias", bias_netlist(iramp=2e-6, icomp=2.5e-6, load_ohm=412.5e3), tmp_path)
+    assert figures["iramp_na"] == pytest.approx(2000.0, abs=0.01)
+    assert figures["icomp_ua"] == pytest.approx(2.5, abs=1e-4)
+    assert figures["idda_ua"] == pytest.approx(8.0, abs=1e-3)
+
+
+def test_bias_fails_without_the_comparator_port(tmp_path):
+    netlist = [line for line in bias_netlist() if not line.startswith(".probe i(xcomp")]
+    with pytest.raises(RuntimeError):
+        run_readout("bias", netlist, tmp_path)
 
 
 # ----------------------------------------------------------------------------
