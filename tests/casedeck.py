@@ -49,6 +49,8 @@ def read_figures(text, case):
     if len(lines) != 1:
         raise ValueError(f"expected one line for '{head}', found {len(lines)}")
     conditions, _, listing = lines[0].partition(": ")
+    # a long listing ends in "and N more", which signoff leaves out
+    listing = re.sub(r" and \d+ more$", "", listing.rstrip())
     for key, value in parameters(case).items():
         if f" {key}={value}" not in f" {conditions} ":
             raise ValueError(f"run '{conditions}' does not carry {key}={value}")

@@ -47,6 +47,11 @@ def test_figures_are_read_with_sign_and_exponent():
     assert casedeck.read_figures(text, CASE) == {"droop_uv": -29740.0, "flags": 2.0, "zero_count": 76.437}
 
 
+def test_shortened_figure_line_is_read():
+    text = "residual tt droop=-30m: droop_uv=-29740, flags=2 and 3 more\n"
+    assert casedeck.read_figures(text, CASE) == {"droop_uv": -29740.0, "flags": 2.0}
+
+
 @pytest.mark.parametrize("text", [
     "",                                                                        # no line
     "residual tt droop=-30m: the measure ramp_1 found nothing; see run.log\n",  # voided run
