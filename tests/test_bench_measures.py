@@ -184,6 +184,49 @@ def test_order_step_and_void(tmp_path, readings, flags, step):
 
 
 # ----------------------------------------------------------------------------
+# offset_reading: worst shift of either offset sign, void under a flag
+# ----------------------------------------------------------------------------
+
+def offset_counts(positive, negative, measure=150.0, zero=70.0):
+    """Six conversion counts whose readings move by the given measure and zero shifts."""
+    return [measure, zero, measure + positive[0], zero + positive[1], measure + negative[0], zero + negative[1]]
+
+
+@pytest.mark.parametrize("positive, negative, readings, worst_lsb, worst_counts", [
+    ((0.3, -0.1), (-0.2, 0.1), (80, 81, 78), 0.4, -2),     # unrounded worst with the positive offset
+    ((0.1, 0.3), (-0.5, 0.1), (80, 82, 79), -0.6, 2),      # unrounded worst with the negative offset
+])
+def test_offset_reading_takes_the_worst_sign(tmp_path, positive, negative, readings, worst_lsb, worst_counts):
+    nodes = psrr_nodes(offset_counts(positive, negative), readings=readings)
+    figures = simulate("offset_reading", nodes, 30e-6, tmp_path)
+    assert figures["shift_positive_lsb"] == pytest.approx(positive[0] - positive[1], abs=0.01)
+    assert figures["shift_negative_lsb"] == pytest.approx(negative[0] - negative[1], abs=0.01)
+    assert figures["shift_lsb"] == pytest.approx(worst_lsb, abs=0.01)
+    assert figures["shift_positive_counts"] == readings[1] - readings[0]
+    assert figures["shift_negative_counts"] == readings[2] - readings[0]
+    assert figures["shift_counts"] == worst_counts
+    assert figures["zero_positive"] == pytest.approx(70.0 + positive[1], abs=0.01)
+    assert figures["droop_mv"] == pytest.approx(20.0, abs=0.01)
+
+
+@pytest.mark.parametrize("flags", [(2, 0, 0), (0, 1, 0), (0, 0, 4)])
+def test_offset_reading_is_void_under_a_flag(tmp_path, flags):
+    nodes = psrr_nodes(offset_counts((0, 0), (0, 0)), flags=flags)
+    nodes["ramp"] = waveform(0.0, [(1.0e-6, 1.2), (4.0e-6, 0.0)])
+    figures = simulate("offset_reading", nodes, 30e-6, tmp_path)
+    assert "shift_lsb" not in figures and "shift_counts" not in figures
+    assert figures["flags_any"] == sum(flags)
+
+
+def test_offset_reading_fails_without_the_last_ramp(tmp_path):
+    nodes = psrr_nodes(offset_counts((0, 0), (0, 0)))
+    nodes["ramp"] = waveform(0.0, [(1.0e-6 + k * 5.15e-6, 1.2) for k in range(5)]
+                             + [(4.0e-6 + k * 5.15e-6, 0.0) for k in range(5)])
+    with pytest.raises(RuntimeError):
+        simulate("offset_reading", nodes, 30e-6, tmp_path)
+
+
+# ----------------------------------------------------------------------------
 # residual: no value when a flag voids the reading
 # ----------------------------------------------------------------------------
 
@@ -295,11 +338,11 @@ def test_bias_fails_without_the_comparator_port(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Output decoding of the channel testbench
+# Output decoding of the channel harness
 # ----------------------------------------------------------------------------
 
 def decoder_lines():
-    text = (casedeck.ROOT / "benches" / "lib" / "channel_tb.inc").read_text().replace("\n+", " ")
+    text = (casedeck.ROOT / "benches" / "lib" / "channel_harness.inc").read_text().replace("\n+", " ")
     return [line for line in text.splitlines() if re.match(r"B(droop|energy|flags)\b", line)]
 
 
