@@ -30,7 +30,7 @@ this project that covers it.
      - The sink is never switched off. Its current is steered to a dump
        node near 0.5 V, which holds the steering device on node A at about
        -0.5 V.
-     - ``ramp`` bench (drift_mv, leak_pa); row offset_residual at ff_hot
+     - rows offset_residual and offset_residual_long_window at ff_hot
    * - 2
      - After re-tracking the comparator rests at balance and may still be
        low when a short pedestal state ends, so the zero ramp clips.
@@ -117,8 +117,8 @@ this project that covers it.
      - serious
      - The pedestal state lasts exactly 64 cycles in both conversions and
        checks the comparator at its end.
-     - logic tests ``vectors`` and ``slow_comparator``; a reading with a
-       9 mV offset is still to be built (pending)
+     - logic tests ``vectors`` and ``slow_comparator``; row offset_reading
+       (project row, 9 mV of either sign, every corner)
    * - 13
      - With a 25 MHz ripple and whole-cycle states, the bench puts both
        crossings at one pair of ripple phases, where subtraction may
@@ -138,4 +138,4 @@ this project that covers it.
        The leakage must come down to about 5 pA, or the window time-out
        must be shortened (pending).
      - row offset_residual_long_window (project row, ff_hot, 40.9 us
-       window); ``ramp`` bench drift figure
+       window)

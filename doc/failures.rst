@@ -128,3 +128,12 @@ fallback. Reset opens every switch, so the hold nodes and bottom plates had
 no DC path at the operating point. The channel testbench now starts them
 from an .ic at the end of tracking (V1 on both hold nodes, 0 V on both
 plates), and every run converges at the first gmin step.
+
+5.3 Clipped residual run gave no flags under signoff
+----------------------------------------------------
+
+The listed residual case lets the domain rise by 30 mV, so the measurement
+conversion clips. A clipped conversion has no ramp, the crossing measures of
+the residual bench found nothing, and `signoff sim` voided the whole run
+before its flags were read. The bench now measures the crossings only when
+no flag is set, and prints the flags in every case.
