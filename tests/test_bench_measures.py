@@ -5,6 +5,7 @@
 # that give its nodes known edges and levels.
 
 import re
+import subprocess
 
 import pytest
 
@@ -18,6 +19,16 @@ def control_of(bench):
     return text[text.index(".control"):text.index(".endc") + len(".endc")]
 
 
+def echoed(text):
+    """Every 'name = number' line of an ngspice log."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*", line)
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures
+
+
 def waveform(start, events):
     """PWL text of a node that starts at a level and steps at the given times."""
     points, level = [(0.0, start)], start
@@ -27,21 +38,38 @@ def waveform(start, events):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
-def simulate(bench, nodes, stop, folder):
-    """Run the bench's read-out on sources; raise where ngspice or a measure fails."""
-    lines = [f"{bench} read-out on known signals"]
-    lines += [f"V{name} {name} 0 {text}" for name, text in nodes.items()]
-    lines += [f".tran 1n {stop:.6g}", control_of(bench), ".end"]
+def run_readout(bench, netlist, folder):
+    """Run the bench's read-out on a netlist; raise where ngspice or a measure fails."""
+    lines = [f"{bench} read-out on known signals"] + netlist + [control_of(bench), ".end"]
     deck = folder / f"{bench}_known.sp"
     deck.write_text("\n".join(lines) + "\n")
     (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
-    import subprocess
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     failed = re.findall(r"(?im)^\s*(?:meas\w*\s+)?(\w+)\s*(?:=\s*)?failed", log)
     if done.returncode or failed or re.search(r"(?m)^Error", log):
         raise RuntimeError(f"read-out failed: {failed}\n{log[-1500:]}")
-    return casedeck.read_figures(log)
+    return echoed(log)
+
+
+def simulate(bench, nodes, stop, folder):
+    """Run the bench's read-out on sources that drive the named nodes."""
+    netlist = [f"V{name} {name} 0 {text}" for name, text in nodes.items()]
+    return run_readout(bench, netlist + [f".tran 1n {stop:.6g}"], folder)
+
+
+def port_stub(instance, ports, port, current):
+    """A block whose named port sinks a known current (negative: sources it), with a probe on it."""
+    names = [port if number == ports.index(port) else f"p{number}" for number in range(len(ports))]
+    ground = next(name for name in names if name != port)
+    return [f".subckt {instance}_stub {' '.join(names)}", f"Iport {port} {ground} {current}", f".ends",
+            f"V{instance}_{port} {instance}_{port} 0 0.5",
+            f"{instance} {' '.join(f'{instance}_{port}' if name == port else '0' for name in names)} {instance}_stub",
+            f".probe i({instance},{ports.index(port) + 1})"]
+
+
+CORE_PORTS = ["vddd", "vss", "vsense", "va", "vb", "vped", "iramp", "trk_a", "bot_a", "trk_b", "bot_b", "ped", "ramp"]
+COMP_PORTS = ["vdda", "vddd", "vss", "inp", "inn", "icomp", "out"]
 
 
 # ----------------------------------------------------------------------------
@@ -156,6 +184,49 @@ def test_order_step_and_void(tmp_path, readings, flags, step):
 
 
 # ----------------------------------------------------------------------------
+# offset_reading: worst shift of either offset sign, void under a flag
+# ----------------------------------------------------------------------------
+
+def offset_counts(positive, negative, measure=150.0, zero=70.0):
+    """Six conversion counts whose readings move by the given measure and zero shifts."""
+    return [measure, zero, measure + positive[0], zero + positive[1], measure + negative[0], zero + negative[1]]
+
+
+@pytest.mark.parametrize("positive, negative, readings, worst_lsb, worst_counts", [
+    ((0.3, -0.1), (-0.2, 0.1), (80, 81, 78), 0.4, -2),     # unrounded worst with the positive offset
+    ((0.1, 0.3), (-0.5, 0.1), (80, 82, 79), -0.6, 2),      # unrounded worst with the negative offset
+])
+def test_offset_reading_takes_the_worst_sign(tmp_path, positive, negative, readings, worst_lsb, worst_counts):
+    nodes = psrr_nodes(offset_counts(positive, negative), readings=readings)
+    figures = simulate("offset_reading", nodes, 30e-6, tmp_path)
+    assert figures["shift_positive_lsb"] == pytest.approx(positive[0] - positive[1], abs=0.01)
+    assert figures["shift_negative_lsb"] == pytest.approx(negative[0] - negative[1], abs=0.01)
+    assert figures["shift_lsb"] == pytest.approx(worst_lsb, abs=0.01)
+    assert figures["shift_positive_counts"] == readings[1] - readings[0]
+    assert figures["shift_negative_counts"] == readings[2] - readings[0]
+    assert figures["shift_counts"] == worst_counts
+    assert figures["zero_positive"] == pytest.approx(70.0 + positive[1], abs=0.01)
+    assert figures["droop_mv"] == pytest.approx(20.0, abs=0.01)
+
+
+@pytest.mark.parametrize("flags", [(2, 0, 0), (0, 1, 0), (0, 0, 4)])
+def test_offset_reading_is_void_under_a_flag(tmp_path, flags):
+    nodes = psrr_nodes(offset_counts((0, 0), (0, 0)), flags=flags)
+    nodes["ramp"] = waveform(0.0, [(1.0e-6, 1.2), (4.0e-6, 0.0)])
+    figures = simulate("offset_reading", nodes, 30e-6, tmp_path)
+    assert "shift_lsb" not in figures and "shift_counts" not in figures
+    assert figures["flags_any"] == sum(flags)
+
+
+def test_offset_reading_fails_without_the_last_ramp(tmp_path):
+    nodes = psrr_nodes(offset_counts((0, 0), (0, 0)))
+    nodes["ramp"] = waveform(0.0, [(1.0e-6 + k * 5.15e-6, 1.2) for k in range(5)]
+                             + [(4.0e-6 + k * 5.15e-6, 0.0) for k in range(5)])
+    with pytest.raises(RuntimeError):
+        simulate("offset_reading", nodes, 30e-6, tmp_path)
+
+
+# ----------------------------------------------------------------------------
 # residual: no value when a flag voids the reading
 # ----------------------------------------------------------------------------
 
@@ -181,12 +252,97 @@ def test_residual_prints_no_value_under_a_flag(tmp_path, flags):
     assert figures["flags"] == flags
 
 
+def test_residual_survives_a_clip_without_ramps(tmp_path):
+    nodes = residual_nodes(2, 0)
+    nodes["ramp"] = "dc 0"
+    figures = simulate("residual", nodes, 10e-6, tmp_path)
+    assert figures["flags"] == 2
+    assert "residual_lsb" not in figures and "residual_analog_lsb" not in figures
+
+
+def test_residual_fails_without_ramps_when_unflagged(tmp_path):
+    nodes = residual_nodes(0, 0)
+    nodes["ramp"] = "dc 0"
+    with pytest.raises(RuntimeError):
+        simulate("residual", nodes, 10e-6, tmp_path)
+
+
 # ----------------------------------------------------------------------------
-# Output decoding of the channel testbench
+# ramp: sink current over node A
+# ----------------------------------------------------------------------------
+
+def ramp_netlist(sink, iramp=1e-6):
+    # the default reltol lets each sweep point settle 0.2 nA off
+    return (["Vforce va 0 0.82", f"Bsink va 0 I = {sink}", ".options reltol=1e-6"]
+            + port_stub("xcore", CORE_PORTS, "iramp", iramp))
+
+
+@pytest.mark.parametrize("sink, error_pct", [
+    ("200n + 1n * (0.82 - v(va)) / 0.42", 0.5),                                           # worst at 0.40 V
+    ("200n - 2n * exp(-(v(va) - 0.61) * (v(va) - 0.61) / 9e-4) + 0.5n * (0.82 - v(va)) / 0.42", 0.875),  # at 0.61 V
+])
+def test_ramp_takes_the_largest_change_from_the_top(tmp_path, sink, error_pct):
+    figures = run_readout("ramp", ramp_netlist(sink), tmp_path)
+    assert figures["current_error_pct"] == pytest.approx(error_pct, abs=0.005)
+    assert figures["i_sink_na"] == pytest.approx(200.0, abs=0.01)
+    assert figures["i_iramp_na"] == pytest.approx(1000.0, abs=0.01)
+
+
+def test_ramp_reads_the_currents_with_their_sign(tmp_path):
+    figures = run_readout("ramp", ramp_netlist("400n", iramp=0.5e-6), tmp_path)
+    assert figures["current_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["i_sink_na"] == pytest.approx(400.0, abs=0.01)
+    assert figures["i_iramp_na"] == pytest.approx(500.0, abs=0.01)
+
+
+@pytest.mark.parametrize("drop", ["Vforce", ".probe"])
+def test_ramp_fails_without_an_input(tmp_path, drop):
+    netlist = [line for line in ramp_netlist("200n") if not line.startswith(drop)]
+    if drop == "Vforce":
+        netlist.append("Vother va 0 0.82")
+    with pytest.raises(RuntimeError):
+        run_readout("ramp", netlist, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# bias: outputs over the last microsecond
+# ----------------------------------------------------------------------------
+
+def bias_netlist(iramp=1e-6, icomp=5e-6, load_ohm=206.25e3):
+    # vped settles at 16.2 mV only after 0.5 us, so a mean taken too early reads low
+    return (["Vvped vped 0 pwl(0 0 0.5u 0 0.6u 16.2m)", "Vbias vdda_bias 0 3.3", f"Rbias vdda_bias 0 {load_ohm}",
+             ".tran 10n 2u"]
+            + port_stub("xcore", CORE_PORTS, "iramp", iramp)
+            + port_stub("xcomp", COMP_PORTS, "icomp", -icomp))
+
+
+def test_bias_reads_each_output(tmp_path):
+    figures = run_readout("bias", bias_netlist(), tmp_path)
+    assert figures["iramp_na"] == pytest.approx(1000.0, abs=0.01)
+    assert figures["icomp_ua"] == pytest.approx(5.0, abs=1e-4)
+    assert figures["vped_mv"] == pytest.approx(16.2, abs=0.01)
+    assert figures["idda_ua"] == pytest.approx(16.0, abs=1e-3)
+
+
+def test_bias_keeps_the_outputs_apart(tmp_path):
+    figures = run_readout("bias", bias_netlist(iramp=2e-6, icomp=2.5e-6, load_ohm=412.5e3), tmp_path)
+    assert figures["iramp_na"] == pytest.approx(2000.0, abs=0.01)
+    assert figures["icomp_ua"] == pytest.approx(2.5, abs=1e-4)
+    assert figures["idda_ua"] == pytest.approx(8.0, abs=1e-3)
+
+
+def test_bias_fails_without_the_comparator_port(tmp_path):
+    netlist = [line for line in bias_netlist() if not line.startswith(".probe i(xcomp")]
+    with pytest.raises(RuntimeError):
+        run_readout("bias", netlist, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Output decoding of the channel harness
 # ----------------------------------------------------------------------------
 
 def decoder_lines():
-    text = (casedeck.ROOT / "benches" / "lib" / "channel_tb.inc").read_text().replace("\n+", " ")
+    text = (casedeck.ROOT / "benches" / "lib" / "channel_harness.inc").read_text().replace("\n+", " ")
     return [line for line in text.splitlines() if re.match(r"B(droop|energy|flags)\b", line)]
 
 
@@ -205,9 +361,8 @@ def test_decoder_reads_twos_complement(tmp_path, droop, energy, flags):
               "print droop energy flags", ".endc", ".end"]
     (tmp_path / "decoder.sp").write_text("\n".join(lines) + "\n")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
-    import subprocess
     done = subprocess.run(["ngspice", "-b", "decoder.sp"], cwd=tmp_path, capture_output=True, text=True)
-    figures = casedeck.read_figures(done.stdout)
+    figures = echoed(done.stdout)
     assert (figures["droop"], figures["energy"], figures["flags"]) == (droop, energy, flags), done.stdout[-1500:]
 
 
