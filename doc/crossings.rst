@@ -12,8 +12,8 @@ with best-case passives, hot and on the high rails (ff_hot). The
 specification's ranges also allow the other combinations, so each block's
 shortest bench is run once at the crossings below. They are kept in a
 configuration of their own outside ``signoff/``, so CI never runs them.
-Every figure in this document comes from the schematic, since the core is
-not drawn yet.
+Every figure in this document comes from the extracted core (capacitance
+only) with the bias block and the comparator as schematics.
 
 1 Conditions
 ============
@@ -106,9 +106,10 @@ limits where one applies.
 3 Results
 =========
 
-The figures below come from one run of ``make crossings`` on commit
-3ff8acd. Each cell gives the worst value, and for the hold bench the two
-ends of its range over V1 and droop.
+The figures below come from one run of ``make crossings`` on the revision
+that first drew the core, with the extracted core. Each cell gives the worst
+value, or the two ends of the range over V1 (0.45 and 0.8 V) and, for the
+hold bench, droop (0 and 36 mV).
 
 .. list-table::
    :header-rows: 1
@@ -124,68 +125,90 @@ ends of its range over V1 and droop.
      - -0.95
      - -0.05
      - -1.35
-   * - pedestal on node A, 16.2 mV tap (mV)
-     - 16.06 to 16.34
-     - 16.03 to 16.50
-     - 16.05 to 16.39
-     - 15.94 to 16.36
+   * - pedestal on node A, 16.2 mV source (mV)
+     - 15.98 to 16.24
+     - 15.93 to 16.37
+     - 15.95 to 16.27
+     - 15.86 to 16.25
+   * - pedestal on node A, rppd tap (mV)
+     - 17.46 to 17.72
+     - 14.58 to 15.01
+     - 14.40 to 14.73
+     - 17.59 to 17.99
+   * - vped of the bias block (mV)
+     - 17.70
+     - 14.87
+     - 14.62
+     - 18.01
+   * - iramp of the bias block (nA)
+     - 1000.9
+     - 1004.3
+     - 1001.5
+     - 1002.6
+   * - icomp of the bias block (uA)
+     - 5.004
+     - 5.015
+     - 5.006
+     - 5.010
+   * - vdda current of the bias block (uA)
+     - 16.02
+     - 16.07
+     - 16.03
+     - 16.05
    * - sink current at 0.82 V (nA)
-     - 200.3
-     - 203.0
-     - 200.3
-     - 204.2
+     - 199.9
+     - 202.9
+     - 200.1
+     - 203.5
    * - sink current change, 0.82 to 0.40 V (%)
      - 0.16
-     - 0.66
+     - 0.59
      - 0.16
-     - 0.86
+     - 0.76
+   * - gain of node A (counts/mV)
+     - 4.474 to 4.487
+     - 3.635 to 3.666
+     - 3.673 to 3.685
+     - 4.413 to 4.451
    * - tracking gate R_on, highest (kOhm)
      - 9.08 at 0.65 V
      - 5.15 at 0.80 V
      - 9.08 at 0.65 V
      - 2.52 at 0.80 V
    * - leakage into node A (pA)
-     - -0.07 to 0.06
-     - -4.59 to 2.03
-     - -0.07 to 0.07
-     - -2.37 to 3.55
+     - -0.07 to 0.03
+     - -3.58 to 1.21
+     - -0.06 to 0.05
+     - -1.91 to 2.22
    * - drift over 4095 cycles (LSB)
-     - -0.0015 to 0.0011
-     - -0.092 to 0.041
-     - -0.0014 to 0.0014
-     - -0.048 to 0.071
+     - -0.0014 to 0.0007
+     - -0.072 to 0.024
+     - -0.0011 to 0.0009
+     - -0.038 to 0.045
 
 Every block works at every crossing, and every figure meets the limit in
-section 2. The largest drift is -0.092 LSB at fast_hot_low with V1 at
-0.8 V and a 36 mV droop. At the slow crossings the leakage is below the
-resolution of the transient (about 0.05 pA), and the figures there only
-show that it is small. The offset comes from the nominal comparator. Its
-spread under mismatch (within 14 mV, sigma about 2 mV) is judged by the
-locked row offset_raw at the locked corners only. The pedestal on node A
-stays at least 14.5 mV clear of the nominal offset at every crossing, but
-no mismatch run was made here.
+section 2. The gain spans 3.64 to 4.49 counts/mV against 3.2 to 4.8. The
+lowest pedestal from the rppd tap is 14.4 mV (ss_bcs_cold, V1 = 0.45 V),
+where the tap runs 10 uA of an ideal source into a low resistor corner.
+The hold bench feeds a fixed 16.2 mV instead, so its pedestal shows only
+the charge that the switches leave. The largest drift is -0.072 LSB at
+fast_hot_low with V1 at 0.8 V and a 36 mV droop. At the slow crossings the
+leakage is below the resolution of the transient (about 0.05 pA), and the
+figures there only show that it is small. The offset comes from the
+nominal comparator. Its spread under mismatch (within 14 mV, sigma about
+2 mV) is judged by the locked row offset_raw at the locked corners only, so
+the pedestal stays at least 13 mV clear of the nominal offset at every
+crossing, but no mismatch run was made here.
 
-4 Not yet run
-=============
-
-The bias bench (benches/bias.sp) and the core bench (benches/core.sp) are
-not part of this revision, so ``make crossings`` names them as not run and
-ends with an error. The tap's own spread at the crossings (14.3 to 17.6 mV
-is the plan's range over the locked corners) and the gain of node A were
-not simulated here. The gain can only be estimated from the sink current,
-the cap_cmim corners (plus or minus 10 %) and 0.15 pF of parasitics: about
-3.67 counts/mV at ss_bcs_cold and 4.38 counts/mV at ff_wcs_hot, against
-3.2 to 4.8. That is an estimate, not a run. The target runs both benches
-once their decks exist.
-
-5 Command
+4 Command
 =========
 
 The crossings are run from the project's root with::
 
     make crossings
 
-It calls ``signoff sim crossings/gadroop_crossings.toml BENCH -j 2`` for
-each bench whose deck exists and ``python3 -m sizing.ron --corners-of
-crossings/gadroop_crossings.toml`` for the tracking gate, and leaves the
-logs in ``build/crossings/``. The run above took 44 s of wall time.
+It builds the logic and the core's layout, calls ``signoff sim
+crossings/gadroop_crossings.toml BENCH -j 2`` for each bench and ``python3
+-m sizing.ron --corners-of crossings/gadroop_crossings.toml`` for the
+tracking gate, and leaves the logs in ``build/crossings/``. The run above
+took 84 s of wall time.

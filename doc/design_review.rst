@@ -30,7 +30,8 @@ this project that covers it.
      - The sink is never switched off. Its current is steered to a dump
        node near 0.5 V, which holds the steering device on node A at about
        -0.5 V.
-     - rows offset_residual and offset_residual_long_window at ff_hot
+     - rows offset_residual and offset_residual_long_window at ff_hot;
+       ``hold`` bench and row hold_drift_long_window at every corner
    * - 2
      - After re-tracking the comparator rests at balance and may still be
        low when a short pedestal state ends, so the zero ramp clips.
@@ -140,3 +141,90 @@ this project that covers it.
        0.45 and 0.8 V, with and without a 36 mV droop); rows
        offset_residual_long_window and offset_residual_long_window_analog
        (ff_hot, 40.9 us window)
+
+2 Review of the first cut
+=========================
+
+The first cut of the channel met every transistor row on the schematic.
+It was then read again with its benches, and the cases below were found.
+Cases 14 and 12 above belong to the same reading. The table has the same
+columns as the first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 15
+     - The comparator offset bench loaded the kit's typical sections by an
+       absolute path. signoff drops them, but the deck run alone was always
+       typical.
+     - minor
+     - The model lines are gone, and the corner comes from signoff as in
+       every other deck.
+     - row offset_raw at every corner
+   * - 16
+     - The listed-case runner built its own corner headers, a second copy
+       of what ``signoff sim`` does.
+     - minor
+     - Each listed case runs through ``signoff sim`` with its parameters
+       given as ``--at``, and the runner reads the printed figures.
+     - ``tests/test_cases.py``, the listed case residual_clipped
+   * - 17
+     - The ramp bench instantiated the sink block, which is not a listed
+       cell, so ramp_sink would have judged the schematic sink after the
+       core was drawn.
+     - serious
+     - The sink is measured through gadroop_core at node A, with A's
+       tracking gate, bottom-plate and pedestal switches open, and iramp
+       from the bias block.
+     - row ramp_sink on the extracted core
+   * - 18
+     - The bias block had no bench of its own, so its outputs were seen
+       only through the channel rows.
+     - moderate
+     - The ``bias`` bench prints iramp, icomp, vped and the vdda current
+       with each output loaded by its next stage.
+     - ``bias`` bench at the three corners and at the crossings
+   * - 19
+     - The corners move every parameter together, so a block that fails
+       only with fast devices on the low rails, or with slow devices and
+       low-value passives, is never simulated.
+     - moderate
+     - Each block's shortest bench runs once at four crossings outside CI
+       (``make crossings``), and the table is kept in the crossings
+       document.
+     - ``make crossings`` (doc/crossings.rst)
+   * - 20
+     - Node A carries the wiring and junctions of the drawn core, which the
+       gain budget limits to 0.15 pF. Unequal plate wiring of A and B would
+       leave unequal switch charge in the two conversions.
+     - serious
+     - The eight units sit in one common-centroid array (BAAB over ABBA)
+       and B's plate wiring is A's turned by 180 degrees. The extraction
+       gives about 70 fF on va and 64 fF on vb.
+     - pex of gadroop_core; row core_gain and every channel row on the
+       extracted core. LVS checks connectivity only, so the centroid
+       pattern itself rests on the layout script's placement table and is
+       checked by no test.
+   * - 21
+     - The channel testbench set the bottom plates by their schematic
+       names, which the extracted core does not have, so every channel run
+       failed on the extracted core.
+     - serious
+     - The plates are no longer named. A 10 TOhm shunt on every node gives
+       them their 0 V at the operating point.
+     - every channel row on the extracted core
+   * - 22
+     - A clipped measurement has no ramp, so the residual bench's crossing
+       measures found nothing and the whole run was voided before its flags
+       were read.
+     - moderate
+     - The crossings are measured only when no flag is set, and the flags
+       are printed in every case.
+     - listed case residual_clipped
+

@@ -140,6 +140,17 @@ the residual bench found nothing, and `signoff sim` voided the whole run
 before its flags were read. The bench now measures the crossings only when
 no flag is set, and prints the flags in every case.
 
+5.4 Extracted core without its plate nodes
+------------------------------------------
+
+With the extracted core in place, the first run of the function bench at tt
+stopped on "IC on non-existent node" for the two bottom plates. The
+channel testbench set them by their schematic names (xa.plate), and the
+extracted netlist is flat with other names. The plates are no longer named.
+A 10 TOhm shunt on every node (`.options rshunt=1e13`) holds them at 0 V at
+the operating point and adds 0.06 pA at 0.6 V, and the run reached its
+operating point by gmin stepping.
+
 6 Sampler
 =========
 

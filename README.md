@@ -25,49 +25,59 @@ is proportional to V1 (V1 - V2).
 
 ## 1 Results
 
-The table gives every row of the specification with its figure at the
-typical corner and its worst figure over the three corners (tt; ss, -40 C,
-vdda 3.0 V, vddd 1.08 V; ff, 85 C, vdda 3.6 V, vddd 1.32 V). The channel is
-simulated as transistors with junction areas and estimated wire loads, and
-the logic runs in Icarus inside ngspice.
+The table gives every row of the specification and of the project with its
+figure at the typical corner and its worst figure over the three corners
+(tt; ss, -40 C, vdda 3.0 V, vddd 1.08 V; ff, 85 C, vdda 3.6 V, vddd
+1.32 V). The core (hold capacitors, switches and ramp sink) is simulated as
+its extracted layout, with capacitance only. The bias block and the
+comparator are schematics with junction areas and estimated wire loads,
+and the logic runs in Icarus inside ngspice. signoff marks these rows "met
+on the schematic", because two of the three cells are not drawn.
 
 | row | limit | figure at tt | worst over corners | status |
 |---|---|---|---|---|
-| inl (end-point INL, V1 0.45 and 0.8 V) | at most 2 LSB | 0.007 LSB | 0.016 LSB (ff_hot, 0.45 V) | met on the schematic |
-| gain | 3.2 to 4.8 counts/mV | 4.04 to 4.06 | 3.59 (ff_hot) to 4.48 (ss_cold) | met on the schematic |
-| offset_raw (30 samples) | within 14 mV | -4.9 to 1.9 mV | -5.6 mV (ff_hot) | met on the schematic |
-| offset_residual (30 samples) | within 1 LSB | 0 to 1 LSB (0.06 to 0.07 unrounded) | 1 LSB (0.12 unrounded, ff_hot) | met on the schematic |
-| psrr (25 MHz, two ripple phases) | within 1 LSB | -0.039 LSB | -0.051 LSB (ff_hot) | met on the schematic |
-| supply (vdda current while converting) | at most 120 uA | 36.0 uA | tt only | met on the schematic |
-| order (20 mV less 18 mV) | at least 5 counts | 8 counts | 7 counts (ff_hot) | met on the schematic |
-| ramp_sink (0.82 to 0.40 V) | at most 1 % | ss_cold only | 0.16 % (ss_cold) | met on the schematic |
-| function_tt | 43200 to 52800 | 48000 | tt only | met on the schematic |
-| function | 38400 to 57600 | 48000 | 42600 (ff_hot) | met on the schematic |
+| inl (end-point INL, V1 0.45 and 0.8 V) | at most 2 LSB | 0.026 LSB | 0.026 LSB (tt, 0.8 V) | met, extracted core |
+| gain | 3.2 to 4.8 counts/mV | 4.06 to 4.09 | 3.62 (ff_hot) to 4.50 (ss_cold) | met, extracted core |
+| offset_raw (30 samples) | within 14 mV | -4.9 to 1.9 mV | -5.6 mV (ff_hot) | met, comparator schematic |
+| offset_residual (30 samples) | within 1 LSB | -1 to 0 LSB (-0.088 to -0.070 unrounded) | -1 LSB (tt, sample 4) | met, extracted core |
+| psrr (25 MHz, two ripple phases) | within 1 LSB | 0.027 LSB | 0.062 LSB (ss_cold) | met, extracted core |
+| supply (vdda current while converting) | at most 120 uA | 36.0 uA | tt only | met, extracted core |
+| order (20 mV less 18 mV) | at least 5 counts | 8 counts | 7 counts (ff_hot) | met, extracted core |
+| ramp_sink (0.82 to 0.40 V, through the core) | at most 1 % | ss_cold only | 0.16 % (ss_cold) | met, extracted core |
+| function_tt | 43200 to 52800 | 48600 | tt only | met, extracted core |
+| function | 38400 to 57600 | 48600 | 53400 (ss_cold), 43200 (ff_hot) | met, extracted core |
 | model | within 1 LSB | not built | | pending |
 | logic, reset | 0 failures, 0 unknown outputs | not built as sign-off benches | | pending |
 | flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 | not built | | pending |
-| inl_stretch (stretch) | at most 1 LSB | 0.007 LSB | 0.016 LSB | met on the schematic |
-| psrr_100m (stretch) | within 1 LSB | -0.008 LSB | -0.029 LSB (ff_hot) | met on the schematic |
-| offset_residual_long_window (own row, 40.9 us window) | within 1 LSB | ff_hot only | 0 LSB | met on the schematic |
-| offset_residual_long_window_analog (own row, unrounded) | within 0.25 LSB | ff_hot only | 0.137 LSB | met on the schematic |
-| hold_drift_long_window (own row, 4095 cycles) | within 0.25 LSB | 0.012 LSB | 0.087 LSB (ff_hot, V1 0.45 V) | met on the schematic |
+| inl_stretch (stretch) | at most 1 LSB | 0.026 LSB | 0.026 LSB | met, extracted core |
+| psrr_100m (stretch) | within 1 LSB | 0.020 LSB | 0.048 LSB (ss_cold) | met, extracted core |
+| core_gain (drawn core alone) | 3.2 to 4.8 counts/mV | 4.04 to 4.06 | 3.63 (ff_hot) to 4.49 (ss_cold) | met, extracted core |
+| offset_residual_long_window (own row, 40.9 us window) | within 1 LSB | ff_hot only | 0 LSB | met, extracted core |
+| offset_residual_long_window_analog (own row, unrounded) | within 0.25 LSB | ff_hot only | 0.145 LSB | met, extracted core |
+| hold_drift_long_window (own row, 4095 cycles) | within 0.25 LSB | 0.008 LSB | 0.054 LSB (ff_hot, V1 0.45 V) | met, extracted core |
+| offset_reading (own row, 9 mV comparator offset) | within 1 LSB | 0.026 LSB | 0.057 LSB (ss_cold) | met, extracted core |
 
-Every figure above is from the schematic, not from an extracted layout,
-since the core is not drawn yet. The figures come from the whole `signoff
-run signoff/gadroop.toml` inside `.ci/run` on a clean clone (section 4),
-which ended in SIGNOFF OPEN, except the three own rows on the longest
-window. Those come from `signoff sim` runs of the residual bench (ff_hot,
-40.9 us window) and of the hold bench (every corner) after the tracking
-PMOS's well was moved to its input, and the whole run has not been
-repeated since. Items that are not built
-or not met are listed in `signoff/pending`, which `make check` prints.
+The figures come from one `make check` on this revision, the commands that
+`.ci/run` calls, with SIGNOFF OPEN for `signoff/gadroop.toml` and SIGNOFF
+PASS for `signoff/gadroop_core.toml`. The figures of core_gain come from the
+second, with the comparator as schematic load. Items that are not built or
+not met are listed in `signoff/pending`, which `make check` prints.
+
+The longest window that the sequencer accepts is 4095 cycles (40.95 us at
+100 MHz). The window time-out voids the reading at 4096 cycles. The three
+project rows on the longest window hold the reading there.
+
+The drawn core takes 35,345 um2. Its extraction gives 470 fF of wiring, of
+which 70 fF is on node A (va) and 64 fF on node B (vb). The drain junctions
+on node A add about 2 fF, well inside the 0.15 pF that the gain budget
+allows.
 
 ## 2 Use
 
 The project needs these tools on the path: ngspice 45 with the XSPICE
-d_cosim model, Icarus Verilog, GNU make, Python 3 with pytest and NumPy, the
-IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
-command. The last line of `signoff run` decides: only SIGNOFF PASS is signed
+d_cosim model, Icarus Verilog, GNU make, Python 3 with pytest, NumPy and
+gdstk, KLayout with its Python in `$PYTHON_EXE`, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` decides: only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
 
@@ -81,8 +91,8 @@ open items:
 
     make check
 
-Each block's shortest bench at the corner crossings, outside CI (the
-target ends in an error while a bench that it names is missing):
+Each block's shortest bench at the corner crossings, outside CI, with the
+table kept in `doc/crossings.rst`:
 
     make crossings
 
@@ -93,10 +103,6 @@ The drawn core (hold capacitors, switches and ramp sink) is built with
 `make layout`, which makes the kit's PCells under KLayout's Python and then
 runs the gdstk script `layout/gadroop_core.py` to write
 `build/layout/gadroop_core.gds`. `make check` builds it before sign-off.
-`signoff run signoff/gadroop_core.toml --only drc,lvs,pex` gave zero DRC
-errors and an LVS match on 35,345 um2, and its extraction puts about 70 fF of
-wiring on va and about 64 fF on vb. The drain junctions on each add about 2 fF,
-from their extracted areas at the models' zero-bias junction capacitance.
 `doc/gadroop_core.png` is a generated plot of that GDS, remade with
 `make layout-plot`.
 
