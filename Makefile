@@ -57,7 +57,7 @@ check:
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
-test: rtl test-python test-logic
+test: rtl layout test-python test-logic
 
 test-python:
 	$(PYTHON) -m pytest -q tests

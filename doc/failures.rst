@@ -151,6 +151,13 @@ A 10 TOhm shunt on every node (`.options rshunt=1e13`) holds them at 0 V at
 the operating point and adds 0.06 pA at 0.6 V, and the run reached its
 operating point by gmin stepping.
 
+5.5 Listed case ran before the layout was built
+-----------------------------------------------
+
+On a clean clone the listed residual case failed, because `make test` ran
+it before `make layout` had written the core's GDS, and `signoff sim`
+refused the missing layout. The test target now builds the layout first.
+
 6 Sampler
 =========
 
