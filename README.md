@@ -57,8 +57,8 @@ on the schematic", because two of the three cells are not drawn.
 | hold_drift_long_window (own row, 4095 cycles) | within 0.25 LSB | 0.008 LSB | 0.054 LSB (ff_hot, V1 0.45 V) | met, extracted core |
 | offset_reading (own row, 9 mV comparator offset) | within 1 LSB | 0.026 LSB | 0.057 LSB (ss_cold) | met, extracted core |
 
-The figures come from one `make check` on this revision, the commands that
-`.ci/run` calls, with SIGNOFF OPEN for `signoff/gadroop.toml` and SIGNOFF
+The figures come from `.ci/run` on a clean clone of this revision (section
+4), with SIGNOFF OPEN for `signoff/gadroop.toml` and SIGNOFF
 PASS for `signoff/gadroop_core.toml`. The figures of core_gain come from the
 second, with the comparator as schematic load. Items that are not built or
 not met are listed in `signoff/pending`, which `make check` prints.
@@ -124,10 +124,15 @@ The table lists where each part of the design is kept.
 
 ## 4 CI
 
-`.ci/run` on a clean clone, with an empty HOME, took 1436 s (24 minutes)
-on this 8-core machine, about 160 CPU minutes in all. The 90 mismatch runs of the
-residual bench take most of it. On a 2-core machine the same run should take
-about 80 minutes by that CPU time (an estimate, not a run), inside the 120 minutes that CI allows.
+`.ci/run` on a clean clone of this revision, with an empty HOME, took
+1692 s (28 minutes) on this 8-core machine, about 168 CPU minutes in all,
+and ended with SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn
+core. It gave the figures of section 1 to the last digit. The 90 mismatch
+runs of the residual bench take most of it, and the listed residual case
+takes 5 minutes of the tests, because it runs at the 40.9 us window of the
+long-window rows. On a 2-core machine the same run should take about 85
+minutes by that CPU time (an estimate, not a run), inside the 120 minutes
+that CI allows.
 
 The package registry serves pytest, NumPy and gdstk under those names, and
 `.ci/run` installs them with pip. ngspice, Icarus Verilog, KLayout, the kit and `signoff` come
