@@ -2,10 +2,6 @@
 * ============================================================================
 * comp_speed.sp  Step and ramp delay of gadroop_comp, vdda ripple
 * ============================================================================
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
 
 .include ../spice/gadroop_comp.spice

@@ -160,13 +160,16 @@ columns as the first.
      - fix
      - covered by
    * - 15
-     - The comparator offset bench loaded the kit's typical sections by an
-       absolute path. signoff drops them, but the deck run alone was always
-       typical.
+     - The comparator offset and speed benches loaded the kit's typical
+       sections by an absolute path. signoff drops them, but each deck run
+       alone was always typical.
      - minor
      - The model lines are gone, and the corner comes from signoff as in
-       every other deck.
-     - row offset_raw at every corner
+       every other deck. The speed bench is listed in the configuration so
+       that ``signoff sim`` runs it at any corner. No row uses it.
+     - row offset_raw at every corner; ``signoff sim signoff/gadroop.toml
+       comp_speed --corner C`` (step delay 19.9 to 24.8 ns over the three
+       corners)
    * - 16
      - The listed-case runner built its own corner headers, a second copy
        of what ``signoff sim`` does.
