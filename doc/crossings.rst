@@ -106,8 +106,8 @@ limits where one applies.
 3 Results
 =========
 
-The figures below come from one run of ``make crossings`` on the revision
-that first drew the core, with the extracted core. Each cell gives the worst
+The figures below come from one run of ``make crossings`` on commit
+2f1f13f, with the extracted core. Each cell gives the worst
 value, or the two ends of the range over V1 (0.45 and 0.8 V) and, for the
 hold bench, droop (0 and 36 mV).
 

@@ -133,10 +133,11 @@ this project that covers it.
        window, over which a leakage at the limit moves node A by 1.3 LSB.
      - serious
      - The tracking PMOS, which put 22.5 pA into node A at ff_hot, has its
-       n-well on the input node and the width of the NMOS. At the locked
-       corners node A now takes 4.3 pA at most (ff_hot, V1 = 0.45 V),
-       0.087 LSB over 4095 cycles, and the unrounded residual after the longest window at
-       ff_hot fell from 0.57 to 0.137 LSB.
+       n-well on the input node and the width of the NMOS. In the
+       clean-clone CI run, with the extracted core, node A takes 2.7 pA at
+       most (ff_hot, V1 = 0.45 V), 0.054 LSB over 4095 cycles, and the
+       unrounded residual after the longest window at ff_hot fell from
+       0.57 to 0.145 LSB.
      - ``hold`` bench and row hold_drift_long_window (every corner, V1
        0.45 and 0.8 V, with and without a 36 mV droop); rows
        offset_residual_long_window and offset_residual_long_window_analog

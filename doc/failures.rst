@@ -174,9 +174,11 @@ component of its drain junction (17 pA) and gate-overlap tunnelling
 PMOS well was moved to the input node (vin), which leaves its drain
 junction on node A with no more than the droop across it, and the PMOS was
 narrowed from 4 to 2 um, the width of the NMOS. The same operating point
-now gives 1.8 pA at ff_hot. The hold bench gives 4.3 pA at V1 = 0.45 V
-and -2.9 pA at 0.8 V with a 36 mV droop, a drift of 0.087 LSB at most over
-4095 cycles, and the unrounded residual after 40.9 us is now 0.137 LSB.
+now gives 1.8 pA at ff_hot. On the schematic core, before the layout, the
+hold bench gave 4.3 pA at V1 = 0.45 V and -2.9 pA at 0.8 V with a 36 mV
+droop, a drift of 0.087 LSB at most over 4095 cycles, and the unrounded
+residual after 40.9 us was 0.137 LSB. The README gives the figures of the
+extracted core.
 With the well on vin the gate's R_on is 9.1 kOhm at most (ss_cold, 0.65 V)
 against the 12 kOhm of the tracking budget.
 

@@ -69,8 +69,9 @@ project rows on the longest window hold the reading there.
 
 The drawn core takes 35,345 um2. Its extraction gives 470 fF of wiring, of
 which 70 fF is on node A (va) and 64 fF on node B (vb). The drain junctions
-on node A add about 2 fF, well inside the 0.15 pF that the gain budget
-allows.
+on node A add about 2 fF more, an estimate from their extracted areas at the
+models' zero-bias junction capacitance. Both together stay well inside the
+0.15 pF that the gain budget allows.
 
 ## 2 Use
 
@@ -128,9 +129,9 @@ The table lists where each part of the design is kept.
 1692 s (28 minutes) on this 8-core machine, about 168 CPU minutes in all,
 and ended with SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn
 core. It gave the figures of section 1 to the last digit. The 90 mismatch
-runs of the residual bench take most of it, and the listed residual case
-takes 5 minutes of the tests, because it runs at the 40.9 us window of the
-long-window rows. On a 2-core machine the same run should take about 85
+runs of the residual bench take most of it. The tests take 5 minutes,
+most of them in the listed residual case, which runs at the 40.9 us window
+of the long-window rows. On a 2-core machine the same run should take about 85
 minutes by that CPU time (an estimate, not a run), inside the 120 minutes
 that CI allows.
 
