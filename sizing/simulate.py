@@ -9,7 +9,8 @@ import subprocess
 
 import numpy as np
 
-PDK_MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+# Without PDK_ROOT the model paths are relative, and ngspice stops on them.
+PDK_MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI_DIR = PDK_MODELS.parent / "osdi"
 DEFAULT_WORK = pathlib.Path(os.environ.get("GADROOP_SIZING_WORK", "/tmp/work_sizing"))
 TABLE_DIR = pathlib.Path(__file__).resolve().parent / "tables"
