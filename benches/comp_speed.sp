@@ -80,7 +80,7 @@ print delay_ns vdda_ua
 alterparam step = 0
 alterparam ramp = 1
 reset
-tran 0.5n 1u
+tran 0.5n 1.5u
 meas tran cross_s when v(inp)=v(inn) fall=1
 meas tran fall_s when v(out)=v(half) fall=1
 let ramp_delay_ns = (fall_s - cross_s)*1e9
@@ -93,7 +93,7 @@ set worst = 0
 foreach offset 0n 10n 20n 30n
   alterparam phase = $offset
   reset
-  tran 0.5n 1u
+  tran 0.5n 1.5u
   meas tran fall_$offset when v(out)=v(half) fall=1
   let moved = (fall_$offset - $reference)*1e9
   if abs(moved) > abs($worst)

@@ -380,7 +380,7 @@ via(core, VA_X, GROUP_Y + DRAIN_Y, 2, 4)
 
 # filter capacitors, top plates to their filter devices through Metal4
 CAP_Y = RAMP_Y + 20.0
-place(core, kit["cmim26"], RAMP_X - 30.0, CAP_Y)
+place(core, kit["cmim52"], RAMP_X - 56.0, CAP_Y)
 place(core, kit["cmim18"], RAMP_X + 5.0, CAP_Y)
 for strap_x, target in ((RAMP_X - 7.0, filter_ref.right), (RAMP_X + 7.0, filter_cascode.left)):
     box(core, METAL[6], strap_x - 1.0, CAP_Y + 1.0, strap_x + 1.0, CAP_Y - 2.0)
@@ -389,7 +389,7 @@ for strap_x, target in ((RAMP_X - 7.0, filter_ref.right), (RAMP_X + 7.0, filter_
     via(core, strap_x, CAP_Y - 3.0, 4, 5)
     wire(core, 4, [(strap_x, CAP_Y - 3.0), (target, CAP_Y - 3.0), (target, PAD_Y)], 0.3)
     via(core, target, PAD_Y, 3, 4)
-for x in (RAMP_X - 30.3, RAMP_X + 4.7):
+for x in (RAMP_X - 56.3, RAMP_X + 4.7):
     via(core, x, CAP_Y + 5.0, 2, 5)
 
 # ----------------------------------------------------------------------------

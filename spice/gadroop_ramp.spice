@@ -37,7 +37,7 @@ XMR5b  ref   ref   vss vss sg13_lv_nmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68
 * XRB takes its gate from iramp, not vddd. With vddd on its gate, gate
 * tunnelling at ff and 85 C lifted the sink gate by 0.9 mV (2 % of current).
 XRB   ref   iramp gate  vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; about 4 MOhm at tt, long L, low VGS
-XCB   gate  vss   cap_cmim w=26u l=26u                                                             ; 1 pF, corner near 40 kHz
+XCB   gate  vss   cap_cmim w=52u l=52u                                                             ; 4 pF, corner near 10 kHz, kT/C on the gate 32 uV
 XRC   iramp vddd  cgate vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; triode, about 340 kOhm at tt, long L
 XCC   cgate vss   cap_cmim w=18u l=18u                                                             ; 0.5 pF, corner near 1 MHz
 

@@ -1,0 +1,127 @@
+Gadroop noise: comparator, pedestal tap and sink noise from .noise
+* ============================================================================
+* noise.sp  Noise sources of one reading, from .noise
+* ============================================================================
+* ngspice has no periodic noise analysis, so each source of a reading is
+* taken from .noise at the operating point where it acts, and
+* benches/noise_estimate.py weights the spectra with the reading's timing
+* and adds kT/C of the held nodes.
+
+.param vdd=3.3 vddd=1.2
+.param v1=0.6
+
+.include ../spice/gadroop_bias.spice
+.include ../spice/gadroop_core.spice
+.include ../spice/gadroop_comp.spice
+.include ../spice/gadroop_ramp.spice
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+Vdda     vdda 0       {vdd}
+Vddd     vddd 0       {vddd}
+Vlow     low  0       0
+
+* ----------------------------------------------------------------------------
+* Comparator at its trip point, with the pedestal tap under capacitor A
+* ----------------------------------------------------------------------------
+* Each input holds 8 pF of cap_cmim, A's on the pedestal tap and B's on vss,
+* as during a ramp. The 1 GOhm feeds are noiseless because they stand for
+* the open switches.
+Iref2    vdda iref2   5u
+Rref2    vdda iref2   1g
+XBIAS2   vdda 0 iref2 iramp2 icomp2 vped2 gadroop_bias
+Rdump2   iramp2 vddd  100k
+Vinp2    sp2  0       dc {v1} ac 1
+Rinp2    sp2  inp2    1g noisy=0
+XCinp2   inp2 vped2   cap_cmim w=73u l=73u
+Vinn2    sn2  0       {v1}
+Rinn2    sn2  inn2    1g noisy=0
+XCinn2   inn2 0       cap_cmim w=73u l=73u
+XCOMP2   vdda vddd 0 inp2 inn2 icomp2 cmp2 gadroop_comp
+XLN2     sync2 cmp2 0 0       sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u
+XLP2     sync2 cmp2 vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
+Vhalf    half 0       {vddd/2}
+
+* ----------------------------------------------------------------------------
+* Ramp sink into a held node A
+* ----------------------------------------------------------------------------
+* The sink alone, with its output on a source at the node A level, so that
+* the current noise it sends into the capacitor is read without the
+* capacitor. Hsink turns that current into volts, one for one ampere.
+Iref3    vdda iref3   5u
+Rref3    vdda iref3   1g
+XBIAS3   vdda 0 iref3 iramp3 icomp3 vped3 gadroop_bias
+Rcomp3   vdda icomp3  100k
+XRAMP3   vddd 0 out3 iramp3 vddd gadroop_ramp
+Vout3    node3 0      dc {v1} ac 1
+Vsink3   node3 out3   0
+Hsink3   isink3 0     Vsink3 1
+
+* ----------------------------------------------------------------------------
+* Capacitance of the held nodes
+* ----------------------------------------------------------------------------
+* Both bottom plates on vss and both top plates driven in phase at v1, with
+* the comparator and the wiring on them, as the sink sees node A during a
+* ramp. Driven in phase, the capacitance between the nodes carries nothing.
+Iref4    vdda iref4   5u
+Rref4    vdda iref4   1g
+Vdom4    dom4 0       {v1}
+Rdom4    dom4 sense4  10
+Cdom4    sense4 0     1n
+XBIAS4   vdda 0 iref4 iramp4 icomp4 vped4 gadroop_bias
+XCORE4   vddd 0 sense4 va4 vb4 vped4 iramp4 low vddd vddd vddd low low gadroop_core
+XCOMP4   vdda vddd 0 va4 vb4 icomp4 cmp4 gadroop_comp
+XWva4    va4 0        cparasitic c=40f
+XWvb4    vb4 0        cparasitic c=40f
+Vforce4  va4 0        dc {v1} ac 1
+Vforceb4 vb4 0        dc {v1} ac 1
+
+.csparam level = {v1}
+
+.control
+set num_threads=1
+set sqrnoise=false
+
+* ----------------------------------------------------------------------------
+* Comparator trip point
+* ----------------------------------------------------------------------------
+let low_v  = level - 0.02
+let high_v = level + 0.02
+dc Vinp2 $&low_v $&high_v 20u
+meas dc trip_v find v(inp2) when v(cmp2)=v(half) cross=1
+alter Vinp2 dc = $&trip_v
+
+* ----------------------------------------------------------------------------
+* Sink current, and the held nodes' capacitance at 100 kHz
+* ----------------------------------------------------------------------------
+op
+let i_sink_na = 1e9 * abs(i(vsink3))
+echo "i_sink_na = $&i_sink_na"
+
+ac lin 1 100k 100k
+let c_a_pf = 1e12 * abs(imag(i(vforce4))) / (2 * pi * 100k)
+let c_b_pf = 1e12 * abs(imag(i(vforceb4))) / (2 * pi * 100k)
+echo "c_a_pf = $&c_a_pf"
+echo "c_b_pf = $&c_b_pf"
+
+* ----------------------------------------------------------------------------
+* Spectra from 1 Hz to 100 GHz
+* ----------------------------------------------------------------------------
+* The comparator's output noise, the pedestal tap's included, is referred
+* to its input by the gain at the lowest frequency. Each run lists every
+* device's share.
+noise v(cmp2) Vinp2 dec 20 1 100g 1
+print all > comp_devices.txt
+setplot previous
+let comp_gain = abs(onoise_spectrum[0] / inoise_spectrum[0])
+echo "comp_gain = $&comp_gain"
+wrdata comp_spectrum.txt onoise_spectrum
+
+noise v(isink3) Vout3 dec 20 1 100g 1
+print all > sink_devices.txt
+setplot previous
+wrdata sink_spectrum.txt onoise_spectrum
+.endc
+
+.end
