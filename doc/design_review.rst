@@ -39,7 +39,9 @@ this project that covers it.
      - The pedestal state waits for the synchronised comparator, now for a
        fixed 64 cycles in both conversions (see case 12), and sets clip if
        it is not high. The comparator must turn high on 5 mV within 600 ns.
-     - logic tests ``slow_comparator`` and ``clip``; ``residual`` bench
+     - row logic (comparator model rising at 600 ns reads right, at
+       620 ns clips); logic tests ``slow_comparator`` and ``clip``;
+       ``residual`` bench
    * - 3
      - A fixed current in a poly resistor gives 14.3 mV at bcs and 85 C,
        which a -14 mV comparator offset almost cancels.
@@ -54,8 +56,9 @@ this project that covers it.
      - serious
      - Every state drives the whole switch vector, and a dead cycle
        separates bot_a from ped.
-     - logic tests ``vectors`` and ``separation``; rows function_tt and
-       function
+     - row logic (every vector and the dead cycle, in every conversion
+       around the model); logic tests ``vectors`` and ``separation``; rows
+       function_tt and function
    * - 5
      - The two crossings of a reading meet the ripple at unrelated phases,
        so a per-conversion error of 0.8 LSB moves the reading by 2 counts.
@@ -100,7 +103,7 @@ this project that covers it.
      - moderate
      - The window ends after 4096 cycles, reg_en comes back and timeout
        voids the reading.
-     - logic test ``timeout``
+     - row logic; logic test ``timeout``
    * - 11
      - The load keeps running after window_done while the sequencer
        synchronises and settles, so the reading includes droop that does
@@ -118,8 +121,9 @@ this project that covers it.
      - serious
      - The pedestal state lasts exactly 64 cycles in both conversions and
        checks the comparator at its end.
-     - logic tests ``vectors`` and ``slow_comparator``; row offset_reading
-       (project row, 9 mV of either sign, every corner)
+     - row logic (offsets of 13 mV of either sign); logic tests
+       ``vectors`` and ``slow_comparator``; row offset_reading (project
+       row, 9 mV of either sign, every corner)
    * - 13
      - With a 25 MHz ripple and whole-cycle states, the bench puts both
        crossings at one pair of ripple phases, where subtraction may

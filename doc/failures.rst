@@ -59,8 +59,9 @@ reg_en on, and one gap cycle comes before tracking.
 --------------------------------------
 
 The testbenches started rst_n at 0 with no edge, and sampled outputs while
-the reset was still settling. rst_n now goes from X to 0 at time 0, and the
-outputs are sampled 1 ns after each clock edge.
+the reset was still settling. In the reset test, rst_n now goes from X to 0
+at 1 ns, when every process is waiting for it, and the outputs are watched
+from 1 ns after that.
 
 2.3 Operating point of the co-simulation check
 ----------------------------------------------

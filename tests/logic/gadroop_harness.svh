@@ -127,12 +127,10 @@ end
 // Monitors
 // ----------------------------------------------------------------------------
 
-int          failures   = 0;
-int          cycle      = 0;
-logic        armed      = 1'b0;
-logic        ped_last   = 1'b0;
-logic        bot_a_last = 1'b0;
-logic [14:0] unknown    = '0;
+int   failures   = 0;
+int   cycle      = 0;
+logic ped_last   = 1'b0;
+logic bot_a_last = 1'b0;
 
 always @(posedge clk) cycle <= cycle + 1;
 
@@ -146,27 +144,6 @@ always @(posedge clk) begin
     ped_last   = ped;
     bot_a_last = bot_a;
 end
-
-// Unknown outputs
-// Outputs only move on clock edges, so they are sampled just after each edge
-// rather than on every delta, where the reset tree settles within the step.
-always @(clk) begin
-    logic [14:0] now;
-
-    #1;
-    if (armed) begin
-        now = {$isunknown(reg_en), $isunknown(trk_a), $isunknown(bot_a),
-               $isunknown(trk_b), $isunknown(bot_b), $isunknown(ped),
-               $isunknown(ramp), $isunknown(run), $isunknown(busy),
-               $isunknown(done), $isunknown(droop), $isunknown(energy),
-               $isunknown(overrange), $isunknown(clip), $isunknown(timeout)};
-        if ((now & ~unknown) != 0)
-            report_failure($sformatf("unknown output %b at %0t", now, $time));
-        unknown = unknown | now;
-    end
-end
-
-always @(posedge clk) armed <= 1'b1;
 
 // ----------------------------------------------------------------------------
 // Tasks

@@ -1,0 +1,84 @@
+# ============================================================================
+# test_rtl_benches.py
+# Runner of the Icarus benches on known answers
+# ============================================================================
+
+import importlib.util
+
+import pytest
+
+import casedeck
+
+CASES = casedeck.ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("run_rtl", casedeck.ROOT / "benches" / "logic" / "run_rtl.py")
+run_rtl = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run_rtl)
+
+
+def case_bench(top, name="failures"):
+    """A bench table of one case file, as main() takes it."""
+    return {"case": (top, str(CASES / f"{top}.sv"), name)}
+
+
+# ----------------------------------------------------------------------------
+# Figure lines
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("log, name, count", [
+    ("rtl_logic_three.log", "failures",        3),
+    ("rtl_reset_two.log",   "unknown_outputs", 2),
+])
+def test_figure_is_read_from_a_log(log, name, count):
+    assert run_rtl.read_figure((CASES / log).read_text(), name) == count
+
+
+def test_run_cut_short_fails():
+    with pytest.raises(run_rtl.BenchError):
+        run_rtl.read_figure((CASES / "rtl_logic_cut.log").read_text(), "failures")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "failures = \n",
+    "failures = 3.0\n",
+    "failures = -1\n",
+    "failures: 3\n",
+    "failures = 3 of 9\n",
+    "failures = 3\nfailures = 0\n",
+    "unknown_outputs = 0\n",
+])
+def test_garbled_or_missing_figure_fails(text):
+    with pytest.raises(run_rtl.BenchError):
+        run_rtl.read_figure(text, "failures")
+
+
+# ----------------------------------------------------------------------------
+# Compile and run
+# ----------------------------------------------------------------------------
+
+def test_known_count_is_printed_with_its_failures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert run_rtl.main(["case"], case_bench("rtl_known_count")) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[-1] == "failures = 3"
+    assert printed[:-1] == ["  failure: 6, expected 5", "  failure: -2, expected 2", "  failure: 4, expected 5"]
+
+
+@pytest.mark.parametrize("top", ["rtl_broken", "rtl_no_figure", "rtl_fatal"])
+def test_failed_compile_or_run_prints_no_figure(tmp_path, monkeypatch, capsys, top):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert run_rtl.main(["case"], case_bench(top)) == 1
+    assert "failures" not in capsys.readouterr().out
+
+
+def test_unknown_bench_is_refused(capsys):
+    assert run_rtl.main(["nobench"]) == 2
+    assert capsys.readouterr().out == ""
+
+
+def test_reset_bench_runs_around_the_model(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert run_rtl.main(["reset"]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "unknown_outputs = 0"
+

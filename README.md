@@ -47,7 +47,8 @@ on the schematic", because two of the three cells are not drawn.
 | function_tt | 43200 to 52800 | 48600 | tt only | met, extracted core |
 | function | 38400 to 57600 | 48600 | 53400 (ss_cold), 43200 (ff_hot) | met, extracted core |
 | model | within 1 LSB | not built | | pending |
-| logic, reset | 0 failures, 0 unknown outputs | not built as sign-off benches | | pending |
+| logic (bench around the model) | 0 failed checks | 0 | RTL, no corner | met in `signoff sim`, not yet in a CI run |
+| reset (around the model) | 0 outputs X or Z | 0 | RTL, no corner | met in `signoff sim`, not yet in a CI run |
 | flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 | not built | | pending |
 | inl_stretch (stretch) | at most 1 LSB | 0.026 LSB | 0.026 LSB | met, extracted core |
 | psrr_100m (stretch) | within 1 LSB | 0.020 LSB | 0.048 LSB (ss_cold) | met, extracted core |
@@ -115,7 +116,7 @@ The table lists where each part of the design is kept.
 |---|---|
 | `spice/` | one block a file: bias, sampler, ramp sink, core, comparator, channel |
 | `rtl/` | synchroniser, sequencer, counter and top of the logic |
-| `benches/` | ngspice testbenches of every row, the co-simulation wrapper of the logic |
+| `benches/` | ngspice testbenches of every row, the co-simulation wrapper of the logic, the Icarus benches of the logic around the model |
 | `sizing/` | gm/ID, on-resistance and delay table generators and their tables |
 | `signoff/` | sign-off configuration, the locked limits, and the pending list |
 | `crossings/` | configuration of the corner crossings, run by `make crossings` outside CI |
