@@ -266,3 +266,19 @@ its share to 29 uV and its ramp delay to 314 ns at tt. The estimate is now
 0.25 to 0.26 LSB rms at every corner. The drawn core grew from 35,345 to
 40,101 um2. The comparator speed bench's ramp window was lengthened from 1 to
 1.5 us, because the longer delay put the fall past its end.
+
+9 Channel model
+===============
+
+9.1 Stale comparator level
+--------------------------
+
+The model's comparator first applied each delayed level in the order it
+fell due. With the rise delay (200 ns) longer than the fall delay (150 ns),
+a decision that was high for less than 50 ns left cmp high for good. The
+logic bench met it on a 25 mV rise of the domain at nominal parameters: the
+domain's leakage held it just below node A for two cycles before the window,
+and the reading came out as overrange instead of clip
+(tests/cases/model_stale_level.sv gives the short case). A level now reaches
+the output only if the decision has not changed within its delay, and the
+case is back in the nominal suite.

@@ -132,15 +132,25 @@ module gadroop_channel #(
             decide(level);
     endtask
 
-    // Output follows the decision after the delay of its direction.
+    // Output follows the decision after the delay of its direction. A
+    // decision that reverses before it reaches the output is dropped, as a
+    // comparator's output never settles on a level its input has left.
+    integer settling = 0;
+
     task automatic decide(input logic level);
         if (level != decision) begin
             decision = level;
-            if (level)
-                cmp <= #(DELAY_RISE * 1.0e9) 1'b1;
-            else
-                cmp <= #(DELAY_FALL * 1.0e9) 1'b0;
+            settling = settling + 1;
+            fork
+                settle_after(settling, level);
+            join_none
         end
+    endtask
+
+    task automatic settle_after(input integer token, input logic level);
+        #((level ? DELAY_RISE : DELAY_FALL) * 1.0e9);
+        if (token == settling)
+            cmp = level;
     endtask
 
 endmodule

@@ -84,11 +84,9 @@ def test_reset_bench_runs_around_the_model(tmp_path, monkeypatch, capsys):
 
 
 # ----------------------------------------------------------------------------
-# Listed misses
+# Channel model
 # ----------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="model_stale_cmp in signoff/pending: the model's cmp takes its "
-                                       "scheduled levels in the order they fall due")
 def test_model_comparator_follows_a_short_decision(tmp_path):
     sources = ["model/gadroop_channel.sv", str(CASES / "model_stale_level.sv")]
     stale, _ = run_rtl.run_bench("model_stale_level", sources, "stale_levels", tmp_path)

@@ -597,6 +597,7 @@ module gadroop_logic_bench #(
             convert(600, -8.0, WINDOW, CLEAN);
             read_each(800);
             convert(800, -8.0, WINDOW, CLEAN);
+            convert(600, -25.0, WINDOW, CLIP);
             convert(800, 260.0, WINDOW, OVERRANGE);
             convert(600,  20.0, -1,     TIMEOUT);
             convert(600,  20.0, WINDOW, CLEAN);
