@@ -50,10 +50,15 @@ layout-plot: $(LAYOUT)
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
-check:
-	@status=0; \
-	$(MAKE) --no-print-directory test || status=1; \
+# The tests run beside the sign-off, which leaves cores idle at its end.
+# Their log is printed once both are done.
+check: rtl layout
+	@status=0; mkdir -p build; rm -f build/test.status; \
+	( $(MAKE) --no-print-directory test > build/test.log 2>&1; echo $$? > build/test.status ) & \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	wait; \
+	cat build/test.log; \
+	[ "$$(cat build/test.status)" = 0 ] || { echo "make test failed"; status=1; }; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
