@@ -15,8 +15,9 @@ DEVICES     := build/layout/gadroop_devices.gds
 LAYOUT      := build/layout/gadroop_core.gds
 CROSSINGS   := crossings/gadroop_crossings.toml
 CROSS_BENCH := comp_offset ramp hold bias core
+SIGNOFF_OUT := build/signoff/gadroop
 
-.PHONY: all rtl layout layout-plot measure check test test-python test-logic signoff pending tables crossings clean
+.PHONY: all rtl layout layout-plot measure check test test-python test-logic signoff pending tables crossings curves plots clean
 
 # ----------------------------------------------------------------------------
 # Main job: logic and one measurement at typical
@@ -92,6 +93,23 @@ crossings: rtl layout
 	GADROOP_SIZING_WORK=$(CURDIR)/build/crossings/ron $(PYTHON) -m sizing.ron --corners-of $(CROSSINGS) \
 	  | tee build/crossings/ron.log || status=1; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Datasheet curves and plots, outside CI
+# ----------------------------------------------------------------------------
+# The psrr deck starts its ripple at tstart + tperiod - 100 ns (11.7 us). Its
+# two ripple measurements meet the ripple half a period apart, so starts moved
+# by 0, 5, 10 and 15 ns put their crossings all round the 40 ns period.
+RIPPLE_STARTS := 11.7e-6,11.705e-6,11.71e-6,11.715e-6
+
+curves: rtl layout
+	@mkdir -p build/curves; set -o pipefail; \
+	signoff sim $(CONFIG) psrr --corner tt --samples 0 -j 2 --at fripple=25e6 --at tripple=$(RIPPLE_STARTS) \
+	  --out build/curves/psrr | tee build/curves/psrr.log
+	$(PYTHON) benches/ripple_phase.py build/curves/psrr/spec/psrr build/curves/ripple_phase.csv
+
+plots:
+	$(PYTHON) doc/plots.py $(SIGNOFF_OUT)
 
 # ----------------------------------------------------------------------------
 # Sizing tables (generated, committed)

@@ -75,12 +75,18 @@ let flags_any = flags_clean + flags_first + flags_second
 let droop_change_uv = (vecmax(droops) - vecmin(droops)) * 1000
 let shift_counts = reading_ripple - reading_clean
 
+* each measurement against its own zero conversion, for the phase curve
+let reading_shift_1_lsb = measure_shift[0] - zero_shift[0]
+let reading_shift_2_lsb = measure_shift[1] - zero_shift[1]
+
 print counts droops
 echo "droop_change_uv = $&droop_change_uv"
 echo "shift_counts = $&shift_counts"
 echo "flags_any = $&flags_any"
 if flags_any < 0.5
   echo "shift_lsb = $&shift_lsb"
+  echo "reading_shift_1_lsb = $&reading_shift_1_lsb"
+  echo "reading_shift_2_lsb = $&reading_shift_2_lsb"
 else
   echo "psrr: reading void, flags set"
 end

@@ -116,7 +116,7 @@ def test_inl_fails_without_a_comparator_edge(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# psrr: worst pairing of measurement and zero shifts
+# psrr: worst pairing of measurement and zero shifts, and each own pairing
 # ----------------------------------------------------------------------------
 
 def psrr_nodes(counts, v1=0.6, droop_mv=20.0, period=10.3e-6, flags=(0, 0, 0), readings=(80, 80, 80)):
@@ -154,10 +154,20 @@ def test_psrr_takes_the_worst_pairing(tmp_path, shifts, worst):
     assert figures["shift_lsb"] == pytest.approx(worst, abs=0.01)
 
 
+@pytest.mark.parametrize("first, second", [((0.5, 0.1), (-0.2, 0.3)), ((-0.2, 0.3), (0.5, 0.1))])
+def test_psrr_gives_each_measurement_against_its_own_zero(tmp_path, first, second):
+    counts = [150.0, 70.0, 150.0 + first[0], 70.0 + first[1], 150.0 + second[0], 70.0 + second[1]]
+    figures = simulate("psrr", psrr_nodes(counts), 30e-6, tmp_path)
+    assert figures["reading_shift_1_lsb"] == pytest.approx(first[0] - first[1], abs=0.01)
+    assert figures["reading_shift_2_lsb"] == pytest.approx(second[0] - second[1], abs=0.01)
+    assert figures["shift_lsb"] == pytest.approx(-0.2 - 0.3, abs=0.01)
+
+
 @pytest.mark.parametrize("flags", [(2, 0, 0), (0, 1, 0), (0, 0, 4)])
 def test_psrr_gives_no_shift_when_a_measurement_is_void(tmp_path, flags):
     figures = simulate("psrr", psrr_nodes([150, 70, 150, 70, 150, 70], flags=flags), 30e-6, tmp_path)
     assert "shift_lsb" not in figures
+    assert "reading_shift_1_lsb" not in figures and "reading_shift_2_lsb" not in figures
     assert figures["flags_any"] == sum(flags)
 
 
