@@ -183,6 +183,8 @@ def revision(folder):
     """Short revision of the work tree that holds a folder, marked when it has changes."""
     def git(*words):
         return subprocess.run(["git", "-C", str(folder), *words], capture_output=True, text=True)
+    if not Path(folder).is_dir():
+        raise PlotError(f"{folder}: no such folder")
     head = git("rev-parse", "--short", "HEAD")
     if head.returncode:
         raise PlotError(f"{folder} is in no git work tree, so its run has no name; give --run")

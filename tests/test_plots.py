@@ -199,6 +199,8 @@ def test_a_missing_signoff_folder_fails(tmp_path, capsys):
     arguments = [str(tmp_path / "run"), "--out", str(tmp_path), "--run", "case"]
     assert plots.main(arguments + ["--plot", "counts"]) == 1
     assert "values.csv: no such file" in capsys.readouterr().err
+    assert plots.main(arguments[:3] + ["--plot", "residual"]) == 1
+    assert "run: no such folder" in capsys.readouterr().err
     assert not (tmp_path / "counts.png").exists()
 
 
