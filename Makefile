@@ -16,7 +16,7 @@ LAYOUT      := build/layout/gadroop_core.gds
 CROSSINGS   := crossings/gadroop_crossings.toml
 CROSS_BENCH := comp_offset ramp hold bias core
 
-.PHONY: all rtl layout layout-plot measure check test test-python test-logic signoff pending tables crossings clean
+.PHONY: all rtl layout layout-plot flow measure check test test-python test-logic signoff pending tables crossings clean
 
 # ----------------------------------------------------------------------------
 # Main job: logic and one measurement at typical
@@ -46,6 +46,12 @@ $(LAYOUT): layout/gadroop_core.py $(DEVICES)
 
 layout-plot: $(LAYOUT)
 	GDS=$(LAYOUT) PNG=doc/gadroop_core.png klayout -zz -r layout/gadroop_plot.py
+
+# ----------------------------------------------------------------------------
+# Logic through the stock OpenROAD flow, into build/flow
+# ----------------------------------------------------------------------------
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # ----------------------------------------------------------------------------
 # Checks

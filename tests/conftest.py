@@ -1,8 +1,11 @@
 # ============================================================================
-# conftest.py  Puts the test helpers on the import path
+# conftest.py  Puts the test helpers and flow reader on the path
 # ============================================================================
 
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+TESTS = Path(__file__).resolve().parent
+
+sys.path.insert(0, str(TESTS))
+sys.path.insert(0, str(TESTS.parent / "flow"))
