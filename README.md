@@ -48,7 +48,7 @@ on the schematic", because two of the three cells are not drawn.
 | function | 38400 to 57600 | 48600 | 53400 (ss_cold), 43200 (ff_hot) | met, extracted core |
 | model | within 1 LSB | not built | | pending |
 | logic, reset | 0 failures, 0 unknown outputs | not built as sign-off benches | | pending |
-| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 | not built | | pending |
+| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 | 0 violations, setup 3.886 ns (slow Liberty), hold 0.111 ns (fast Liberty) | tt only | met, routed logic |
 | inl_stretch (stretch) | at most 1 LSB | 0.026 LSB | 0.026 LSB | met, extracted core |
 | psrr_100m (stretch) | within 1 LSB | 0.020 LSB | 0.048 LSB (ss_cold) | met, extracted core |
 | core_gain (drawn core alone) | 3.2 to 4.8 counts/mV | 4.04 to 4.06 | 3.63 (ff_hot) to 4.49 (ss_cold) | met, extracted core |
@@ -62,6 +62,14 @@ The figures come from `.ci/run` on a clean clone of this revision (section
 PASS for `signoff/gadroop_core.toml`. The figures of core_gain come from the
 second, with the comparator as schematic load. Items that are not built or
 not met are listed in `signoff/pending`, which `make check` prints.
+
+The three flow rows come from `signoff sim signoff/gadroop.toml flow
+--corner tt`, not from the CI run of section 4. They judge the logic routed
+by the stock OpenROAD flow, with parasitics from the flow's own extraction,
+and the slack is taken with one Liberty corner loaded at a time and the 5 %
+derate of `flow/constraint.sdc`. The routed logic has 1,564 cells (fill
+left out) in 20,314 um2. The flow took about 200 s on 2 threads on a quiet
+machine and 271 s beside other jobs.
 
 The longest window that the sequencer accepts is 4095 cycles (40.95 us at
 100 MHz). The window time-out voids the reading at 4096 cycles. The three
@@ -78,7 +86,8 @@ models' zero-bias junction capacitance. Both together stay well inside the
 The project needs these tools on the path: ngspice 45 with the XSPICE
 d_cosim model, Icarus Verilog, GNU make, Python 3 with pytest, NumPy and
 gdstk, KLayout with its Python in `$PYTHON_EXE`, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` decides: only SIGNOFF PASS is signed
+`$PDK_ROOT`, OpenROAD and Yosys with OpenROAD-flow-scripts under
+`$FLOW_HOME`, and `signoff`, the project's sign-off command. The last line of `signoff run` decides: only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
 
@@ -91,6 +100,12 @@ The tests, the sign-off of every configuration in `signoff/` and the list of
 open items:
 
     make check
+
+The logic alone through the stock OpenROAD flow (platform ihp-sg13g2) to
+the routed layout, printing the route violations and the worst setup and
+hold slack, with the run kept in `build/flow`:
+
+    make flow
 
 Each block's shortest bench at the corner crossings, outside CI, with the
 table kept in `doc/crossings.rst`:
@@ -121,6 +136,7 @@ The table lists where each part of the design is kept.
 | `crossings/` | configuration of the corner crossings, run by `make crossings` outside CI |
 | `tests/` | logic directed tests, table and runner tests, listed bench cases |
 | `layout/` | PCell step, gdstk script and plot script of the drawn core |
+| `flow/` | flow settings, constraints, run script and report reader of the logic |
 | `doc/` | design review table, design failures, the corner crossings and the layout plot |
 
 ## 4 CI
@@ -135,6 +151,10 @@ of the long-window rows. On a 2-core machine the same run should take about 85
 minutes by that CPU time (an estimate, not a run), inside the 120 minutes
 that CI allows.
 
+The flow rows were added after that run, so its time does not include
+them. The flow adds 5 to 7 CPU minutes on 2 threads.
+
 The package registry serves pytest, NumPy and gdstk under those names, and
-`.ci/run` installs them with pip. ngspice, Icarus Verilog, KLayout, the kit and `signoff` come
+`.ci/run` installs them with pip. ngspice, Icarus Verilog, KLayout, OpenROAD, Yosys,
+OpenROAD-flow-scripts, the kit and `signoff` come
 with the machine, and `.ci/run` stops with a message if one is missing.
