@@ -17,7 +17,7 @@ CROSSINGS   := crossings/gadroop_crossings.toml
 CROSS_BENCH := comp_offset ramp hold bias core
 SIGNOFF_OUT := build/signoff/gadroop
 
-.PHONY: all rtl layout layout-plot measure check test test-python test-logic signoff pending tables crossings curves plots clean
+.PHONY: all rtl layout layout-plot flow measure check test test-python test-logic signoff pending tables crossings curves plots clean
 
 # ----------------------------------------------------------------------------
 # Main job: logic and one measurement at typical
@@ -47,6 +47,12 @@ $(LAYOUT): layout/gadroop_core.py $(DEVICES)
 
 layout-plot: $(LAYOUT)
 	GDS=$(LAYOUT) PNG=doc/gadroop_core.png klayout -zz -r layout/gadroop_plot.py
+
+# ----------------------------------------------------------------------------
+# Logic through the stock OpenROAD flow, into build/flow
+# ----------------------------------------------------------------------------
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # ----------------------------------------------------------------------------
 # Checks
