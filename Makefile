@@ -14,7 +14,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DEVICES     := build/layout/gadroop_devices.gds
 LAYOUT      := build/layout/gadroop_core.gds
 CROSSINGS   := crossings/gadroop_crossings.toml
-CROSS_BENCH := comp_offset ramp hold bias core
+CROSS_BENCH := comp_offset ramp hold bias core noise
 SIGNOFF_OUT := build/signoff/gadroop
 
 .PHONY: all rtl layout layout-plot flow measure check test test-python test-logic signoff pending tables crossings curves plots clean
