@@ -15,8 +15,9 @@ DEVICES     := build/layout/gadroop_devices.gds
 LAYOUT      := build/layout/gadroop_core.gds
 CROSSINGS   := crossings/gadroop_crossings.toml
 CROSS_BENCH := comp_offset ramp hold bias core
+SWEEP_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all rtl layout layout-plot measure check test test-python test-logic signoff pending tables crossings clean
+.PHONY: all rtl layout layout-plot measure check test test-python test-logic signoff pending tables crossings sweep clean
 
 # ----------------------------------------------------------------------------
 # Main job: logic and one measurement at typical
@@ -91,6 +92,20 @@ crossings: rtl layout
 	done; \
 	GADROOP_SIZING_WORK=$(CURDIR)/build/crossings/ron $(PYTHON) -m sizing.ron --corners-of $(CROSSINGS) \
 	  | tee build/crossings/ron.log || status=1; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
+# Tracking sweep on the model, outside CI
+# ----------------------------------------------------------------------------
+# The sweep bench repeats the model's block runs at each corner, runs the
+# 50 mV loop, and leaves its trajectory in build/sweep/sweep_CORNER.csv.
+sweep: layout
+	@mkdir -p build/sweep; set -o pipefail; status=0; \
+	for corner in $(SWEEP_CORNERS); do \
+	  signoff sim $(CONFIG) sweep --corner $$corner --out build/sweep/$$corner \
+	    | tee build/sweep/$$corner.log || status=1; \
+	  cp build/sweep/$$corner/spec/sweep/$$corner/sweep.csv build/sweep/sweep_$$corner.csv || status=1; \
+	done; \
 	exit $$status
 
 # ----------------------------------------------------------------------------

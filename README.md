@@ -46,7 +46,7 @@ on the schematic", because two of the three cells are not drawn.
 | ramp_sink (0.82 to 0.40 V, through the core) | at most 1 % | ss_cold only | 0.16 % (ss_cold) | met, extracted core |
 | function_tt | 43200 to 52800 | 48600 | tt only | met, extracted core |
 | function | 38400 to 57600 | 48600 | 53400 (ss_cold), 43200 (ff_hot) | met, extracted core |
-| model | within 1 LSB | not built | | pending |
+| model (ten readings, V1 0.45 and 0.8 V) | within 1 LSB | 0.57 LSB | tt only | met, extracted core, from `signoff sim` |
 | logic, reset | 0 failures, 0 unknown outputs | not built as sign-off benches | | pending |
 | flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 | not built | | pending |
 | inl_stretch (stretch) | at most 1 LSB | 0.026 LSB | 0.026 LSB | met, extracted core |
@@ -97,6 +97,12 @@ table kept in `doc/crossings.rst`:
 
     make crossings
 
+The 50 mV tracking sweep on the real-number model at each corner, outside
+CI, with its trajectories left in `build/sweep/` and its results kept in
+`doc/model.rst`:
+
+    make sweep
+
 `.ci/run` installs what CI needs and calls `make check`. The sizing tables
 in `sizing/tables/` are generated files, rebuilt with `make tables`.
 
@@ -115,13 +121,14 @@ The table lists where each part of the design is kept.
 |---|---|
 | `spice/` | one block a file: bias, sampler, ramp sink, core, comparator, channel |
 | `rtl/` | synchroniser, sequencer, counter and top of the logic |
-| `benches/` | ngspice testbenches of every row, the co-simulation wrapper of the logic |
+| `model/` | real-number SystemVerilog model of the channel |
+| `benches/` | ngspice testbenches of every row, the co-simulation wrapper of the logic, the model and sweep benches |
 | `sizing/` | gm/ID, on-resistance and delay table generators and their tables |
 | `signoff/` | sign-off configuration, the locked limits, and the pending list |
 | `crossings/` | configuration of the corner crossings, run by `make crossings` outside CI |
 | `tests/` | logic directed tests, table and runner tests, listed bench cases |
 | `layout/` | PCell step, gdstk script and plot script of the drawn core |
-| `doc/` | design review table, design failures, the corner crossings and the layout plot |
+| `doc/` | design review table, design failures, the corner crossings, the channel model and the layout plot |
 
 ## 4 CI
 
