@@ -1,0 +1,483 @@
+.. ===========================================================================
+.. model.rst  Real-number model of the channel and its tracking sweep
+.. ===========================================================================
+
+=======================
+Gadroop channel model
+=======================
+
+The channel model ``model/gadroop_channel.sv`` stands in for the bias block,
+the drawn core and the comparator in runs that are too long for ngspice,
+such as the minimum-energy tracking sweep. It is a SystemVerilog module with
+a real-number input, driven by the unchanged logic of ``rtl/`` and run in
+Icarus Verilog (``iverilog -g2012``). Its parameters are taken from block
+simulations at the corner of the run, and the model bench holds it to the
+transistors on the reading of a droop.
+
+1 Equations
+===========
+
+Each hold capacitor is described by the voltage across it, top plate less
+bottom plate. While its tracking gate is closed a hold node follows vsense.
+When a bottom-plate switch opens with the tracking gate still closed, the
+capacitor keeps::
+
+    q_A = V1 + INJECT_A            q_B = V2 + INJECT_B
+
+where V1 and V2 are vsense at the opening of bot_a and bot_b. A node whose
+plates both float keeps its voltage. In the pedestal state the bottom plate
+of A is on the pedestal tap and that of B on vss, so the ramp starts from::
+
+    v_A = V1 + INJECT_A + PEDESTAL     v_B = V2 + INJECT_B
+
+While ramp is high, node A falls and both nodes drift::
+
+    dv_A/dt = DRIFT_A - SLOPE          dv_B/dt = DRIFT_B
+
+The comparator decides on v_A - v_B - OFFSET. Its output cmp rises
+DELAY_RISE after the difference turns positive and falls DELAY_FALL after it
+turns negative. The difference is linear between input events, so its zero
+crossing is computed exactly rather than sampled.
+
+A conversion counts from the ramp's rising edge to the fall of cmp. The zero
+conversion holds V1 on both capacitors, so the unrounded reading,
+measurement count less zero count, is::
+
+    reading = (V1 - V2) / (SLOPE * T_clk)        T_clk = 10 ns
+
+The pedestal, the injection, the offset and both delays cancel in the
+reading as they do in the channel. They still set each raw count, and so
+decide whether a conversion clips or overflows.
+
+2 Ports
+=======
+
+The ports are those of the channel that the logic drives. The table lists
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - port
+     - type
+     - function
+   * - vsense
+     - real in
+     - domain voltage (V)
+   * - trk_a, trk_b
+     - in
+     - tracking gates of capacitors A and B, closed when high
+   * - bot_a, bot_b
+     - in
+     - bottom-plate switches to vss, closed when high
+   * - ped
+     - in
+     - pedestal state: bottom plate of A on the pedestal tap, of B on vss
+   * - ramp
+     - in
+     - sink steered onto node A
+   * - cmp
+     - out
+     - comparator output, high while v_A - v_B exceeds OFFSET
+
+3 Parameters
+============
+
+Every parameter is an SI value set per instance. Two ngspice decks in
+``benches/model/`` measure them at the corner of the run, and
+``benches/model/model_blocks.py`` reads their output. ``steps.sp`` runs the
+whole channel (bias block, extracted core, comparator and the channel's
+wiring estimate) through one measurement conversion with the switch vector
+and timing of ``benches/inl.sp``, with 0.62 V held on A and 0.58 V on B.
+``comp.sp`` drives the comparator's inputs from sources through 1 kOhm onto
+8 pF, loads its output with a synchroniser inverter, and takes its tail
+current from the bias block, which also feeds the core as in the channel.
+The table gives the source of each parameter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 54
+
+   * - parameter
+     - meaning
+     - measurement
+   * - SLOPE
+     - ramp rate of node A (V/s)
+     - ``steps.sp``: 20 mV over the time node A takes from 0.61 to 0.59 V,
+       so the extracted capacitance of node A is included
+   * - PEDESTAL
+     - step of node A from the held V1 to the ramp start (V)
+     - ``steps.sp``: node A 10 ns before the ramp edge less vsense at the
+       opening of bot_a, charge injection included
+   * - INJECT_A
+     - charge left on A as bot_a opens (V)
+     - zero, because the whole step of node A is taken into PEDESTAL
+   * - INJECT_B
+     - step of node B from the held V2 to the ramp start (V)
+     - ``steps.sp``: node B 10 ns before the ramp edge less vsense at the
+       opening of bot_b
+   * - DRIFT_A, DRIFT_B
+     - held-node drift (V/s)
+     - zero. The hold bench puts the drift under 0.06 LSB over a 41 us
+       window at every corner, and a conversion holds for about a tenth of
+       that
+   * - OFFSET
+     - comparator offset, A less B at the trip (V)
+     - ``comp.sp``: DC sweep of inp at a 0.6 V common mode, inp less inn
+       where cmp crosses half of vddd
+   * - DELAY_FALL
+     - comparator fall delay (s)
+     - ``comp.sp``: inp falls at SLOPE from PEDESTAL above the trip point,
+       time from the trip crossing to cmp at half of vddd
+   * - DELAY_RISE
+     - comparator rise delay (s)
+     - ``comp.sp``: inp rests 1 mV below the trip point and steps up by
+       PEDESTAL with a 1 ns edge, time from the trip crossing to cmp at
+       half of vddd
+
+The values at the three corners are given below. They come from the block
+runs of the sweep bench in one run of ``make sweep`` on commit 1e2db99,
+with the extracted core (capacitance only) and the bias block and the
+comparator as schematics. The tt values are the ones that the model bench
+measured in its own run (section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - SLOPE (mV/us)
+     - 24.53
+     - 22.29
+     - 27.55
+   * - gain, 1 / (SLOPE T_clk) (counts/mV)
+     - 4.077
+     - 4.487
+     - 3.630
+   * - PEDESTAL (mV)
+     - 15.88
+     - 17.34
+     - 14.45
+   * - INJECT_B (mV)
+     - 0.260
+     - 0.280
+     - 0.190
+   * - OFFSET (mV)
+     - -0.668
+     - -0.111
+     - -1.303
+   * - DELAY_FALL (ns)
+     - 118.9
+     - 87.1
+     - 146.2
+   * - DELAY_RISE (ns)
+     - 27.4
+     - 24.9
+     - 31.3
+
+4 Model bench
+=============
+
+Row model holds the model to the transistors within 1 LSB over the five
+droops at the typical corner. The command bench ``model``
+(``benches/model/model_bench.py``) makes the block runs of section 3 and,
+at the same time, two runs of ``readings.sp`` on the channel with the
+extracted core, at V1 of 0.45 and 0.8 V. Each of those holds a zero
+conversion and the five droops (4, 12, 20, 28 and 36 mV) with the switch
+vector and timing of ``benches/inl.sp``. A count is the unrounded time from
+the ramp edge to the comparator's fall in 10 ns periods, a reading is the
+count less that of the zero conversion, and the droop is the domain voltage
+at the opening of bot_a less that at the opening of bot_b. No more than two
+ngspice runs go at a time, each in its own folder.
+
+The model then runs in Icarus (``benches/model/gadroop_model_tb.sv``) once
+for each droop, driven by the logic, with the parameters and the sampled V1
+and V2 passed by ``iverilog -P``. The sequencer makes the zero conversion
+itself. The model's reading is taken from the ramp's rise to the fall of
+cmp in both conversions, and the logic's droop code is recorded with it.
+The figure max_error_lsb is the largest difference of the two readings.
+
+The results are listed in the table. They come from ``signoff sim
+signoff/gadroop.toml model --corner tt`` on commit 1e2db99, with the
+extracted core (capacitance only) and the bias block and the comparator as
+schematics. The run took 68 s of wall time and 117 s of CPU time on this
+machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 20 16 16 12 10
+
+   * - V1 (V)
+     - droop (mV)
+     - transistors (counts)
+     - model (counts)
+     - error (LSB)
+     - droop code
+     - limit
+   * - 0.45
+     - 4.000
+     - 16.355
+     - 16.307
+     - -0.049
+     - 16
+     - 1
+   * - 0.45
+     - 12.000
+     - 49.032
+     - 48.920
+     - -0.112
+     - 49
+     - 1
+   * - 0.45
+     - 20.000
+     - 81.708
+     - 81.533
+     - -0.175
+     - 81
+     - 1
+   * - 0.45
+     - 28.000
+     - 114.388
+     - 114.146
+     - -0.242
+     - 114
+     - 1
+   * - 0.45
+     - 36.000
+     - 147.072
+     - 146.759
+     - -0.313
+     - 147
+     - 1
+   * - 0.80
+     - 4.000
+     - 16.275
+     - 16.307
+     - +0.032
+     - 16
+     - 1
+   * - 0.80
+     - 12.000
+     - 48.757
+     - 48.920
+     - +0.163
+     - 49
+     - 1
+   * - 0.80
+     - 20.000
+     - 81.233
+     - 81.533
+     - +0.300
+     - 81
+     - 1
+   * - 0.80
+     - 28.000
+     - 113.711
+     - 114.146
+     - +0.435
+     - 114
+     - 1
+   * - 0.80
+     - 36.000
+     - 146.190
+     - 146.759
+     - +0.569
+     - 147
+     - 1
+
+max_error_lsb is 0.569 LSB, at V1 = 0.8 V and 36 mV. The transistors give
+4.085 counts/mV at V1 = 0.45 V and 4.061 counts/mV at 0.8 V, while the model
+takes 4.077 counts/mV from the slope near 0.6 V. The error therefore grows
+with the droop and has opposite signs at the two supplies.
+
+5 Tracking sweep
+================
+
+5.1 Load
+--------
+
+The sweep bench (``benches/model/sweep_bench.py``) repeats the block runs at
+its corner and then runs ``benches/model/gadroop_sweep_tb.sv`` in Icarus.
+There the logic and the model sense a domain model
+(``benches/model/gadroop_domain.sv``) in real numbers. A regulator at the
+loop's supply code drives the domain through 10 Ohm while reg_en is high, a
+1 nF decoupling capacitor holds it, and the load runs N = 160 operations
+while run is high, raising window_done after the last one. The load leaks at
+all times. Its energy per operation is::
+
+    t_op(V)   = t_ref (V / V_ref) exp((V_ref - V) / (n kT/q))
+    I_leak(V) = I_ref exp(lambda (V - V_ref) / (n kT/q))
+    E(V)      = C_sw V^2 + V I_leak(V) t_op(V)
+
+The constants are listed in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - constant
+     - value
+     - note
+   * - C_sw
+     - 50 fF
+     - switched capacitance per operation
+   * - V_ref
+     - 0.6 V
+     -
+   * - t_ref
+     - 5 ns
+     - t_op at V_ref
+   * - I_ref
+     - 1.3 uA
+     - leakage at V_ref
+   * - n kT/q
+     - 38.8 mV
+     - n = 1.5 at 300 K
+   * - lambda
+     - 0.1
+     - leakage rise with supply (DIBL)
+
+The minimum of E on a 0.1 mV grid is 21.90 fJ at 0.612 V. From 0.45 to
+0.8 V the window takes 2871 down to 1 cycles, under the 4096 that the
+sequencer allows, and the droop is 29.6 mV down to 6.4 mV, within the 4 to
+36 mV of the specification's droops. Both come from the load's equations,
+the droop with the leakage over the settle state included.
+
+5.2 Loop
+--------
+
+The loop starts at 0.8 V. At each supply code it waits 300 cycles, makes one
+full conversion (measurement and zero) and reads the energy code. It steps
+down by 50 mV while the code falls, and settles at the last supply whose
+code fell. A flagged reading counts as no fall. The bench prints settled_v,
+minimum_v and error_steps, the distance from the minimum in 50 mV steps,
+which must stay within one step, and writes the trajectory to
+``sweep.csv`` in its run folder.
+
+5.3 Results
+-----------
+
+The results at the three corners are given in the table. They come from one
+run of ``make sweep`` on commit 1e2db99, which runs ``signoff sim
+signoff/gadroop.toml sweep --corner C --out build/sweep/C`` for each corner
+and copies the trajectories to ``build/sweep/sweep_C.csv``. The block runs
+used the extracted core (capacitance only) and the bias block and the
+comparator as schematics. The three corners took 56 s in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - settled (V)
+     - minimum (V)
+     - error (steps)
+     - readings
+   * - tt
+     - 0.600
+     - 0.612
+     - -0.24
+     - 6
+   * - ss_cold
+     - 0.600
+     - 0.612
+     - -0.24
+     - 6
+   * - ff_hot
+     - 0.600
+     - 0.612
+     - -0.24
+     - 6
+
+The loop settled within one step at every corner, and no reading was
+flagged. The trajectories are listed below with the load's true energy per
+operation at each supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 21 22 21
+
+   * - supply (V)
+     - E (fJ)
+     - energy code, tt
+     - energy code, ss_cold
+     - energy code, ff_hot
+   * - 0.80
+     - 32.07
+     - 25600
+     - 28000
+     - 22400
+   * - 0.75
+     - 28.31
+     - 22500
+     - 24750
+     - 19500
+   * - 0.70
+     - 25.02
+     - 19600
+     - 21700
+     - 16800
+   * - 0.65
+     - 22.56
+     - 17550
+     - 19500
+     - 14950
+   * - 0.60
+     - 21.90
+     - 16200
+     - 18600
+     - 14400
+   * - 0.55
+     - 25.58
+     - 18700
+     - 20900
+     - 16500
+
+Note that a reading also holds the leakage of the 64 settle cycles and the
+synchroniser latency after the last operation, 0.6 to 1.5 mV of droop,
+which the true energy per operation leaves out. It weighs more at high
+supply, where the leakage is larger, and it did not move the settled supply
+at any corner.
+
+6 Planted fault
+===============
+
+The fault ``model_sink_cascode`` (``tests/faults/model_sink_cascode.patch``)
+draws the sink cascodes XMCa and XMCb at 0.5/0.13 um instead of 2/10 um, in
+the schematic and in the layout script, and its build remakes the layout.
+The slope is measured near 0.6 V, so the model does not see the fall of the
+sink current toward lower node A voltages. The table compares the design,
+commit 1e2db99, with a copy of it that has the patch applied and ``make
+layout`` run. On the patched copy ``signoff run signoff/gadroop_core.toml
+--only drc,lvs`` passed both checks. The sink currents come from ``signoff
+sim signoff/gadroop.toml ramp --corner tt`` with its deck rerun to list the
+current over node A, and the errors from ``signoff sim signoff/gadroop.toml
+model --corner tt``, each run on both copies with the extracted core. The
+faults check of ``signoff run`` was not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - figure at tt
+     - design
+     - patched
+   * - sink current at node A of 0.6 V (nA)
+     - 200.8
+     - 175.7
+   * - sink current at node A of 0.43 V (nA)
+     - 200.4
+     - 171.0
+   * - max_error_lsb (limit 1 LSB)
+     - 0.569
+     - 4.568
+   * - error at V1 = 0.45 V, 36 mV (LSB)
+     - -0.313
+     - -4.568
+   * - error at V1 = 0.8 V, 36 mV (LSB)
+     - +0.569
+     - +2.459
