@@ -282,3 +282,15 @@ and the reading came out as overrange instead of clip
 (tests/cases/model_stale_level.sv gives the short case). A level now reaches
 the output only if the decision has not changed within its delay, and the
 case is back in the nominal suite.
+
+9.2 Comparator delay on a stopped ramp
+--------------------------------------
+
+The model bench first took the comparator's fall delay from an input that
+fell through the trip point at the ramp's slope and stopped 1 mV below it.
+Once node x carried its 0.18 pF, the comparator resolved that 1 mV slowly
+and the bench read 717 ns at tt, while the zero conversions of the channel
+showed about 310 ns. The delay cancels in every reading, so row model did
+not move (0.60 LSB either way), but the model's raw counts were 40 counts
+long. The input now falls on to one pedestal below the trip point, as node
+A does, and the bench reads 290 ns.

@@ -13,7 +13,8 @@ Gadroop model: comparator offset, fall delay on the ramp, rise delay on the pede
 
 .param vcm=0.6 offset=0 slope=24.6e3 pedestal=16m
 .param tdown = 300n
-.param tlow  = {tdown + (pedestal + 1m) / slope}
+.param tlow  = {tdown + 2 * pedestal / slope}
+.param trest = 1.9u
 .param tstep = 2.3u
 
 * ----------------------------------------------------------------------------
@@ -52,13 +53,16 @@ XWramp   iramp 0       cparasitic c=20f
 * ----------------------------------------------------------------------------
 * Comparator inputs
 * ----------------------------------------------------------------------------
-* inp starts one pedestal above the trip point, falls through it at the
-* ramp's slope to 1 mV below, rests there, and steps up by one pedestal.
+* inp starts one pedestal above the trip point and falls through it at the
+* ramp's slope to one pedestal below, so the overdrive grows after the trip
+* as it does on node A. It then rests 1 mV below the trip point and steps up
+* by one pedestal.
 Vsn      sn 0          {vcm}
 Rsn      sn inn        1k
 XCn      inn 0         cap_cmim w=73u l=73u
 Vsp      sp 0          {vcm}
-Vwave    wave sp       pwl(0 {offset+pedestal} {tdown} {offset+pedestal} {tlow} {offset-1m}
+Vwave    wave sp       pwl(0 {offset+pedestal} {tdown} {offset+pedestal} {tlow} {offset-pedestal}
++                          {trest} {offset-pedestal} {trest+100n} {offset-1m}
 +                          {tstep} {offset-1m} {tstep+1n} {offset+pedestal-1m})
 Rsp      wave inp      1k
 XCp      inp 0         cap_cmim w=73u l=73u
