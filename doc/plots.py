@@ -18,6 +18,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from ripple_phase import logged as read_logged  # noqa: E402
+
 CORNERS    = ["tt", "ss_cold", "ff_hot"]
 V1_LEVELS  = [0.45, 0.8]
 NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -136,16 +139,6 @@ def read_printed(text, names):
             raise PlotError(f"printed vector {name} holds a cell that is no number")
         vectors[name] = np.array([float(cell) for cell in column[:length]])
     return vectors
-
-
-def read_logged(text):
-    """Every 'name = number' line of a run log, {name: [values in order]}."""
-    figures = {}
-    for line in text.splitlines():
-        match = re.fullmatch(rf"\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*", line)
-        if match:
-            figures.setdefault(match[1], []).append(float(match[2]))
-    return figures
 
 
 def single(figures, name, where):

@@ -62,9 +62,7 @@ module gadroop_logic_bench #(
             #5 clk = ~clk;
 
     // Every port of the logic and of the model has a net of its own name.
-    gadroop_logic dut (.*);
-
-    gadroop_channel #(
+    gadroop_sensor #(
         .SLOPE      (SLOPE),
         .PEDESTAL   (PEDESTAL),
         .INJECT_A   (INJECT_A),
@@ -72,7 +70,7 @@ module gadroop_logic_bench #(
         .OFFSET     (OFFSET),
         .DELAY_FALL (DELAY_FALL),
         .DELAY_RISE (DELAY_RISE)
-    ) channel (.*);
+    ) sensor (.*);
 
     gadroop_domain #(
         .CAPACITANCE (CAPACITANCE),

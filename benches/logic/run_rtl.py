@@ -18,6 +18,7 @@ AROUND_MODEL = [
     "rtl/gadroop_seq.sv",
     "rtl/gadroop_logic.sv",
     "model/gadroop_channel.sv",
+    "model/gadroop_sensor.sv",
     "benches/logic/gadroop_domain.sv",
     "benches/logic/gadroop_logic_bench.sv",
 ]

@@ -48,31 +48,7 @@ module gadroop_model_tb #(
 
     always #5 clk = ~clk;
 
-    gadroop_logic logic_top (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .start       (start),
-        .window_done (window_done),
-        .v1_code     (v1_code),
-        .cmp         (cmp),
-        .reg_en      (reg_en),
-        .trk_a       (trk_a),
-        .bot_a       (bot_a),
-        .trk_b       (trk_b),
-        .bot_b       (bot_b),
-        .ped         (ped),
-        .ramp        (ramp),
-        .run         (run),
-        .busy        (busy),
-        .done        (done),
-        .droop       (droop),
-        .energy      (energy),
-        .overrange   (overrange),
-        .clip        (clip),
-        .timeout     (timeout)
-    );
-
-    gadroop_channel #(
+    gadroop_sensor #(
         .SLOPE      (SLOPE),
         .PEDESTAL   (PEDESTAL),
         .INJECT_A   (INJECT_A),
@@ -82,16 +58,7 @@ module gadroop_model_tb #(
         .OFFSET     (OFFSET),
         .DELAY_FALL (DELAY_FALL),
         .DELAY_RISE (DELAY_RISE)
-    ) channel (
-        .vsense (vsense),
-        .trk_a  (trk_a),
-        .bot_a  (bot_a),
-        .trk_b  (trk_b),
-        .bot_b  (bot_b),
-        .ped    (ped),
-        .ramp   (ramp),
-        .cmp    (cmp)
-    );
+    ) sensor (.*);
 
     // ------------------------------------------------------------------------
     // Domain

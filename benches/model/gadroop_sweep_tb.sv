@@ -50,31 +50,7 @@ module gadroop_sweep_tb #(
 
     always #5 clk = ~clk;
 
-    gadroop_logic logic_top (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .start       (start),
-        .window_done (window_done),
-        .v1_code     (v1_code),
-        .cmp         (cmp),
-        .reg_en      (reg_en),
-        .trk_a       (trk_a),
-        .bot_a       (bot_a),
-        .trk_b       (trk_b),
-        .bot_b       (bot_b),
-        .ped         (ped),
-        .ramp        (ramp),
-        .run         (run),
-        .busy        (busy),
-        .done        (done),
-        .droop       (droop),
-        .energy      (energy),
-        .overrange   (overrange),
-        .clip        (clip),
-        .timeout     (timeout)
-    );
-
-    gadroop_channel #(
+    gadroop_sensor #(
         .SLOPE      (SLOPE),
         .PEDESTAL   (PEDESTAL),
         .INJECT_A   (INJECT_A),
@@ -84,18 +60,9 @@ module gadroop_sweep_tb #(
         .OFFSET     (OFFSET),
         .DELAY_FALL (DELAY_FALL),
         .DELAY_RISE (DELAY_RISE)
-    ) channel (
-        .vsense (vsense),
-        .trk_a  (trk_a),
-        .bot_a  (bot_a),
-        .trk_b  (trk_b),
-        .bot_b  (bot_b),
-        .ped    (ped),
-        .ramp   (ramp),
-        .cmp    (cmp)
-    );
+    ) sensor (.*);
 
-    gadroop_domain domain (
+    gadroop_load_domain domain (
         .reg_en      (reg_en),
         .run         (run),
         .target      (target),

@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 CLOCK_PERIOD = 10e-9
 RTL = ["rtl/gadroop_sync.sv", "rtl/gadroop_counter.sv", "rtl/gadroop_seq.sv", "rtl/gadroop_logic.sv",
-       "model/gadroop_channel.sv"]
+       "model/gadroop_channel.sv", "model/gadroop_sensor.sv"]
 
 # node A levels of the slope window in steps.sp
 SLOPE_HIGH = 0.61

@@ -11,7 +11,7 @@ from model_blocks import BenchError
 
 STEP_MV = 50
 START_MV = 800
-SOURCES = ["benches/model/gadroop_domain.sv", "benches/model/gadroop_sweep_tb.sv"]
+SOURCES = ["benches/model/gadroop_load_domain.sv", "benches/model/gadroop_sweep_tb.sv"]
 FIELDS = ["supply_mv", "energy_code", "droop_code", "flags", "true_energy_fj"]
 
 

@@ -1,11 +1,11 @@
 // ============================================================================
-// gadroop_domain.sv
+// gadroop_load_domain.sv
 // Regulator, decoupling capacitor and sub-threshold load
 // ============================================================================
 
 `timescale 1ns/1ps
 
-module gadroop_domain #(
+module gadroop_load_domain #(
     parameter real    C_DECAP     = 1.0e-9,  // decoupling capacitor (F)
     parameter real    R_REGULATOR = 10.0,    // regulator output resistance (ohm)
     parameter integer OPERATIONS  = 160      // operations in each window

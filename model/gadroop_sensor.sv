@@ -1,0 +1,58 @@
+// ============================================================================
+// gadroop_sensor.sv
+// Logic driving the real-number channel model
+// ============================================================================
+
+`timescale 1ns/1ps
+
+module gadroop_sensor #(
+    parameter real SLOPE      = 24.8e3,
+    parameter real PEDESTAL   = 16.0e-3,
+    parameter real INJECT_A   = 0.0,
+    parameter real INJECT_B   = 0.0,
+    parameter real DRIFT_A    = 0.0,
+    parameter real DRIFT_B    = 0.0,
+    parameter real OFFSET     = 0.0,
+    parameter real DELAY_FALL = 150.0e-9,
+    parameter real DELAY_RISE = 200.0e-9
+) (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               start,
+    input  logic               window_done,
+    input  logic [9:0]         v1_code,
+    input  real                vsense,
+
+    output logic               cmp,
+    output logic               reg_en,
+    output logic               trk_a,
+    output logic               bot_a,
+    output logic               trk_b,
+    output logic               bot_b,
+    output logic               ped,
+    output logic               ramp,
+    output logic               run,
+    output logic               busy,
+    output logic               done,
+    output logic signed [10:0] droop,
+    output logic signed [20:0] energy,
+    output logic               overrange,
+    output logic               clip,
+    output logic               timeout
+);
+
+    gadroop_logic logic_top (.*);
+
+    gadroop_channel #(
+        .SLOPE      (SLOPE),
+        .PEDESTAL   (PEDESTAL),
+        .INJECT_A   (INJECT_A),
+        .INJECT_B   (INJECT_B),
+        .DRIFT_A    (DRIFT_A),
+        .DRIFT_B    (DRIFT_B),
+        .OFFSET     (OFFSET),
+        .DELAY_FALL (DELAY_FALL),
+        .DELAY_RISE (DELAY_RISE)
+    ) channel (.*);
+
+endmodule
