@@ -102,12 +102,16 @@ limits where one applies.
      - drawn core
      - gain of node A over the ramp (gain_cpm), V1 of 0.45 and 0.8 V
      - 3.2 to 4.8 counts/mV
+   * - noise
+     - comparator, pedestal tap, ramp sink, held nodes
+     - estimate of the noise of a 20 mV reading (noise_lsb)
+     - at most 0.3 LSB rms
 
 3 Results
 =========
 
 The figures below come from one run of ``make crossings`` on commit
-2f1f13f, with the extracted core. Each cell gives the worst
+6431a02, with the extracted core. Each cell gives the worst
 value, or the two ends of the range over V1 (0.45 and 0.8 V) and, for the
 hold bench, droop (0 and 36 mV).
 
@@ -134,7 +138,7 @@ hold bench, droop (0 and 36 mV).
      - 17.46 to 17.72
      - 14.58 to 15.01
      - 14.40 to 14.73
-     - 17.59 to 17.99
+     - 17.60 to 17.99
    * - vped of the bias block (mV)
      - 17.70
      - 14.87
@@ -166,25 +170,30 @@ hold bench, droop (0 and 36 mV).
      - 0.16
      - 0.76
    * - gain of node A (counts/mV)
-     - 4.474 to 4.487
+     - 4.480 to 4.492
      - 3.635 to 3.666
-     - 3.673 to 3.685
-     - 4.413 to 4.451
+     - 3.678 to 3.690
+     - 4.416 to 4.450
    * - tracking gate R_on, highest (kOhm)
      - 9.08 at 0.65 V
      - 5.15 at 0.80 V
      - 9.08 at 0.65 V
      - 2.52 at 0.80 V
    * - leakage into node A (pA)
-     - -0.07 to 0.03
-     - -3.58 to 1.21
-     - -0.06 to 0.05
-     - -1.91 to 2.22
+     - -0.06 to 0.04
+     - -3.57 to 1.21
+     - 0.05 to 0.08
+     - -1.88 to 2.23
    * - drift over 4095 cycles (LSB)
-     - -0.0014 to 0.0007
+     - -0.0013 to 0.0009
      - -0.072 to 0.024
-     - -0.0011 to 0.0009
+     - 0.0009 to 0.0015
      - -0.038 to 0.045
+   * - reading noise, estimate (LSB rms)
+     - 0.257
+     - 0.264
+     - 0.230
+     - 0.284
 
 Every block works at every crossing, and every figure meets the limit in
 section 2. The gain spans 3.64 to 4.49 counts/mV against 3.2 to 4.8. The
@@ -194,8 +203,10 @@ The hold bench feeds a fixed 16.2 mV instead, so its pedestal shows only
 the charge that the switches leave. The largest drift is -0.072 LSB at
 fast_hot_low with V1 at 0.8 V and a 36 mV droop. At the slow crossings the
 leakage is below the resolution of the transient (about 0.05 pA), and the
-figures there only show that it is small. The offset comes from the
-nominal comparator. Its spread under mismatch (within 14 mV, sigma about
+figures there only show that it is small. The noise estimate is highest
+at ff_wcs_hot (0.284 LSB rms), where the worst-case capacitors raise the
+gain, so that a count is a smaller voltage, and the devices run hot. The offset comes from the nominal
+comparator. Its spread under mismatch (within 14 mV, sigma about
 2 mV) is judged by the locked row offset_raw at the locked corners only, so
 the pedestal stays at least 13 mV clear of the nominal offset at every
 crossing, but no mismatch run was made here.

@@ -128,8 +128,9 @@ The table gives the source of each parameter.
        where cmp crosses half of vddd
    * - DELAY_FALL
      - comparator fall delay (s)
-     - ``comp.sp``: inp falls at SLOPE from PEDESTAL above the trip point,
-       time from the trip crossing to cmp at half of vddd
+     - ``comp.sp``: inp falls at SLOPE from PEDESTAL above the trip point
+       to PEDESTAL below it, as node A does, time from the trip crossing to
+       cmp at half of vddd
    * - DELAY_RISE
      - comparator rise delay (s)
      - ``comp.sp``: inp rests 1 mV below the trip point and steps up by
@@ -137,10 +138,10 @@ The table gives the source of each parameter.
        half of vddd
 
 The values at the three corners are given below. They come from the block
-runs of the sweep bench in one run of ``make sweep`` on commit 1e2db99,
+runs of the sweep bench in one run of ``make sweep`` on commit 8683ec8,
 with the extracted core (capacitance only) and the bias block and the
-comparator as schematics. The tt values are the ones that the model bench
-measured in its own run (section 4).
+comparator as schematics. The model bench measures the same values at tt in
+its own run (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -151,13 +152,13 @@ measured in its own run (section 4).
      - ss_cold
      - ff_hot
    * - SLOPE (mV/us)
-     - 24.53
-     - 22.29
-     - 27.55
+     - 24.52
+     - 22.27
+     - 27.54
    * - gain, 1 / (SLOPE T_clk) (counts/mV)
-     - 4.077
-     - 4.487
-     - 3.630
+     - 4.079
+     - 4.491
+     - 3.631
    * - PEDESTAL (mV)
      - 15.88
      - 17.34
@@ -171,13 +172,13 @@ measured in its own run (section 4).
      - -0.111
      - -1.303
    * - DELAY_FALL (ns)
-     - 118.9
-     - 87.1
-     - 146.2
+     - 290.0
+     - 263.1
+     - 300.4
    * - DELAY_RISE (ns)
-     - 27.4
-     - 24.9
-     - 31.3
+     - 75.4
+     - 67.9
+     - 86.3
 
 4 Model bench
 =============
@@ -201,10 +202,10 @@ itself. The model's reading is taken from the ramp's rise to the fall of
 cmp in both conversions, and the logic's droop code is recorded with it.
 The figure max_error_lsb is the largest difference of the two readings.
 
-The results are listed in the table. They come from ``signoff sim
-signoff/gadroop.toml model --corner tt`` on commit 1e2db99, with the
-extracted core (capacitance only) and the bias block and the comparator as
-schematics. The run took 68 s of wall time and 117 s of CPU time on this
+The results are listed in the table. They come from row model of
+``.ci/run`` on a clean clone of commit 8683ec8, with the extracted core
+(capacitance only) and the bias block and the comparator as schematics. A
+run of the bench alone took 68 s of wall time and 117 s of CPU time on this
 machine.
 
 .. list-table::
@@ -220,78 +221,78 @@ machine.
      - limit
    * - 0.45
      - 4.000
-     - 16.355
-     - 16.307
-     - -0.049
+     - 16.345
+     - 16.317
+     - -0.029
      - 16
      - 1
    * - 0.45
      - 12.000
-     - 49.032
-     - 48.920
-     - -0.112
+     - 49.036
+     - 48.950
+     - -0.086
      - 49
      - 1
    * - 0.45
      - 20.000
-     - 81.708
-     - 81.533
-     - -0.175
-     - 81
+     - 81.728
+     - 81.583
+     - -0.145
+     - 82
      - 1
    * - 0.45
      - 28.000
-     - 114.388
-     - 114.146
-     - -0.242
+     - 114.420
+     - 114.216
+     - -0.204
      - 114
      - 1
    * - 0.45
      - 36.000
-     - 147.072
-     - 146.759
-     - -0.313
+     - 147.113
+     - 146.849
+     - -0.264
      - 147
      - 1
    * - 0.80
      - 4.000
-     - 16.275
-     - 16.307
-     - +0.032
+     - 16.255
+     - 16.317
+     - +0.062
      - 16
      - 1
    * - 0.80
      - 12.000
-     - 48.757
-     - 48.920
-     - +0.163
+     - 48.755
+     - 48.950
+     - +0.195
      - 49
      - 1
    * - 0.80
      - 20.000
-     - 81.233
-     - 81.533
-     - +0.300
-     - 81
+     - 81.253
+     - 81.583
+     - +0.330
+     - 82
      - 1
    * - 0.80
      - 28.000
-     - 113.711
-     - 114.146
-     - +0.435
+     - 113.750
+     - 114.216
+     - +0.466
      - 114
      - 1
    * - 0.80
      - 36.000
-     - 146.190
-     - 146.759
-     - +0.569
+     - 146.247
+     - 146.849
+     - +0.602
      - 147
      - 1
 
-max_error_lsb is 0.569 LSB, at V1 = 0.8 V and 36 mV. The transistors give
-4.085 counts/mV at V1 = 0.45 V and 4.061 counts/mV at 0.8 V, while the model
-takes 4.077 counts/mV from the slope near 0.6 V. The error therefore grows
+max_error_lsb is 0.602 LSB, at V1 = 0.8 V and 36 mV. The transistors give
+4.086 counts/mV at V1 = 0.45 V and 4.061 counts/mV at 0.8 V, while the model
+takes 4.079 counts/mV from the slope near 0.6 V. The error therefore grows
 with the droop and has opposite signs at the two supplies.
 
 5 Tracking sweep
@@ -303,7 +304,7 @@ with the droop and has opposite signs at the two supplies.
 The sweep bench (``benches/model/sweep_bench.py``) repeats the block runs at
 its corner and then runs ``benches/model/gadroop_sweep_tb.sv`` in Icarus.
 There the logic and the model sense a domain model
-(``benches/model/gadroop_domain.sv``) in real numbers. A regulator at the
+(``benches/model/gadroop_load_domain.sv``) in real numbers. A regulator at the
 loop's supply code drives the domain through 10 Ohm while reg_en is high, a
 1 nF decoupling capacitor holds it, and the load runs N = 160 operations
 while run is high, raising window_done after the last one. The load leaks at
@@ -362,11 +363,11 @@ which must stay within one step, and writes the trajectory to
 -----------
 
 The results at the three corners are given in the table. They come from one
-run of ``make sweep`` on commit 1e2db99, which runs ``signoff sim
+run of ``make sweep`` on commit 8683ec8, which runs ``signoff sim
 signoff/gadroop.toml sweep --corner C --out build/sweep/C`` for each corner
 and copies the trajectories to ``build/sweep/sweep_C.csv``. The block runs
 used the extracted core (capacitance only) and the bias block and the
-comparator as schematics. The three corners took 56 s in all.
+comparator as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -410,32 +411,32 @@ operation at each supply.
      - 32.07
      - 25600
      - 28000
-     - 22400
+     - 23200
    * - 0.75
      - 28.31
      - 22500
      - 24750
-     - 19500
+     - 20250
    * - 0.70
      - 25.02
      - 19600
      - 21700
-     - 16800
+     - 17500
    * - 0.65
      - 22.56
      - 17550
-     - 19500
-     - 14950
+     - 18850
+     - 15600
    * - 0.60
      - 21.90
-     - 16200
-     - 18600
-     - 14400
+     - 16800
+     - 18000
+     - 15000
    * - 0.55
      - 25.58
      - 18700
      - 20900
-     - 16500
+     - 17050
 
 Note that a reading also holds the leakage of the 64 settle cycles and the
 synchroniser latency after the last operation, 0.6 to 1.5 mV of droop,
@@ -450,14 +451,14 @@ The fault ``model_sink_cascode`` (``tests/faults/model_sink_cascode.patch``)
 draws the sink cascodes XMCa and XMCb at 0.5/0.13 um instead of 2/10 um, in
 the schematic and in the layout script, and its build remakes the layout.
 The slope is measured near 0.6 V, so the model does not see the fall of the
-sink current toward lower node A voltages. The table compares the design,
-commit 1e2db99, with a copy of it that has the patch applied and ``make
-layout`` run. On the patched copy ``signoff run signoff/gadroop_core.toml
---only drc,lvs`` passed both checks. The sink currents come from ``signoff
-sim signoff/gadroop.toml ramp --corner tt`` with its deck rerun to list the
-current over node A, and the errors from ``signoff sim signoff/gadroop.toml
-model --corner tt``, each run on both copies with the extracted core. The
-faults check of ``signoff run`` was not run.
+sink current toward lower node A voltages. The sink currents in the table
+come from commit 1e2db99 and a copy of it with the patch applied and ``make
+layout`` run, from ``signoff sim signoff/gadroop.toml ramp --corner tt`` with
+its deck rerun to list the current over node A. On that patched copy
+``signoff run signoff/gadroop_core.toml --only drc,lvs`` passed both checks.
+The errors come from ``.ci/run`` on a clean clone of commit 8683ec8: the
+design's from row model, the patched copy's from the faults check, which
+applies the patch, remakes the layout and reruns row model.
 
 .. list-table::
    :header-rows: 1
@@ -473,11 +474,11 @@ faults check of ``signoff run`` was not run.
      - 200.4
      - 171.0
    * - max_error_lsb (limit 1 LSB)
-     - 0.569
-     - 4.568
+     - 0.602
+     - 4.552
    * - error at V1 = 0.45 V, 36 mV (LSB)
-     - -0.313
-     - -4.568
+     - -0.264
+     - -4.552
    * - error at V1 = 0.8 V, 36 mV (LSB)
-     - +0.569
-     - +2.459
+     - +0.602
+     - +2.446

@@ -397,7 +397,8 @@ def plot_residual(signoff, out, run):
     panel.set_xlabel("mismatch sample")
     panel.set_ylabel("residual at zero droop (LSB)")
     panel.set_xlim(0, len(series[0]["samples"]) + 1)
-    panel.legend(ncol=3, loc="lower right")
+    panel.set_ylim(-1.25, 1.9)
+    panel.legend(ncol=3, loc="upper left")
     folders = [folder for entry in series for folder in entry["folders"]]
     save(fig, out / "residual.png", f"{run}; residual bench; {netlists(folders)}")
 

@@ -1,0 +1,659 @@
+.. ===========================================================================
+.. datasheet.rst  Gadroop energy-per-operation sensor datasheet
+.. ===========================================================================
+
+==================================================
+Gadroop energy-per-operation sensor, IHP SG13G2
+==================================================
+
+1 Design
+========
+
+Gadroop reads the energy per operation of a sub-threshold logic domain that
+runs from 0.45 to 0.8 V. The domain's regulator is gated off while the load
+runs N operations, and the charge that the load takes from the decoupling
+capacitor shows as a droop. The sensor holds the domain voltage at the start
+(V1) and at the end (V2) of the window on two 8 pF cap_cmim capacitors, A and
+B, by bottom-plate sampling. Capacitor A's bottom plate is then moved to a
+16 mV pedestal tap, and a 200 nA cascoded sink discharges node A while a
+10-bit counter at 100 MHz counts until a continuous-time comparator sees
+node A cross node B. One count is 0.25 mV at the nominal 4.0 counts/mV.
+
+A zero conversion follows each measurement. Both capacitors sample the same
+voltage and see the same pedestal and ramp, and its count is subtracted, so
+the comparator offset, the pedestal, the comparator delay and the
+synchroniser latency cancel without trim. The logic multiplies the
+difference by the V1 code, so the energy code is proportional to
+V1 (V1 - V2), which is proportional to the energy per operation.
+
+The channel has four analog blocks on the 3.3 V analog rail (vdda) and the
+1.2 V digital rail (vddd), and the logic on sg13g2_stdcell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 56
+
+   * - block
+     - source
+     - function
+   * - bias
+     - spice/gadroop_bias.spice
+     - cascoded NMOS and PMOS mirrors from a 5 uA reference; ramp reference
+       (1 uA), comparator tail (5 uA), pedestal tap (10 uA in 1.62 kOhm of
+       rppd, filtered by 4 pF)
+   * - core
+     - spice/gadroop_core.spice, layout/gadroop_core.py
+     - two bottom-plate samplers (sg13_lv transmission gates, 2 um by
+       0.5 um) onto four 2 pF units each, and the ramp sink; drawn as a
+       common-centroid array and simulated extracted
+   * - ramp sink
+     - spice/gadroop_ramp.spice
+     - sg13_lv NMOS sink, 5:1 from its reference, cascoded, filtered at its
+       gate by 4 MOhm and 4 pF, steered between node A and a dump node
+   * - comparator
+     - spice/gadroop_comp.spice
+     - sg13_hv PMOS-input preamp with diode loads on vdda, turnaround into
+       vddd, 0.18 pF at node x, two inverters, no hysteresis
+   * - logic
+     - rtl/gadroop_logic.sv and below
+     - two-flop synchronisers, sequencer, 10-bit counter, subtractor and
+       10 by 11 bit multiplier
+
+2 Operation
+===========
+
+The sequencer runs on the 100 MHz clock and drives the whole switch vector
+in every state. A start pulse is taken on its rising edge. One that comes
+before tracking has lasted 128 cycles waits for them, and one that comes
+while the sensor is busy is ignored. The states of one measurement are
+given in the table, with the switches that are on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 36 46
+
+   * - state
+     - on
+     - length
+   * - track
+     - reg_en trk_a bot_a trk_b bot_b
+     - until start, at least 128 cycles
+   * - hold V1
+     - trk_a trk_b bot_b, then trk_b bot_b
+     - 1 cycle each, bot_a opens first
+   * - window
+     - trk_b bot_b run
+     - until window_done (synchronised), at most 4096 cycles
+   * - settle
+     - trk_b bot_b
+     - 64 cycles
+   * - hold V2
+     - trk_b, then none, then reg_en
+     - 1 cycle each
+   * - pedestal
+     - reg_en ped bot_b
+     - 64 cycles; cmp must be high in the last two, else clip
+   * - ramp
+     - reg_en ped bot_b ramp
+     - until cmp falls, at most 1023 counts, else overrange
+   * - re-track
+     - reg_en, then all five tracking switches
+     - 1 dead cycle, then 128 cycles
+   * - zero
+     - reg_en trk_a trk_b, then reg_en; pedestal and ramp as above
+     - 1 cycle each (both bottom plates open, then both top plates), then
+       as above
+   * - result
+     - tracking vector and done
+     - 1 cycle
+
+droop is the measurement count less the zero count, and energy is v1_code
+times droop, both signed. overrange is set when a count reaches 1023, clip
+when the comparator is not high at the end of either pedestal state, and
+timeout when window_done does not come within 4096 cycles. Any flag voids
+the reading, so droop and energy read 0. A measurement with a 2 us window
+takes under 10 us.
+
+3 Ports and supplies
+====================
+
+The channel's ports are listed below. Inputs from the logic are 1.2 V CMOS
+levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - port
+     - direction
+     - function
+   * - vdda
+     - supply
+     - analog rail, 3.0 to 3.6 V
+   * - vddd
+     - supply
+     - digital rail, 1.08 to 1.32 V; the core and the comparator's output stage
+   * - vss
+     - supply
+     - ground
+   * - iref
+     - input
+     - 5 uA reference current into the bias block
+   * - vsense
+     - input
+     - the sensed domain, 0.45 to 0.8 V
+   * - trk_a, bot_a, trk_b, bot_b
+     - input
+     - top-plate and bottom-plate switches of capacitors A and B
+   * - ped
+     - input
+     - bottom plates on the pedestal tap (A) and on vss (B)
+   * - ramp
+     - input
+     - steers the sink from the dump node to node A
+   * - cmp
+     - output
+     - comparator, high while node A is above node B
+
+The logic's ports are listed below. The outputs are registered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - port
+     - direction
+     - function
+   * - clk
+     - input
+     - 100 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, released on the clock
+   * - start
+     - input
+     - starts a measurement on its rising edge
+   * - window_done
+     - input
+     - end of the load's N operations
+   * - v1_code[9:0]
+     - input
+     - regulator reference in millivolts (450 to 800), taken at start
+   * - cmp
+     - input
+     - comparator output, through a two-flop synchroniser
+   * - reg_en
+     - output
+     - regulator enable, low from hold V1 to hold V2
+   * - trk_a, bot_a, trk_b, bot_b, ped, ramp
+     - output
+     - switch vector of the channel
+   * - run
+     - output
+     - high while the load may run its operations
+   * - busy, done
+     - output
+     - a measurement is running; one-cycle pulse with the result
+   * - droop[10:0], energy[20:0]
+     - output
+     - signed reading in counts and its product with v1_code
+   * - overrange, clip, timeout
+     - output
+     - flags of the last measurement
+
+The operating conditions are given in the table. The corners of the results
+are tt (27 C, 3.3 V, 1.2 V), ss_cold (ss devices, worst-case passives,
+-40 C, 3.0 V, 1.08 V) and ff_hot (ff devices, best-case passives, 85 C,
+3.6 V, 1.32 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - condition
+     - minimum
+     - typical
+     - maximum
+   * - vdda (V)
+     - 3.0
+     - 3.3
+     - 3.6
+   * - vddd (V)
+     - 1.08
+     - 1.2
+     - 1.32
+   * - temperature (C)
+     - -40
+     - 27
+     - 85
+   * - sensed domain (V)
+     - 0.45
+     -
+     - 0.8
+   * - droop (mV)
+     - 4
+     -
+     - 36
+   * - clock (MHz)
+     -
+     - 100
+     -
+   * - window (cycles)
+     -
+     -
+     - 4095
+
+4 Results
+=========
+
+Every figure below comes from ``.ci/run`` on a clean clone of commit
+8683ec8, which ended with SIGNOFF PASS for the channel and for the drawn
+core, unless its paragraph names another run. In those runs the core
+(hold capacitors, switches and ramp sink) is its extracted layout with
+capacitance only, and the bias block and the comparator are schematics with
+junction areas and estimated wire loads. The logic runs in Icarus inside
+ngspice wherever the sequencer acts. The rows of the specification are
+given in the table at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 14 14 14 10
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - netlist
+   * - end-point INL, V1 0.45 / 0.8 V (LSB)
+     - at most 2
+     - 0.002 / 0.002
+     - 0.009 / 0.003
+     - 0.019 / 0.001
+     - extracted core
+   * - gain, V1 0.45 / 0.8 V (counts/mV)
+     - 3.2 to 4.8
+     - 4.086 / 4.062
+     - 4.499 / 4.482
+     - 3.647 / 3.617
+     - extracted core
+   * - raw comparator offset, 30 samples (mV)
+     - within 14
+     - -4.95 to 1.85
+     - -4.25 to 2.45
+     - -5.65 to 1.34
+     - schematic comparator
+   * - residual offset, 30 samples (LSB)
+     - within 1
+     - -1 to 0
+     - 0 to 1
+     - 0
+     - extracted core
+   * - shift of a 20 mV reading, 25 MHz ripple (LSB)
+     - within 1
+     - 0.009
+     - 0.008
+     - -0.023
+     - extracted core
+   * - vdda current while converting (uA)
+     - at most 120
+     - 36.0
+     -
+     -
+     - extracted core
+   * - 20 mV reading less 18 mV reading (counts)
+     - at least 5
+     - 8
+     - 9
+     - 7
+     - extracted core
+   * - model against transistors, ten readings (LSB)
+     - within 1
+     - 0.602
+     -
+     -
+     - extracted core, model
+   * - sink current change, 0.82 to 0.40 V (%)
+     - at most 1
+     -
+     - 0.16
+     -
+     - extracted core
+   * - energy code, 20 mV at V1 = 0.6 V
+     - 43200 to 52800 at tt, 38400 to 57600
+     - 48000
+     - 52800
+     - 43200
+     - extracted core
+   * - INL, stretch (LSB)
+     - at most 1
+     - 0.002
+     - 0.009
+     - 0.019
+     - extracted core
+   * - shift of a 20 mV reading, 100 MHz ripple, stretch (LSB)
+     - within 1
+     - 0.010
+     - 0.008
+     - -0.020
+     - extracted core
+
+The rows of the project are given in the next table. The longest window
+rows run at ff_hot alone, where node A leaks most, and the noise rows are
+described in section 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 14 14 14 10
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - netlist
+   * - residual offset after a 40.9 us window, rounded / unrounded (LSB)
+     - within 1 / within 0.25
+     -
+     -
+     - 0 / 0.157
+     - extracted core
+   * - drift of node A over 4095 cycles (LSB)
+     - within 0.25
+     - 0.008
+     - -0.001
+     - 0.054
+     - extracted core
+   * - shift of a 20 mV reading under a 9 mV comparator offset (LSB)
+     - within 1
+     - 0.011
+     - 0.022
+     - 0.017
+     - extracted core
+   * - reading noise, estimate (LSB rms)
+     - at most 0.3
+     - 0.261
+     - 0.257
+     - 0.255
+     - extracted core
+   * - devices without thermal noise in .noise
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic blocks
+   * - gain of the drawn core alone, V1 0.45 / 0.8 V (counts/mV)
+     - 3.2 to 4.8
+     - 4.084 / 4.061
+     - 4.492 / 4.480
+     - 3.656 / 3.628
+     - extracted core
+
+The raw counts of the five droops are plotted against the droop measured on
+the domain at each corner in the figure, with the end-point line of each
+V1. The counts come from the inl bench of the same run.
+
+.. image:: counts.png
+   :width: 600px
+
+The shift of a 20 mV reading under 100 mV of 25 MHz square ripple on vdda is
+plotted against the phase of the measurement's crossing within the ripple
+period. It comes from one run of ``make curves`` on commit 8683ec8 at tt,
+which moves the ripple's start by 0, 5, 10 and 15 ns, and stays between
+-0.0004 and 0.0156 LSB.
+
+.. image:: ripple_phase.png
+   :width: 600px
+
+5 Mismatch
+==========
+
+The rows offset_raw and offset_residual run 30 fixed-seed mismatch samples
+at each corner. Their statistics are given in the table. The residual is
+the reading of a zero droop through a 2 us window with the sequencer
+acting, rounded by the counter, and its unrounded figure is the difference
+of the two ramp times in clock periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - raw offset, mean (mV)
+     - -1.28
+     - -0.60
+     - -1.92
+   * - raw offset, sigma (mV)
+     - 1.79
+     - 1.76
+     - 1.82
+   * - raw offset, range (mV)
+     - -4.95 to 1.85
+     - -4.25 to 2.45
+     - -5.65 to 1.34
+   * - residual, rounded, range (LSB)
+     - -1 to 0 (one sample at -1)
+     - 0 to 1 (one sample at 1)
+     - 0
+   * - residual, unrounded, mean (LSB)
+     - -0.058
+     - 0.013
+     - 0.023
+   * - residual, unrounded, sigma (LSB)
+     - 0.004
+     - 0.003
+     - 0.020
+   * - residual, unrounded, range (LSB)
+     - -0.065 to -0.049
+     - 0.007 to 0.018
+     - -0.006 to 0.063
+
+The offset's sigma of 1.8 mV is under the 3 mV that the pedestal allows for
+a 3-sigma die. The unrounded residual stays within 0.07 LSB on every sample,
+and the rounded reading moves by one count only where the two floored
+counts fall on opposite sides of a clock edge. The residual over the 30
+samples is plotted in the figure.
+
+.. image:: residual.png
+   :width: 600px
+
+6 Longest window
+================
+
+The sequencer accepts a window of up to 4095 cycles (40.95 us at 100 MHz)
+and sets timeout at 4096. Node A holds V1 through the whole window, so the
+leakage of the held node is checked at that length. At ff_hot, where it is
+largest, a zero droop after a 40.9 us window reads 0 LSB (0.157 LSB
+unrounded), and node A drifts by at most 0.054 LSB over 4095 cycles at any
+corner, V1 of 0.45 or 0.8 V and droop of 0 or 36 mV.
+
+7 Noise
+=======
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the reading noise is an estimate. The noise bench runs .noise
+at the operating point where each source acts, and its script weights the
+spectra with the timing of a 20 mV reading. The sources are the kT/C of
+the four samples (V1 and V2 on A and B, and V1 on both for the zero
+conversion) from the held nodes' capacitance and temperature, the
+comparator at its trip point with capacitor A on the pedestal tap, taken at
+both crossings so that the subtraction cancels its slow noise, and the
+sink's current noise integrated on node A over both ramps. Every MOS and
+resistor of the bias block, the comparator and the sink shows thermal noise
+in the .noise listings, poly resistors included. The estimate is given in
+the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - share (uV rms on node A)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - kT/C, four samples
+     - 45.1
+     - 38.0
+     - 51.9
+   * - comparator and pedestal tap, two crossings
+     - 29.0
+     - 26.2
+     - 31.3
+   * - sink, both ramps
+     - 35.9
+     - 34.5
+     - 36.7
+   * - total
+     - 64.5
+     - 57.6
+     - 70.9
+   * - total (LSB rms)
+     - 0.261
+     - 0.257
+     - 0.255
+
+The estimate stays under the 0.3 LSB rms of the noise budget at every
+corner, and at the four corner crossings (0.230 to 0.284 LSB rms).
+
+8 Model and tracking sweep
+==========================
+
+The real-number model (model/gadroop_channel.sv) stands in for the analog
+blocks in runs too long for ngspice. Its parameters come from block runs at
+the corner of the run (Gadroop channel model, section 3). Row model holds
+its reading to the transistors' at tt: over the five droops at V1 of 0.45
+and 0.8 V the largest difference is 0.602 LSB, at 36 mV and 0.8 V, because
+the transistors' gain is 4.086 counts/mV at 0.45 V and 4.062 at 0.8 V while
+the model takes 4.079 from the slope near 0.6 V.
+
+The 50 mV tracking loop runs on the model around a bench model of a
+sub-threshold load whose energy per operation has its minimum at 0.612 V.
+In one run of ``make sweep`` on commit 8683ec8 it started at 0.8 V, read
+six supplies and settled at 0.600 V at every corner, 0.24 of a step from
+the minimum, with no flagged reading. The trajectories are plotted in the
+figure with the load's true energy per operation.
+
+.. image:: sweep.png
+   :width: 600px
+
+9 Logic
+=======
+
+The logic's figures are given in the table. The self-checking bench drives
+the model with known droops at V1 codes of 450, 600 and 800, positive, zero
+and negative, and with the flagged cases (clip, overrange, timeout, start
+while busy), a comparator that rises only after 600 ns, offsets of 13 mV of
+either sign, and resets during the window, the pedestal and both ramps. It checks each state's whole switch
+vector and length as well as the readings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - figure
+     - limit
+     - value
+   * - failed checks of the logic bench
+     - 0
+     - 0
+   * - outputs X or Z after reset
+     - 0
+     - 0
+   * - detailed-router violations
+     - 0
+     - 0
+   * - worst setup slack, slow Liberty, 5 % derate (ns)
+     - at least 0
+     - 3.886
+   * - worst hold slack, fast Liberty, 5 % derate (ns)
+     - at least 0
+     - 0.111
+   * - cells, fill left out
+     -
+     - 1,564
+   * - cell area (um2)
+     -
+     - 20,314
+
+The flow is the kit's stock OpenROAD flow (platform ihp-sg13g2) at 100 MHz
+with the slow and fast Liberty corners. Its slack comes from the flow's own
+extraction of the routed logic.
+
+10 Layout
+=========
+
+The drawn core takes 40,101 um2. Each hold capacitor is four 2 pF units in a
+common-centroid array (BAAB over ABBA), with the switches of A and B
+mirrored on the array's centre line. The sink is interdigitated with its
+reference units and has dummies at both ends. The sink's 4 pF gate filter
+and the cascode's 0.5 pF filter sit above it. The extraction gives 476 fF of
+wiring, 70 fF of it on node A and 64 fF on node B, inside the 0.15 pF that
+the gain budget allows on node A. KLayout's DRC gives no error and netgen's
+LVS matches.
+
+.. image:: gadroop_core.png
+   :width: 450px
+
+11 Changes from the original
+============================
+
+The sensor carries the energy sensing technique of the minimum energy
+tracking loop (Adaptive Techniques for Dynamic Processor Optimization,
+section 5.3.3.1 A) to SG13G2. The original disables the DC-DC converter,
+lets the load run 32 or 64 operations on the converter's storage capacitor,
+and turns V1 - V2 into a count with a fixed-frequency clock, a constant
+current sink, a comparator and a counter. It then multiplies the count by
+the reference code, which is known. The changes are listed in the table
+with their reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - change
+     - reason
+   * - V1 and V2 are held on two 8 pF cap_cmim capacitors by bottom-plate
+       sampling, and the ramp discharges the held V1
+     - The ramp then runs on a capacitor of known size instead of the
+       load's decoupling capacitor, which varies and still carries the
+       load's leakage. The regulator restores the domain while the sensor
+       converts. Bottom-plate sampling makes the charge that the switches
+       leave independent of the held voltage, so it cancels with the zero
+       conversion.
+   * - a 16 mV pedestal on capacitor A and a zero conversion after every
+       measurement, subtracted in the logic
+     - The untrimmed offset of the comparator reaches 14 mV under mismatch
+       (56 counts), and its delay at the ramp's slope is about 30 counts.
+       Both cancel, with the synchroniser latency, because the zero
+       conversion sees the same offset, pedestal and ramp. The pedestal
+       keeps node A above node B at the start of both ramps for any offset
+       within 14 mV.
+   * - a continuous-time comparator with an sg13_hv PMOS-input preamp on
+       the 3.3 V rail and an output stage on the 1.2 V rail, without
+       hysteresis
+     - The held nodes sit at 0.4 to 0.8 V, which PMOS inputs on the
+       analog rail take with headroom at every corner. Hysteresis would make
+       the two conversions trip on different thresholds.
+   * - a fixed resolution of 0.25 mV per count: 200 nA on 8 pF counted at
+       100 MHz, 4.0 counts/mV
+     - Droops of 4 to 36 mV read to within 2 LSB of a line at every corner
+       without trim. A converter of the domain voltage would need 12 bits
+       for the same step at 0.8 V.
+   * - a cascoded sink that never switches off and is steered between node
+       A and a dump node
+     - The steering device on node A sits at a negative gate-source voltage
+       outside the ramp, which keeps node A's leakage at ff and 85 C inside
+       the hold budget, and the sink current stays within 1 % down to 0.4 V.
+   * - a window time-out of 4096 cycles and the flags clip, overrange and
+       timeout, each of which voids the reading
+     - Without them a missing window_done would leave the regulator off and
+       let the domain fall below 0.45 V, and a clipped or overflowing ramp
+       would give a wrong count.
+   * - the tracking loop starts at 0.8 V and steps down by 50 mV while the
+       energy reading falls
+     - The original loop steps in either direction from a starting point.
+       Starting at the top of the domain's range keeps the load at a supply
+       where it works, and the 50 mV step of the original is kept.

@@ -36,47 +36,49 @@ on the schematic", because two of the three cells are not drawn.
 
 | row | limit | figure at tt | worst over corners | status |
 |---|---|---|---|---|
-| inl (end-point INL, V1 0.45 and 0.8 V) | at most 2 LSB | 0.026 LSB | 0.026 LSB (tt, 0.8 V) | met, extracted core |
+| inl (end-point INL, V1 0.45 and 0.8 V) | at most 2 LSB | 0.002 LSB | 0.019 LSB (ff_hot, 0.45 V) | met, extracted core |
 | gain | 3.2 to 4.8 counts/mV | 4.06 to 4.09 | 3.62 (ff_hot) to 4.50 (ss_cold) | met, extracted core |
-| offset_raw (30 samples) | within 14 mV | -4.9 to 1.9 mV | -5.6 mV (ff_hot) | met, comparator schematic |
-| offset_residual (30 samples) | within 1 LSB | -1 to 0 LSB (-0.088 to -0.070 unrounded) | -1 LSB (tt, sample 4) | met, extracted core |
-| psrr (25 MHz, two ripple phases) | within 1 LSB | 0.027 LSB | 0.062 LSB (ss_cold) | met, extracted core |
+| offset_raw (30 samples) | within 14 mV | -4.9 to 1.9 mV | -5.6 mV (ff_hot, sample 16) | met, comparator schematic |
+| offset_residual (30 samples) | within 1 LSB | -1 to 0 LSB (-0.065 to -0.049 unrounded) | -1 LSB (tt, sample 17), +1 LSB (ss_cold, sample 29) | met, extracted core |
+| psrr (25 MHz, two ripple phases) | within 1 LSB | 0.009 LSB | -0.023 LSB (ff_hot) | met, extracted core |
 | supply (vdda current while converting) | at most 120 uA | 36.0 uA | tt only | met, extracted core |
 | order (20 mV less 18 mV) | at least 5 counts | 8 counts | 7 counts (ff_hot) | met, extracted core |
 | ramp_sink (0.82 to 0.40 V, through the core) | at most 1 % | ss_cold only | 0.16 % (ss_cold) | met, extracted core |
-| function_tt | 43200 to 52800 | 48600 | tt only | met, extracted core |
-| function | 38400 to 57600 | 48600 | 53400 (ss_cold), 43200 (ff_hot) | met, extracted core |
-| model (ten readings, V1 0.45 and 0.8 V) | within 1 LSB | 0.57 LSB | tt only | met, extracted core, from `signoff sim` |
-| logic (bench around the model) | 0 failed checks | 0 | RTL, no corner | met in `signoff sim`, not yet in a CI run |
-| reset (around the model) | 0 outputs X or Z | 0 | RTL, no corner | met in `signoff sim`, not yet in a CI run |
+| function_tt | 43200 to 52800 | 48000 | tt only | met, extracted core |
+| function | 38400 to 57600 | 48000 | 52800 (ss_cold), 43200 (ff_hot) | met, extracted core |
+| model (ten readings, V1 0.45 and 0.8 V) | within 1 LSB | 0.60 LSB | tt only | met, extracted core against the model |
+| logic (bench around the model) | 0 failed checks | 0 | RTL, no corner | met, RTL and model in Icarus |
+| reset (around the model) | 0 outputs X or Z | 0 | RTL, no corner | met, RTL and model in Icarus |
 | flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 | 0 violations, setup 3.886 ns (slow Liberty), hold 0.111 ns (fast Liberty) | tt only | met, routed logic |
-| inl_stretch (stretch) | at most 1 LSB | 0.026 LSB | 0.026 LSB | met, extracted core |
-| psrr_100m (stretch) | within 1 LSB | 0.020 LSB | 0.048 LSB (ss_cold) | met, extracted core |
-| core_gain (drawn core alone) | 3.2 to 4.8 counts/mV | 4.04 to 4.06 | 3.63 (ff_hot) to 4.49 (ss_cold) | met, extracted core |
+| inl_stretch (stretch) | at most 1 LSB | 0.002 LSB | 0.019 LSB | met, extracted core |
+| psrr_100m (stretch) | within 1 LSB | 0.010 LSB | -0.020 LSB (ff_hot) | met, extracted core |
+| core_gain (drawn core alone) | 3.2 to 4.8 counts/mV | 4.06 to 4.08 | 3.63 (ff_hot) to 4.49 (ss_cold) | met, extracted core |
 | offset_residual_long_window (own row, 40.9 us window) | within 1 LSB | ff_hot only | 0 LSB | met, extracted core |
-| offset_residual_long_window_analog (own row, unrounded) | within 0.25 LSB | ff_hot only | 0.145 LSB | met, extracted core |
+| offset_residual_long_window_analog (own row, unrounded) | within 0.25 LSB | ff_hot only | 0.157 LSB | met, extracted core |
 | hold_drift_long_window (own row, 4095 cycles) | within 0.25 LSB | 0.008 LSB | 0.054 LSB (ff_hot, V1 0.45 V) | met, extracted core |
-| offset_reading (own row, 9 mV comparator offset) | within 1 LSB | 0.026 LSB | 0.057 LSB (ss_cold) | met, extracted core |
+| offset_reading (own row, 9 mV comparator offset) | within 1 LSB | 0.011 LSB | 0.022 LSB (ss_cold) | met, extracted core |
+| noise (own row, estimate from .noise and kT/C) | at most 0.3 LSB rms | 0.261 LSB rms | 0.261 LSB rms (tt) | met, extracted core |
+| noise_sources (own row) | 0 silent devices | 0 | 0 | met, schematic bias, comparator and sink |
 
-The figures come from `.ci/run` on a clean clone of this revision (section
-4), with SIGNOFF OPEN for `signoff/gadroop.toml` and SIGNOFF
-PASS for `signoff/gadroop_core.toml`. The figures of core_gain come from the
-second, with the comparator as schematic load. Items that are not built or
-not met are listed in `signoff/pending`, which `make check` prints.
-
-The three flow rows come from `signoff sim signoff/gadroop.toml flow
---corner tt`, not from the CI run of section 4. They judge the logic routed
-by the stock OpenROAD flow, with parasitics from the flow's own extraction,
-and the slack is taken with one Liberty corner loaded at a time and the 5 %
-derate of `flow/constraint.sdc`. The routed logic has 1,564 cells (fill
-left out) in 20,314 um2. The flow took about 200 s on 2 threads on a quiet
-machine and 271 s beside other jobs.
+The figures come from `.ci/run` on a clean clone of commit 8683ec8 (section
+4), which ended with SIGNOFF PASS for both `signoff/gadroop.toml` and
+`signoff/gadroop_core.toml`. The figures of core_gain come from the second,
+with the comparator as schematic load. The three flow rows judge the logic
+routed by the stock OpenROAD flow, with parasitics from the flow's own
+extraction, and the slack is taken with one Liberty corner loaded at a time
+and the 5 % derate of `flow/constraint.sdc`. The routed logic has 1,564
+cells (fill left out) in 20,314 um2, and the flow took 230 s on 2 threads
+in that run. All four planted faults were caught: the comparator mirror
+slip by offset_raw (20.8 to 34.2 mV), the pedestal-length slip by the logic
+bench (134 failed checks), the sink cascode slip by row model (4.55 LSB),
+and the plate swap of the layout by LVS. The datasheet is
+`doc/datasheet.rst`.
 
 The longest window that the sequencer accepts is 4095 cycles (40.95 us at
 100 MHz). The window time-out voids the reading at 4096 cycles. The three
 project rows on the longest window hold the reading there.
 
-The drawn core takes 35,345 um2. Its extraction gives 470 fF of wiring, of
+The drawn core takes 40,101 um2. Its extraction gives 476 fF of wiring, of
 which 70 fF is on node A (va) and 64 fF on node B (vb). The drain junctions
 on node A add about 2 fF more, an estimate from their extracted areas at the
 models' zero-bias junction capacitance. Both together stay well inside the
@@ -161,18 +163,15 @@ The table lists where each part of the design is kept.
 
 ## 4 CI
 
-`.ci/run` on a clean clone of this revision, with an empty HOME, took
-1692 s (28 minutes) on this 8-core machine, about 168 CPU minutes in all,
-and ended with SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn
-core. It gave the figures of section 1 to the last digit. The 90 mismatch
-runs of the residual bench take most of it. The tests take 5 minutes,
-most of them in the listed residual case, which runs at the 40.9 us window
-of the long-window rows. On a 2-core machine the same run should take about 85
-minutes by that CPU time (an estimate, not a run), inside the 120 minutes
-that CI allows.
-
-The flow rows were added after that run, so its time does not include
-them. The flow adds 5 to 7 CPU minutes on 2 threads.
+`.ci/run` on a clean clone of commit 8683ec8, with an empty HOME, took
+1538 s (26 minutes) on this 8-core machine and ended with SIGNOFF PASS for
+the channel and for the drawn core, with 221 Python tests and 8 directed
+logic tests passed. The tests run beside the sign-off, whose last minutes
+leave cores idle. The 90 mismatch runs of the residual bench take most of
+the time. Earlier runs counted about 168 CPU minutes before the model, the
+noise bench and the flow were added, and these add about 12 more, so a
+2-core machine should take about 90 minutes (an estimate, not a run),
+inside the 120 minutes that CI allows.
 
 The package registry serves pytest, NumPy and gdstk under those names, and
 `.ci/run` installs them with pip. ngspice, Icarus Verilog, KLayout, OpenROAD, Yosys,
