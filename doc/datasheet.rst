@@ -114,6 +114,12 @@ timeout when window_done does not come within 4096 cycles. Any flag voids
 the reading, so droop and energy read 0. A measurement with a 2 us window
 takes under 10 us.
 
+The sink's gate filter (about 4 MOhm on 4 pF at tt) settles with a time
+constant near 16 us, an estimate from its values that no start-up run has
+checked. Every bench starts from the operating point, so the first
+measurement after power-up should wait seven time constants (about
+110 us) for the sink current to settle within 0.1 %.
+
 3 Ports and supplies
 ====================
 
