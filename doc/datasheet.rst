@@ -254,7 +254,8 @@ are tt (27 C, 3.3 V, 1.2 V), ss_cold (ss devices, worst-case passives,
 
 Every figure below comes from ``.ci/run`` on a clean clone of commit
 8683ec8, which ended with SIGNOFF PASS for the channel and for the drawn
-core, unless its paragraph names another run. In those runs the core
+core, unless its paragraph names another run. A second run on commit
+498db73 gave the same figures to the last digit. In those runs the core
 (hold capacitors, switches and ramp sink) is its extracted layout with
 capacitance only, and the bias block and the comparator are schematics with
 junction areas and estimated wire loads. The logic runs in Icarus inside

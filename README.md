@@ -163,10 +163,12 @@ The table lists where each part of the design is kept.
 
 ## 4 CI
 
-`.ci/run` on a clean clone of commit 8683ec8, with an empty HOME, took
-1538 s (26 minutes) on this 8-core machine and ended with SIGNOFF PASS for
+`.ci/run` on a clean clone of commit 498db73, with an empty HOME, took
+1426 s (24 minutes) on this 8-core machine and ended with SIGNOFF PASS for
 the channel and for the drawn core, with 221 Python tests and 8 directed
-logic tests passed. The tests run beside the sign-off, whose last minutes
+logic tests passed. Its values.csv of both configurations is the same to
+the last digit as that of the run on 8683ec8 (1538 s), which gave the
+figures of section 1 and of the datasheet. The tests run beside the sign-off, whose last minutes
 leave cores idle. The 90 mismatch runs of the residual bench take most of
 the time. Earlier runs counted about 168 CPU minutes before the model, the
 noise bench and the flow were added, and these add about 12 more, so a
