@@ -31,7 +31,7 @@ Vlow     low  0       0
 Iref2    vdda iref2   5u
 Rref2    vdda iref2   1g
 XBIAS2   vdda 0 iref2 iramp2 icomp2 vped2 gadroop_bias
-Rdump2   iramp2 vddd  100k
+Rdump2   iramp2 vddd  100k                $ unused ramp reference, held near 1.3 V in saturation
 Vinp2    sp2  0       dc {v1} ac 1
 Rinp2    sp2  inp2    1g noisy=0
 XCinp2   inp2 vped2   cap_cmim w=73u l=73u
@@ -52,7 +52,7 @@ Vhalf    half 0       {vddd/2}
 Iref3    vdda iref3   5u
 Rref3    vdda iref3   1g
 XBIAS3   vdda 0 iref3 iramp3 icomp3 vped3 gadroop_bias
-Rcomp3   vdda icomp3  100k
+Rcomp3   vdda icomp3  100k                $ unused tail reference, held near 2.8 V in saturation
 XRAMP3   vddd 0 out3 iramp3 vddd gadroop_ramp
 Vout3    node3 0      dc {v1} ac 1
 Vsink3   node3 out3   0

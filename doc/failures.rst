@@ -248,8 +248,8 @@ B's, and the match fails.
 ---------------------------------
 
 The first estimate of the reading noise (benches/noise.sp with
-benches/noise_estimate.py, schematic comparator and bias, extracted core)
-came to 0.35 to 0.36 LSB rms at the three corners, over the budget of
+benches/noise_estimate.py through ``signoff sim`` on the design of commit
+1477d45, schematic comparator and bias, extracted core) came to 0.35 to 0.36 LSB rms at the three corners, over the budget of
 0.3 LSB rms (Gadroop architecture, section 4). At tt the shares were
 45 uV from kT/C of the four samples, 56 uV from the comparator at the two
 crossings and 53 uV from the sink over both ramps. At 10 kHz, 91 % of the
@@ -262,7 +262,7 @@ A lower XRB resistance (W 0.6 um, or L 2.5 um) let more of the reference's
 noise through and raised the sink's share to 57 uV. The fix is a 4 pF filter
 capacitor (52 um cmim, corner near 10 kHz), which brought the sink's share to
 36 uV, and 0.18 pF of cap_cmim on node x of the comparator, which brought
-its share to 29 uV and its ramp delay to 314 ns at tt. The estimate is now
+its share to 29 uV and its ramp delay (comp_speed bench) to 314 ns at tt. The estimate is now
 0.25 to 0.26 LSB rms at every corner. The drawn core grew from 35,345 to
 40,101 um2. The comparator speed bench's ramp window was lengthened from 1 to
 1.5 us, because the longer delay put the fall past its end.

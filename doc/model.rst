@@ -205,8 +205,8 @@ The figure max_error_lsb is the largest difference of the two readings.
 The results are listed in the table. They come from row model of
 ``.ci/run`` on a clean clone of commit 8683ec8, with the extracted core
 (capacitance only) and the bias block and the comparator as schematics. A
-run of the bench alone took 68 s of wall time and 117 s of CPU time on this
-machine.
+run of the bench alone with ``signoff sim`` on commit 1e2db99 took 68 s of
+wall time and 117 s of CPU time on this machine.
 
 .. list-table::
    :header-rows: 1

@@ -47,8 +47,8 @@ XM6    m     n2    vss   vss   sg13_hv_nmos w=12u l=7.5u  ng=1 as=4.08p ad=4.08p
 XM7    m     m     vddd  vddd  sg13_lv_pmos w=8u  l=2u    ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ gm/ID 10.3, L 2u, 16 um2 for matching, sizing/tables/gmid_lv_pmos_tt.csv
 XM8    x     m     vddd  vddd  sg13_lv_pmos w=8u  l=2u    ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ matched to XM7
 
-* The cap at x sets the bandwidth near 1 MHz. Without it the comparator's
-* noise over its 3 MHz came to 56 uV at the two crossings of a reading.
+* The cap at x narrows the comparator's bandwidth. Without it the noise
+* bench gave 56 uV at the two crossings of a reading at tt, with it 29 uV.
 XCx    x     vss   cap_cmim w=11u l=11u                                                               $ 0.18 pF, ramp delay about 31 counts at tt
 
 * ----------------------------------------------------------------------------
