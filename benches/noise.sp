@@ -77,7 +77,31 @@ XWvb4    vb4 0        cparasitic c=40f
 Vforce4  va4 0        dc {v1} ac 1
 Vforceb4 vb4 0        dc {v1} ac 1
 
+* ----------------------------------------------------------------------------
+* Comparator delay on the ramp
+* ----------------------------------------------------------------------------
+* A third comparator sees the 16 mV pedestal step for 64 cycles and then
+* the ramp at the slope that the sink and node A give, so the time between
+* the two crossings of a reading can be taken from its fall delay. The
+* slope is set from the sink current and node A's capacitance before the
+* transient runs.
+.param ramp_slope = 25e3
+.param tpedestal  = 100n
+.param tramp      = {tpedestal + 640n}
+Iref5    vdda iref5   5u
+Rref5    vdda iref5   1g
+XBIAS5   vdda 0 iref5 iramp5 icomp5 vped5 gadroop_bias
+Rdump5   iramp5 vddd  100k                $ unused ramp reference, as Rdump2
+Bramp5   sa5  0       V = {v1} + 16m * min(max((time - {tpedestal}) / 1n, 0), 1) - {ramp_slope} * max(time - {tramp}, 0)
+Rinp5    sa5  inp5    1k
+Vinn5    inn5 0       {v1}
+XCOMP5   vdda vddd 0 inp5 inn5 icomp5 cmp5 gadroop_comp
+XLN5     sync5 cmp5 0 0       sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u
+XLP5     sync5 cmp5 vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
+
 .csparam level = {v1}
+.csparam ramp_start = {tramp}
+.csparam cmp_half = {vddd/2}
 
 .control
 set num_threads=1
@@ -90,7 +114,7 @@ let low_v  = level - 0.02
 let high_v = level + 0.02
 dc Vinp2 $&low_v $&high_v 20u
 meas dc trip_v find v(inp2) when v(cmp2)=v(half) cross=1
-alter Vinp2 dc = $&trip_v
+set trip_level = "$&trip_v"
 
 * ----------------------------------------------------------------------------
 * Sink current, and the held nodes' capacitance at 100 kHz
@@ -98,12 +122,29 @@ alter Vinp2 dc = $&trip_v
 op
 let i_sink_na = 1e9 * abs(i(vsink3))
 echo "i_sink_na = $&i_sink_na"
+set sink_na = "$&i_sink_na"
 
 ac lin 1 100k 100k
 let c_a_pf = 1e12 * abs(imag(i(vforce4))) / (2 * pi * 100k)
 let c_b_pf = 1e12 * abs(imag(i(vforceb4))) / (2 * pi * 100k)
 echo "c_a_pf = $&c_a_pf"
 echo "c_b_pf = $&c_b_pf"
+
+* ----------------------------------------------------------------------------
+* Fall delay from the trip level's crossing
+* ----------------------------------------------------------------------------
+let slope_v = $sink_na * 1e-9 / (c_a_pf * 1e-12)
+let slope_mv_per_us = slope_v * 1e-3
+echo "ramp_slope_mv_per_us = $&slope_mv_per_us"
+set slope_value = "$&slope_v"
+alterparam ramp_slope = $&slope_v
+reset
+tran 1n 2.5u
+meas tran cmp_fall when v(cmp5)=cmp_half fall=1 td=$&ramp_start
+let cross_time = ramp_start + (level + 16m - $trip_level) / $slope_value
+let comp_delay_ns = 1e9 * (cmp_fall - cross_time)
+echo "comp_delay_ns = $&comp_delay_ns"
+alter Vinp2 dc = $trip_level
 
 * ----------------------------------------------------------------------------
 * Spectra from 1 Hz to 100 GHz

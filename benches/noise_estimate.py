@@ -20,10 +20,10 @@ PERIOD    = 10e-9
 PEDESTAL  = 16e-3
 DROOP     = 20e-3
 
-# From the end of the measurement ramp to the start of the zero ramp: one
-# dead cycle, 128 re-track cycles, five hold cycles and about 25 pedestal
-# cycles until the comparator has been high for two.
-GAP = 159 * PERIOD
+# The comparator's fall reaches the sequencer through two flops and opens
+# the ramp at the next edge, 2 to 3 cycles after it falls.
+SYNC_CYCLES = 2.5
+SEQUENCER = Path(__file__).resolve().parent.parent / "rtl" / "gadroop_seq.sv"
 
 # Subcircuits whose every device must make noise, and the instances of the
 # noise bench that carry them, by the device list they appear in
@@ -67,6 +67,26 @@ def read_figures(text, names):
     if missing:
         raise ValueError(f"missing figures: {', '.join(missing)}")
     return figures
+
+
+def sequence_cycles(text):
+    """Cycles from the end of the measurement ramp to the start of the zero
+    ramp, from the sequencer's state lengths: the dead cycle, re-track, the
+    three hold cycles and the pedestal."""
+    lengths = {}
+    for name in ("RETRACK_LAST", "PEDESTAL_LAST"):
+        match = re.search(rf"localparam\s+logic\s*\[\d+:0\]\s*{name}\s*=\s*\d+'d(\d+)\s*;", text)
+        if not match:
+            raise ValueError(f"sequencer: no {name}")
+        lengths[name] = int(match[1]) + 1
+    return 1 + lengths["RETRACK_LAST"] + 3 + lengths["PEDESTAL_LAST"]
+
+
+def crossing_gap(cycles, delay):
+    """Time from the measurement's crossing to the start of the zero ramp."""
+    if not 0 < delay < 2e-6:
+        raise ValueError(f"comparator delay {delay:g} s out of range")
+    return delay + (SYNC_CYCLES + cycles) * PERIOD
 
 
 # ----------------------------------------------------------------------------
@@ -165,39 +185,42 @@ def silent_devices(listings, netlist):
 # Estimate
 # ----------------------------------------------------------------------------
 
-def estimate(figures, spectra, temperature_c):
-    """Noise of one reading of DROOP, in volts on node A and in counts."""
+def estimate(figures, spectra, temperature_c, gap):
+    """Noise of one reading of DROOP, in volts on node A and in counts. gap
+    runs from the measurement's crossing to the start of the zero ramp."""
     capacitance_a = figures["c_a_pf"] * 1e-12
     capacitance_b = figures["c_b_pf"] * 1e-12
     current = figures["i_sink_na"] * 1e-9
     slope = current / capacitance_a
     measure = (DROOP + PEDESTAL) / slope
     zero = PEDESTAL / slope
-    interval = GAP + zero
+    interval = gap + zero
 
     kelvin = temperature_c + 273.15
     parts = {
         "ktc": 2 * BOLTZMANN * kelvin / capacitance_a + 2 * BOLTZMANN * kelvin / capacitance_b,
         "comp": double_sampled_variance(spectra["comp"] / np.array([1, figures["comp_gain"]]), interval),
-        "sink": ramp_variance(spectra["sink"], capacitance_a, measure, zero, GAP),
+        "sink": ramp_variance(spectra["sink"], capacitance_a, measure, zero, gap),
     }
     total = math.sqrt(sum(parts.values()))
     result = {f"{name}_uv": 1e6 * math.sqrt(value) for name, value in parts.items()}
     result["total_uv"] = 1e6 * total
     result["noise_lsb"] = total / (slope * PERIOD)
+    result["interval_cycles"] = interval / PERIOD
     return result
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
-    figures = read_figures((folder / "run.log").read_text(), ["c_a_pf", "c_b_pf", "i_sink_na", "comp_gain"])
+    figures = read_figures((folder / "run.log").read_text(), ["c_a_pf", "c_b_pf", "i_sink_na", "comp_gain", "comp_delay_ns"])
+    gap = crossing_gap(sequence_cycles(SEQUENCER.read_text()), figures["comp_delay_ns"] * 1e-9)
     spectra = {name: read_spectrum(folder / f"{name}_spectrum.txt") for name in ("comp", "sink")}
     netlist = (folder / "cells.spice").read_text() + (folder / "run.sp").read_text()
     listings = {name: (folder / name).read_text() for name in LISTED}
 
     silent = silent_devices(listings, netlist)
-    for name, value in estimate(figures, spectra, temperature).items():
+    for name, value in estimate(figures, spectra, temperature, gap).items():
         print(f"{name} = {value:.6g}")
     print(f"silent_sources = {len(silent)}")
     if silent:

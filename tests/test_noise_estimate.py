@@ -72,11 +72,12 @@ def test_ramps_cancel_slow_current_noise_to_their_difference(measure, zero):
 # ----------------------------------------------------------------------------
 
 FIGURES = {"c_a_pf": 8.0, "c_b_pf": 8.0, "i_sink_na": 200.0, "comp_gain": 1e4}
+GAP = 2.3e-6
 
 
 def test_sampled_noise_is_kt_over_c_of_four_samples():
     quiet = {"comp": flat(1e-30), "sink": flat(1e-30)}
-    result = noise_estimate.estimate(FIGURES, quiet, 27.0)
+    result = noise_estimate.estimate(FIGURES, quiet, 27.0, GAP)
     assert result["ktc_uv"] == pytest.approx(1e6 * math.sqrt(4 * KT / 8e-12), rel=1e-3)
     # 200 nA on 8 pF is 0.25 mV a count
     assert result["noise_lsb"] == pytest.approx(result["total_uv"] / 250.0, rel=1e-3)
@@ -84,9 +85,56 @@ def test_sampled_noise_is_kt_over_c_of_four_samples():
 
 def test_comparator_noise_is_referred_to_its_input_by_the_gain():
     quiet = {"comp": band(1e-3, 1e6), "sink": flat(1e-30)}
-    low = noise_estimate.estimate(FIGURES, quiet, 27.0)
-    high = noise_estimate.estimate(dict(FIGURES, comp_gain=2e4), quiet, 27.0)
+    low = noise_estimate.estimate(FIGURES, quiet, 27.0, GAP)
+    high = noise_estimate.estimate(dict(FIGURES, comp_gain=2e4), quiet, 27.0, GAP)
     assert low["comp_uv"] == pytest.approx(2 * high["comp_uv"], rel=1e-3)
+
+
+def test_slow_comparator_noise_grows_with_the_gap():
+    # far below 1/interval the double-sampled variance goes as interval^2
+    quiet = {"comp": band(1e-3, 1e3), "sink": flat(1e-30)}
+    zero = 16e-3 / (200e-9 / 8e-12)
+    short = noise_estimate.estimate(FIGURES, quiet, 27.0, 1.0e-6)
+    long = noise_estimate.estimate(FIGURES, quiet, 27.0, 2.0e-6)
+    ratio = (2.0e-6 + zero) / (1.0e-6 + zero)
+    assert long["comp_uv"] / short["comp_uv"] == pytest.approx(ratio, rel=1e-2)
+    assert long["interval_cycles"] == pytest.approx((2.0e-6 + zero) / 10e-9)
+
+
+# ----------------------------------------------------------------------------
+# Interval between the crossings
+# ----------------------------------------------------------------------------
+
+def sequencer_text(retrack=127, pedestal=63):
+    return (f"    localparam logic [11:0] RETRACK_LAST  = 12'd{retrack};\n"
+            f"    localparam logic [11:0] PEDESTAL_LAST = 12'd{pedestal};\n")
+
+
+def test_cycles_add_dead_retrack_hold_and_pedestal():
+    assert noise_estimate.sequence_cycles(sequencer_text()) == 1 + 128 + 3 + 64
+    assert noise_estimate.sequence_cycles(sequencer_text(retrack=63, pedestal=127)) == 1 + 64 + 3 + 128
+
+
+def test_cycles_of_the_sequencer_in_the_tree():
+    text = (casedeck.ROOT / "rtl" / "gadroop_seq.sv").read_text()
+    assert noise_estimate.sequence_cycles(text) == 196
+
+
+@pytest.mark.parametrize("text", ["", sequencer_text().splitlines()[0], "localparam logic [11:0] PEDESTAL_LAST = 63;"])
+def test_sequencer_without_its_lengths_fails(text):
+    with pytest.raises(ValueError):
+        noise_estimate.sequence_cycles(text)
+
+
+def test_gap_is_the_delay_and_the_cycles_after_it():
+    assert noise_estimate.crossing_gap(196, 300e-9) == pytest.approx(300e-9 + 198.5 * 10e-9)
+    assert noise_estimate.crossing_gap(196, 100e-9) < noise_estimate.crossing_gap(196, 300e-9)
+
+
+@pytest.mark.parametrize("delay", [-50e-9, 0.0, 5e-6, float("nan")])
+def test_delay_out_of_range_fails(delay):
+    with pytest.raises(ValueError):
+        noise_estimate.crossing_gap(196, delay)
 
 
 # ----------------------------------------------------------------------------
@@ -158,6 +206,12 @@ def test_short_spectrum_fails(tmp_path):
 def test_missing_figure_fails():
     with pytest.raises(ValueError):
         noise_estimate.read_figures("c_a_pf = 8.1\ni_sink_na = 200\n", ["c_a_pf", "c_b_pf", "i_sink_na"])
+
+
+def test_missing_delay_fails():
+    with pytest.raises(ValueError):
+        noise_estimate.read_figures("c_a_pf = 8.1\nc_b_pf = 8.1\ni_sink_na = 200\ncomp_gain = 3e4\n",
+                                    ["c_a_pf", "c_b_pf", "i_sink_na", "comp_gain", "comp_delay_ns"])
 
 
 def test_run_without_its_files_fails(tmp_path):
