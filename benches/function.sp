@@ -17,7 +17,22 @@ Gadroop function: 20 mV droop at V1 = 0.6 V, sequencer acting
 .control
 set num_threads=1
 save v(vsense) v(bot_a) v(bot_b) v(window_done) v(ramp) v(cmp) v(done) v(droop_code) v(energy_code) v(flag_code) i(vdda)
+* The run stops as the last result's done falls, about 2 us before tstop.
+let results = 1
+stop when v(done) > 0.6
 run
+repeat $&results
+  delete all
+  stop when v(done) < 0.6
+  resume
+  let results = results - 1
+  if results > 0
+    delete all
+    stop when v(done) > 0.6
+    resume
+  end
+end
+delete all
 
 * droop on the domain at the two sampling instants
 meas tran v_first find v(vsense) when v(bot_a)=0.6 fall=1

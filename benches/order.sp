@@ -17,7 +17,22 @@ Gadroop order: 18 mV then 20 mV, sequencer acting
 .control
 set num_threads=1
 save v(vsense) v(bot_a) v(bot_b) v(ramp) v(cmp) v(done) v(droop_code) v(flag_code)
+* The run stops as the last result's done falls, about 2 us before tstop.
+let results = 2
+stop when v(done) > 0.6
 run
+repeat $&results
+  delete all
+  stop when v(done) < 0.6
+  resume
+  let results = results - 1
+  if results > 0
+    delete all
+    stop when v(done) > 0.6
+    resume
+  end
+end
+delete all
 
 * droop on the domain at the sampling instants
 * bot_a opens twice and bot_b four times in each measurement

@@ -21,7 +21,22 @@ Gadroop psrr: 20 mV reading without and with vdda ripple
 .control
 set num_threads=1
 save v(vsense) v(bot_a) v(bot_b) v(ramp) v(cmp) v(done) v(droop_code) v(flag_code)
+* The run stops as the last result's done falls, about 2 us before tstop.
+let results = 3
+stop when v(done) > 0.6
 run
+repeat $&results
+  delete all
+  stop when v(done) < 0.6
+  resume
+  let results = results - 1
+  if results > 0
+    delete all
+    stop when v(done) > 0.6
+    resume
+  end
+end
+delete all
 
 * unrounded counts of the six conversions
 let conversion = 1

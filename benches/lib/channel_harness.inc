@@ -41,7 +41,10 @@ Bload    vsense 0       I = {ileak} + v(load_on) * 0.5 * (1 + tanh((v(run) - {vd
 * ----------------------------------------------------------------------------
 * Clock, reset and handshake
 * ----------------------------------------------------------------------------
-Vclk     clk_src 0      pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
+* Each clock edge is a breakpoint that restarts the solver from a small
+* step, and 1 ns edges cost 12 % fewer time points than 100 ps ones. Only
+* the logic's input bridge sees the clock.
+Vclk     clk_src 0      pulse(0 {vddd} 4.5n 1n 1n 4n 10n)
 Rclk     clk_src clk    50
 Vrst     rst_src 0      pwl(0 0 45n 0 45.1n {vddd})
 Rrst     rst_src rst_n  1k
