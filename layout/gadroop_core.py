@@ -12,14 +12,16 @@ TARGET = "build/layout/gadroop_core.gds"
 # ----------------------------------------------------------------------------
 # Layers
 # ----------------------------------------------------------------------------
-ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+ACTIV, POLY, CONT, PSD, NWELL, SUBSTRATE = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (40, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 PIN_TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 
-# cut size and the pad drawn on the metal below and above each cut
+# cut size, cut space, and the metal drawn around the cuts below and above
 VIA_CUT = {1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19, 5: 0.42}
-VIA_PAD = {1: (0.39, 0.39), 2: (0.39, 0.39), 3: (0.39, 0.39), 4: (0.39, 0.39), 5: (0.62, 1.64)}
+VIA_SPACE = {1: 0.22, 2: 0.22, 3: 0.22, 4: 0.22, 5: 0.42}
+VIA_ENCLOSURE = {1: (0.1, 0.1), 2: (0.1, 0.1), 3: (0.1, 0.1), 4: (0.1, 0.1), 5: (0.1, 0.42)}
+METAL_WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64}
 
 GRID = 0.005
 
@@ -45,20 +47,55 @@ def wire(cell, level, points, width):
             max(xa, xb) + half, max(ya, yb) + half)
 
 
-def via(cell, x, y, low, high):
-    """Stacked cuts from metal low up to metal high, with their pads."""
+def via(cell, x, y, low, high, columns=2, rows=1):
+    """Stacked via arrays from metal low up to metal high, with their pads."""
     for level in range(low, high):
-        cut = VIA_CUT[level] / 2
-        below, above = (size / 2 for size in VIA_PAD[level])
-        box(cell, VIA[level], x - cut, y - cut, x + cut, y + cut)
-        box(cell, METAL[level], x - below, y - below, x + below, y + below)
-        box(cell, METAL[level + 1], x - above, y - above, x + above, y + above)
+        cut, space = VIA_CUT[level], VIA_SPACE[level]
+        span_x = columns * cut + (columns - 1) * space
+        span_y = rows * cut + (rows - 1) * space
+        for i in range(columns):
+            for j in range(rows):
+                x0 = x - span_x / 2 + i * (cut + space)
+                y0 = y - span_y / 2 + j * (cut + space)
+                box(cell, VIA[level], x0, y0, x0 + cut, y0 + cut)
+        for metal, margin in zip((level, level + 1), VIA_ENCLOSURE[level]):
+            half_x = max(span_x / 2 + margin, METAL_WIDTH[metal] / 2)
+            half_y = max(span_y / 2 + margin, METAL_WIDTH[metal] / 2)
+            box(cell, METAL[metal], x - half_x, y - half_y, x + half_x, y + half_y)
 
 
 def poly_contact(cell, x, y):
-    box(cell, POLY, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    box(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    box(cell, METAL[1], x - 0.18, y - 0.18, x + 0.18, y + 0.18)
+    """Two contacts side by side on a poly pad, under a Metal1 pad."""
+    box(cell, POLY, x - 0.32, y - 0.15, x + 0.32, y + 0.15)
+    for offset in (-0.17, 0.17):
+        box(cell, CONT, x + offset - 0.08, y - 0.08, x + offset + 0.08, y + 0.08)
+    box(cell, METAL[1], x - 0.4, y - 0.195, x + 0.4, y + 0.195)
+
+
+def ptap_ring(cell, x0, y0, x1, y1, width=0.8):
+    """Substrate ring on Metal1 with its contacts; x0..x1 and y0..y1 are the outer edges."""
+    sides = ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+             (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width))
+    for side in sides:
+        box(cell, ACTIV, *side)
+        box(cell, SUBSTRATE, *side)
+        box(cell, METAL[1], *side)
+    box(cell, PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y0 + width + 0.03)
+    box(cell, PSD, x0 - 0.03, y1 - width - 0.03, x1 + 0.03, y1 + 0.03)
+    box(cell, PSD, x0 - 0.03, y0, x0 + width + 0.03, y1)
+    box(cell, PSD, x1 - width - 0.03, y0, x1 + 0.03, y1)
+
+    # contacts on the centre line, kept clear of the corners
+    middle = width / 2
+    for start, end, fixed, horizontal in ((x0, x1, y0 + middle, True), (x0, x1, y1 - middle, True),
+                                          (y0 + width, y1 - width, x0 + middle, False),
+                                          (y0 + width, y1 - width, x1 - middle, False)):
+        count = int((end - start - 0.6) / 0.5)
+        first = (start + end) / 2 - (count - 1) * 0.25
+        for index in range(count):
+            along = first + index * 0.5
+            x, y = (along, fixed) if horizontal else (fixed, along)
+            box(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
 def label(cell, text, level, x, y):
@@ -96,12 +133,29 @@ class Mos:
         poly_contact(self.cell, self.gate, y)
         return self.gate, y
 
-    def column(self, side, y):
+    def column(self, side, y, width=0.16):
         """Metal1 strip from one source or drain column out to height y."""
         x = self.left if side == "left" else self.right
-        edge = self.top if y > self.top else self.bottom
-        box(self.cell, METAL[1], x - 0.08, edge - 0.01 if y > self.top else edge + 0.01, x + 0.08, y)
+        if y > self.top:
+            box(self.cell, METAL[1], x - width / 2, self.top - 0.1, x + width / 2, y)
+        else:
+            box(self.cell, METAL[1], x - width / 2, self.bottom + 0.1, x + width / 2, y)
         return x, y
+
+
+def inverter(cell, x, nmos, pmos, nmos_y, pmos_y, middle, vss_top, vddd_bottom):
+    """NMOS under PMOS on one poly gate; returns the input and output points."""
+    lower = Mos(cell, nmos, x, nmos_y)
+    upper = Mos(cell, pmos, x, pmos_y)
+    box(cell, POLY, lower.gate - lower.length / 2, lower.top, lower.gate + lower.length / 2, upper.bottom)
+    box(cell, POLY, x - 0.7, middle - 0.15, lower.gate + lower.length / 2, middle + 0.15)
+    poly_contact(cell, x - 0.7, middle)
+    box(cell, METAL[1], lower.right - 0.08, lower.top - 0.01, lower.right + 0.08, upper.bottom + 0.01)
+    lower.column("left", vss_top)
+    upper.column("left", vddd_bottom)
+    via(cell, x - 0.7, middle, 1, 2, 1, 2)
+    via(cell, lower.right, middle, 1, 2, 1, 2)
+    return (x - 0.7, middle), (lower.right, middle)
 
 
 library = gdstk.Library("gadroop", unit=1e-6, precision=1e-9)
@@ -114,18 +168,19 @@ core = library.new_cell("gadroop_core")
 # ----------------------------------------------------------------------------
 # Hold capacitor array
 # ----------------------------------------------------------------------------
-# Four columns by two rows of 36.5 um units, A and B interleaved about both
-# axes. Row 0 is the lower row.
-UNIT = 36.5
-COLUMN_PITCH = 39.5
-ROW_PITCH = 46.5
+# Four columns by two rows of unit capacitors, A and B interleaved about both
+# axes. Row 0 is the lower row. The unit is trimmed so that node A with its
+# extracted wiring, switches, sink and comparator input comes to 8.0 pF.
+UNIT = 36.2
+COLUMN_PITCH = UNIT + 3.0
+ROW_PITCH = UNIT + 10.0
 ARRAY = {(0, 0): "B", (1, 0): "A", (2, 0): "A", (3, 0): "B",
          (0, 1): "A", (1, 1): "B", (2, 1): "B", (3, 1): "A"}
 CENTRE_X = (3 * COLUMN_PITCH + UNIT) / 2
 CENTRE_Y = (ROW_PITCH + UNIT) / 2
 
 for (column, row), side in ARRAY.items():
-    place(core, kit["cmim36p5"], column * COLUMN_PITCH, row * ROW_PITCH)
+    place(core, kit["cmim_unit"], column * COLUMN_PITCH, row * ROW_PITCH)
 
 
 def rotated(x0, y0, x1, y1):
@@ -138,12 +193,12 @@ def rotated(x0, y0, x1, y1):
 # turned by 180 degrees, which gives both exactly the same length.
 BRIDGE = (UNIT + COLUMN_PITCH - 1.0, 13.25, 2 * COLUMN_PITCH + 1.0, 23.25)
 CHANNEL_BAR = (20.0, CENTRE_Y - 1.0, COLUMN_PITCH + 16.5, CENTRE_Y + 1.0)
-CHANNEL_UP = (20.0, CENTRE_Y, 24.0, ROW_PITCH + 0.1)
-CHANNEL_DOWN = (COLUMN_PITCH + 12.5, UNIT - 0.1, COLUMN_PITCH + 16.5, CENTRE_Y)
+CHANNEL_UP = (20.0, CENTRE_Y, 24.0, ROW_PITCH + 1.0)
+CHANNEL_DOWN = (COLUMN_PITCH + 12.5, UNIT - 1.0, COLUMN_PITCH + 16.5, CENTRE_Y)
 TRUNK_Y = ROW_PITCH + UNIT + 4.0
 TRUNK = (20.0, TRUNK_Y, 2 * CENTRE_X - 20.0, TRUNK_Y + 2.0)
-TRUNK_LEFT = (20.0, ROW_PITCH + UNIT - 0.1, 24.0, TRUNK_Y + 1.0)
-TRUNK_RIGHT = (2 * CENTRE_X - 24.0, ROW_PITCH + UNIT - 0.1, 2 * CENTRE_X - 20.0, TRUNK_Y + 1.0)
+TRUNK_LEFT = (20.0, ROW_PITCH + UNIT - 1.0, 24.0, TRUNK_Y + 1.0)
+TRUNK_RIGHT = (2 * CENTRE_X - 24.0, ROW_PITCH + UNIT - 1.0, 2 * CENTRE_X - 20.0, TRUNK_Y + 1.0)
 
 for level in (5, 6):
     for shape in (BRIDGE, CHANNEL_BAR, CHANNEL_UP, CHANNEL_DOWN, TRUNK, TRUNK_LEFT, TRUNK_RIGHT):
@@ -153,302 +208,336 @@ for level in (5, 6):
 # ----------------------------------------------------------------------------
 # Switch group, drawn once for A above the array and mirrored for B
 # ----------------------------------------------------------------------------
-# Local y grows away from the array. Six inverters drive the tracking gate,
-# the bottom-plate switch and the pedestal switch, and each switch gate sits
-# straight below the driver output that feeds it.
+# Local y grows away from the array. The switches sit in a substrate ring of
+# their own (the quiet ground), with the tracking gate's drain, the steering
+# switch and the stub to the trunk packed at the left. The six inverters
+# above them run on their own rails, each switch gate straight below the
+# driver output that feeds it.
 switches = library.new_cell("gadroop_switches")
-GROUP_X = CENTRE_X - 6.3
-GROUP_Y = TRUNK_Y + 11.0
-DRIVER_PITCH = 3.0
-NMOS_Y, PMOS_Y, GATE_Y = 8.0, 9.7, 9.1
-VSS_RAIL = (6.6, 7.2)
-VDDD_RAIL = (11.8, 12.4)
-SWITCH_Y = 2.0
-SOURCE_Y, DRAIN_Y = 1.3, 0.5
-INPUT_TOP = 15.5
+GROUP_X = CENTRE_X - 9.0
+GROUP_Y = TRUNK_Y + 2.0 + 5.5
+TRUNK_LOCAL = -5.5
 
+SWITCH_Y, STEER_SWITCH_Y, GATE_Y = 2.0, 3.5, 4.42
+TOP_STRAP_Y, SENSE_Y, DRAIN_EXIT_Y = 1.0, -0.3, 2.6
+RING = (-1.6, -1.8, 20.1, 5.8)
+NMOS_Y, PMOS_Y, MIDDLE_Y = 8.0, 9.7, 9.1
+VSS_RAIL, VDDD_RAIL = (6.6, 7.6), (12.8, 13.8)
+RAIL_X = (0.5, 20.0)
+DRIVER_X, DRIVER_PITCH = 1.53, 3.2
+INPUT_TOP, PED_RUN_Y = 15.5, 14.5
+TOP_X, PLATE_X, VPED_X = 4.2, 14.9, 21.0
 
-def inverter(cell, x, nmos, pmos, nmos_y, pmos_y, middle, vss_top, vddd_bottom):
-    """NMOS under PMOS on one poly gate; returns the input and output points."""
-    lower = Mos(cell, nmos, x, nmos_y)
-    upper = Mos(cell, pmos, x, pmos_y)
-    box(cell, POLY, lower.gate - lower.length / 2, lower.top, lower.gate + lower.length / 2, upper.bottom)
-    box(cell, POLY, x - 0.45, middle - 0.15, lower.gate + lower.length / 2, middle + 0.15)
-    box(cell, CONT, x - 0.38, middle - 0.08, x - 0.22, middle + 0.08)
-    box(cell, METAL[1], x - 0.48, middle - 0.18, x - 0.12, middle + 0.18)
-    box(cell, METAL[1], lower.right - 0.08, lower.top - 0.01, lower.right + 0.08, upper.bottom + 0.01)
-    lower.column("left", vss_top)
-    upper.column("left", vddd_bottom)
-    via(cell, x - 0.30, middle, 1, 2)
-    via(cell, lower.right, middle, 1, 2)
-    return (x - 0.30, middle), (lower.right, middle)
+steer = Mos(switches, "n0p5", 0.0, STEER_SWITCH_Y)
+tracking_p = Mos(switches, "p2_l0p5", 1.6, SWITCH_Y)
+tracking_n = Mos(switches, "n2_l0p5", 4.8, SWITCH_Y)
+bottom = Mos(switches, "n2_l0p13", 11.385, SWITCH_Y)
+pedestal = Mos(switches, "n2_l0p13", 17.785, SWITCH_Y)
+ptap_ring(switches, *RING)
 
+# tracking PMOS in its own n-well on vsense, tied through the tap between the pair
+place(switches, kit["ntap"], 3.2, 2.5)
+box(switches, NWELL, 1.25, 1.65, 4.45, 4.35)
+box(switches, METAL[1], tracking_p.right, 2.9, tracking_n.left, 3.1)
+box(switches, METAL[1], 3.55, SENSE_Y, 3.85, 2.55)
+via(switches, 3.7, SENSE_Y, 1, 2, 1, 2)
+wire(switches, 2, [(3.7, SENSE_Y), (RING[0] - 0.5, SENSE_Y)], 0.3)
+
+# top plate: steering switch, tracking PMOS and NMOS on one strap, then the stub
+for device, side in ((steer, "right"), (tracking_p, "left"), (tracking_n, "right")):
+    via(switches, *device.column(side, TOP_STRAP_Y), 1, 2, 2, 2)
+wire(switches, 2, [(steer.right, TOP_STRAP_Y), (tracking_n.right, TOP_STRAP_Y)], 0.3)
+via(switches, TOP_X, TOP_STRAP_Y, 2, 3, 2, 2)
+wire(switches, 3, [(TOP_X, TOP_STRAP_Y), (TOP_X, -3.3)], 0.8)
+via(switches, TOP_X, -3.3, 3, 6, 2, 2)
+box(switches, METAL[6], TOP_X - 1.05, TRUNK_LOCAL - 0.5, TOP_X + 1.05, -3.3)
+
+# steering switch: the far side leaves at the left, the gate on Metal2
+steer.column("left", DRAIN_EXIT_Y)
+box(switches, METAL[1], -0.3, DRAIN_EXIT_Y - 0.15, steer.left + 0.08, DRAIN_EXIT_Y + 0.15)
+via(switches, -0.3, DRAIN_EXIT_Y, 1, 2, 1, 2)
+x, y = steer.gate_contact(height=GATE_Y - STEER_SWITCH_Y - 0.5)
+via(switches, x, y, 1, 2)
+wire(switches, 2, [(x, y), (-1.2, y)], 0.3)
+
+# bottom plate: both switches on one Metal1 strap, down to the Metal5 trunk
+bottom.column("right", TOP_STRAP_Y)
+pedestal.column("left", TOP_STRAP_Y)
+box(switches, METAL[1], bottom.right - 0.08, TOP_STRAP_Y - 0.15, pedestal.left + 0.08, TOP_STRAP_Y + 0.15)
+via(switches, PLATE_X, TOP_STRAP_Y, 1, 4, 2, 2)
+wire(switches, 4, [(PLATE_X, TOP_STRAP_Y), (PLATE_X, TRUNK_LOCAL - 1.0)], 0.8)
+via(switches, PLATE_X, TRUNK_LOCAL - 1.0, 4, 5, 2, 2)
+
+# bottom-plate switch straight onto the ring; pedestal reference out at the right
+bottom.column("left", RING[1] + 0.4)
+pedestal.column("right", SENSE_Y)
+via(switches, pedestal.right, SENSE_Y, 1, 2, 2, 2)
+wire(switches, 2, [(pedestal.right, SENSE_Y), (VPED_X, SENSE_Y)], 0.3)
 
 # drivers: trk, gate_p, bot, bot_n, ped, ped_n in; gate_p, gate_n, bot_n, gate_bot, ped_n, gate_ped out
 drivers = []
 for index in range(6):
-    x = GROUP_X + index * DRIVER_PITCH
-    drivers.append(inverter(switches, x, "n0p5", "p1", NMOS_Y, PMOS_Y, GATE_Y, VSS_RAIL[1], VDDD_RAIL[0]))
-    place(switches, kit["ptap"], x + 1.5, VSS_RAIL[0] - 0.2)
+    x = DRIVER_X + index * DRIVER_PITCH
+    drivers.append(inverter(switches, x, "n0p5", "p1", NMOS_Y, PMOS_Y, MIDDLE_Y, VSS_RAIL[1], VDDD_RAIL[0]))
+    place(switches, kit["ptap"], x + 1.05, VSS_RAIL[0])
     if index % 2 == 0:
-        place(switches, kit["ntap"], x + 1.5, VDDD_RAIL[0] - 0.2)
-box(switches, METAL[1], GROUP_X - 1.0, VSS_RAIL[0], GROUP_X + 18.5, VSS_RAIL[1])
-box(switches, METAL[1], GROUP_X - 1.0, VDDD_RAIL[0], GROUP_X + 17.0, VDDD_RAIL[1])
-box(switches, NWELL, GROUP_X - 1.0, PMOS_Y - 0.31, GROUP_X + 17.0, VDDD_RAIL[0] + 1.04)
+        place(switches, kit["ntap"], x + 1.05, VDDD_RAIL[0])
+box(switches, METAL[1], RAIL_X[0], VSS_RAIL[0], RAIL_X[1], VSS_RAIL[1])
+box(switches, METAL[1], RAIL_X[0], VDDD_RAIL[0], RAIL_X[1], VDDD_RAIL[1])
+box(switches, NWELL, RAIL_X[0] - 0.2, PMOS_Y - 0.4, RAIL_X[1], VDDD_RAIL[1] + 0.3)
 
 for first in (0, 2, 4):
     wire(switches, 2, [drivers[first][1], drivers[first + 1][0]], 0.3)
     x, y = drivers[first][0]
-    via(switches, x, y, 2, 3)
+    via(switches, x, y, 2, 3, 1, 2)
     wire(switches, 3, [(x, y), (x, INPUT_TOP)], 0.3)
 
-# switches under their drivers: tracking pair, bottom-plate and pedestal
-tracking_p = Mos(switches, "p2_l0p5", GROUP_X + 0.07, SWITCH_Y)
-tracking_n = Mos(switches, "n2_l0p5", GROUP_X + 3.07, SWITCH_Y)
-bottom = Mos(switches, "n2_l0p13", GROUP_X + 9.255, SWITCH_Y)
-pedestal = Mos(switches, "n2_l0p13", GROUP_X + 15.255, SWITCH_Y)
 for device, driver in ((tracking_p, 0), (tracking_n, 1), (bottom, 3), (pedestal, 5)):
-    x, y = device.gate_contact()
+    x, y = device.gate_contact(height=GATE_Y - SWITCH_Y - 2.0)
     via(switches, x, y, 1, 3)
     out = drivers[driver][1]
-    via(switches, *out, 2, 3)
+    via(switches, *out, 2, 3, 1, 2)
     wire(switches, 3, [out, (x, y)], 0.3)
-    via(switches, *device.column("left", SOURCE_Y), 1, 2)
-    via(switches, *device.column("right", DRAIN_Y), 1, 2)
 
-# the tracking PMOS sits in its own n-well on vsense
-place(switches, kit["ntap"], GROUP_X - 3.0, SWITCH_Y + 0.5)
-box(switches, NWELL, GROUP_X - 3.5, SWITCH_Y - 0.5, GROUP_X + 1.6, SWITCH_Y + 2.5)
-box(switches, METAL[1], GROUP_X - 2.1, SWITCH_Y + 0.8, tracking_p.left, SWITCH_Y + 1.2)
+place(core, switches, GROUP_X, GROUP_Y)
+place(core, switches, GROUP_X, 2 * CENTRE_Y - GROUP_Y, x_reflection=True)
 
-# vsense, top plate, bottom plate and pedestal reference
-wire(switches, 2, [(GROUP_X - 4.0, SOURCE_Y), (tracking_n.left, SOURCE_Y)], 0.3)
-wire(switches, 2, [(tracking_p.right, DRAIN_Y), (tracking_n.right, DRAIN_Y)], 0.3)
-wire(switches, 2, [(bottom.right, DRAIN_Y), (pedestal.right, DRAIN_Y)], 0.3)
-wire(switches, 2, [(pedestal.left, SOURCE_Y), (GROUP_X + 18.0, SOURCE_Y)], 0.3)
-wire(switches, 2, [(bottom.left, SOURCE_Y), (GROUP_X + 7.0, SOURCE_Y)], 0.3)
-via(switches, GROUP_X + 7.0, SOURCE_Y, 2, 3)
-wire(switches, 3, [(GROUP_X + 7.0, SOURCE_Y), (GROUP_X + 7.0, sum(VSS_RAIL) / 2)], 0.3)
-via(switches, GROUP_X + 7.0, sum(VSS_RAIL) / 2, 1, 3)
 
-# drops to the trunks: top plate through TopMetal1, bottom plate through Metal4
-TOP_X, PLATE_X = GROUP_X + 2.6, GROUP_X + 12.9
-TRUNK_LOCAL = TRUNK_Y - GROUP_Y
-wire(switches, 2, [(TOP_X, DRAIN_Y), (TOP_X, TRUNK_LOCAL + 5.8)], 0.3)
-via(switches, TOP_X, TRUNK_LOCAL + 5.8, 2, 5)
-wire(switches, 5, [(TOP_X, TRUNK_LOCAL + 5.8), (TOP_X, TRUNK_LOCAL + 4.6)], 0.62)
-via(switches, TOP_X, TRUNK_LOCAL + 4.6, 5, 6)
-box(switches, METAL[6], TOP_X - 1.0, TRUNK_LOCAL + 1.0, TOP_X + 1.0, TRUNK_LOCAL + 4.6)
-via(switches, PLATE_X, TRUNK_LOCAL + 1.0, 4, 5)
-wire(switches, 4, [(PLATE_X, TRUNK_LOCAL + 1.0), (PLATE_X, DRAIN_Y)], 0.3)
-via(switches, PLATE_X, DRAIN_Y, 2, 4)
+def group_point(x, y, side):
+    """A point given in the switch group's own coordinates, in the core."""
+    return GROUP_X + x, (GROUP_Y + y if side == "a" else 2 * CENTRE_Y - GROUP_Y - y)
 
-place(core, switches, 0, GROUP_Y)
-place(core, switches, 0, 2 * CENTRE_Y - GROUP_Y, x_reflection=True)
+
+def group_box(layer, x0, y0, x1, y1, side):
+    xa, ya = group_point(x0, y0, side)
+    xb, yb = group_point(x1, y1, side)
+    box(core, layer, xa, ya, xb, yb)
+
+
+def group_wire(level, points, width, side):
+    wire(core, level, [group_point(x, y, side) for x, y in points], width)
+
+
+def group_via(x, y, low, high, side, columns=2, rows=1):
+    via(core, *group_point(x, y, side), low, high, columns, rows)
+
+
+# B's steering switch is a dummy on vb with its gate on the quiet ground
+group_wire(2, [(-0.3, DRAIN_EXIT_Y), (-0.3, TOP_STRAP_Y), (steer.right, TOP_STRAP_Y)], 0.3, "b")
+group_via(-1.2, GATE_Y, 1, 2, "b", 1, 2)
+
+# B's pedestal switch returns to the ring
+group_box(METAL[1], pedestal.right - 0.15, SENSE_Y, pedestal.right + 0.15, RING[1] + 0.4, "b")
+
+# ----------------------------------------------------------------------------
+# Steering inverters, dump switch and dump diode, beside A's drivers
+# ----------------------------------------------------------------------------
+# They share A's driver rails, which are carried out to the left. The dump
+# diode lies above the vddd rail, the dump switch in the driver NMOS row.
+STEER_LEFT = -17.0
+DRAIN_X = -2.5
+for rail in (VSS_RAIL, VDDD_RAIL):
+    group_box(METAL[1], STEER_LEFT, rail[0], RAIL_X[0] + 0.1, rail[1], "a")
+group_box(NWELL, -12.5, PMOS_Y - 0.4, RAIL_X[0], VDDD_RAIL[1] + 0.3, "a")
+
+steering = library.new_cell("gadroop_steering")
+ramp_in, off = inverter(steering, -11.0, "n0p3", "p0p6", NMOS_Y, PMOS_Y, MIDDLE_Y, VSS_RAIL[1], VDDD_RAIL[0])
+off_in, on = inverter(steering, -8.0, "n0p3", "p0p6", NMOS_Y, PMOS_Y, MIDDLE_Y, VSS_RAIL[1], VDDD_RAIL[0])
+place(steering, kit["ptap"], -14.5, VSS_RAIL[0])
+place(steering, kit["ntap"], -12.2, VDDD_RAIL[0])
+wire(steering, 2, [off, off_in], 0.3)
+via(steering, *ramp_in, 2, 3, 1, 2)
+wire(steering, 3, [ramp_in, (ramp_in[0], INPUT_TOP + 1.0)], 0.3)
+
+dump_switch = Mos(steering, "n0p5", -5.2, NMOS_Y)
+dump_diode = Mos(steering, "n0p15_l10", -16.59, 15.6)
+
+# off to the dump switch's gate on Metal4, over the second inverter
+x, y = dump_switch.gate_contact()
+via(steering, *off_in, 2, 4)
+wire(steering, 4, [off_in, (x, off_in[1]), (x, y)], 0.3)
+via(steering, x, y, 1, 4)
+
+# on down to the steering switch's gate
+via(steering, *on, 2, 3, 1, 2)
+wire(steering, 3, [on, (on[0], GATE_Y)], 0.3)
+via(steering, on[0], GATE_Y, 2, 3)
+wire(steering, 2, [(on[0], GATE_Y), (-1.2, GATE_Y)], 0.3)
+
+# drain: the dump switch taps the drop from the sink to the steering switch
+box(steering, METAL[1], dump_switch.right - 0.08, 8.1, DRAIN_X, 8.4)
+via(steering, DRAIN_X, 8.25, 1, 3, 1, 2)
+wire(steering, 2, [(-0.3, DRAIN_EXIT_Y), (DRAIN_X, DRAIN_EXIT_Y)], 0.3)
+via(steering, DRAIN_X, DRAIN_EXIT_Y, 2, 3, 1, 2)
+
+# dump node up to the diode, whose gate and drain sit on vddd
+box(steering, METAL[1], -6.0, 8.1, dump_switch.left + 0.08, 8.4)
+via(steering, -6.0, 8.25, 1, 3, 1, 2)
+wire(steering, 3, [(-6.0, 8.25), (-6.0, dump_diode.bottom + 0.15)], 0.3)
+via(steering, dump_diode.right, dump_diode.bottom + 0.15, 1, 3)
+x, y = dump_diode.gate_contact(above=False)
+box(steering, METAL[1], x - 0.15, VDDD_RAIL[1] - 0.1, x + 0.15, y)
+dump_diode.column("left", VDDD_RAIL[1] - 0.1, 0.3)
+
+place(core, steering, GROUP_X, GROUP_Y)
 
 # ----------------------------------------------------------------------------
 # Ramp sink
 # ----------------------------------------------------------------------------
-# Two interdigitated rows with the sink halves at the centroid: the 5 um
-# bottom devices and, above them, the 10 um cascodes. Dummies at both ends
-# have every terminal on vss.
-RAMP_X, RAMP_Y = CENTRE_X, GROUP_Y + 18.0
-RAIL = (RAMP_Y, RAMP_Y + 0.6)
-REFERENCE_Y, CASCODE_Y = RAMP_Y + 1.5, RAMP_Y + 6.8
-GATE_LINE, TAIL_LINE, REF_LINE = RAMP_Y + 3.92, RAMP_Y + 4.65, RAMP_Y + 5.5
-TAIL_DROP, CGATE_LINE, DRAIN_LINE, IRAMP_LINE = RAMP_Y + 6.3, RAMP_Y + 9.22, RAMP_Y + 10.0, RAMP_Y + 10.8
-ROLES = ["dummy"] + ["unit"] * 5 + ["sink"] * 2 + ["unit"] * 5 + ["dummy"]
+# Fourteen columns, each a 5 um bottom device under its 10 um cascode, in the
+# order dummy RRRSRR|RRSRRR dummy, so the sink's two halves sit at the
+# reference's centroid. The source of each bottom device rises straight into
+# its cascode. Every line runs the whole row in the channels beside the
+# devices, so each unit sees the same metal; a unit taps a line only by its
+# own via. The drain leaves through the gap on the centre line.
+ROLES = ["dummy"] + list("RRRSRRRRSRRR") + ["dummy"]
+SINK_PITCH = 12.0
+SINK_X0 = CENTRE_X - len(ROLES) * SINK_PITCH / 2
+LOWER_Y = GROUP_Y + 21.0
+LOWER_TOP = LOWER_Y + 2.0
+UPPER_Y = LOWER_TOP + 2.6
+UPPER_TOP = UPPER_Y + 2.0
+GATE_LINE, REF_LINE, TAIL_LINE = LOWER_TOP + 0.42, LOWER_TOP + 1.1, LOWER_TOP + 1.8
+CGATE_LINE, IRAMP_LINE, DRAIN_LINE = UPPER_TOP + 0.42, UPPER_TOP + 1.1, UPPER_TOP + 1.8
+SINK_RING = (SINK_X0 - 1.4, LOWER_Y - 1.4, SINK_X0 + len(ROLES) * SINK_PITCH + 1.4, UPPER_TOP + 3.4)
+LINE_X = (SINK_X0 - 0.5, SINK_X0 + len(ROLES) * SINK_PITCH + 0.5)
 
-box(core, METAL[1], RAMP_X - 85.0, RAIL[0], RAMP_X + 85.0, RAIL[1])
-# substrate ties in the gaps of the lower row and between the end cascodes
-for offset in [7.2 * step for step in range(-7, 8)] + [-84.3, -78.0, -66.0, -58.0, 58.0, 66.0, 78.0, 84.3]:
-    place(core, kit["ptap"], RAMP_X + offset - 0.5, RAIL[0] - 0.2)
-
-
-def tie_gate_to(device, side, gate):
-    """Metal1 from a gate contact across to one column (diodes and dummies)."""
-    x, y = device.column(side, gate[1] + 0.18)
-    box(core, METAL[1], min(x, gate[0]), gate[1] - 0.18, max(x, gate[0]), gate[1] + 0.18)
-
-
-bottom_row, cascode_row = [], []
+ptap_ring(core, *SINK_RING)
 for index, role in enumerate(ROLES):
-    lower = Mos(core, "n2_l5", RAMP_X + (index - 6.5) * 7.2 - 2.84, REFERENCE_Y)
-    upper = Mos(core, "n2_l10", RAMP_X + (index - 6.5) * 12.0 - 5.34, CASCODE_Y)
-    bottom_row.append(lower)
-    cascode_row.append(upper)
+    x = SINK_X0 + index * SINK_PITCH + 0.66
+    lower = Mos(core, "n2_l5", x, LOWER_Y)
+    upper = Mos(core, "n2_l10", x, UPPER_Y)
+    lower.column("right", SINK_RING[1] + 0.4)
+    box(core, METAL[1], lower.left - 0.08, LOWER_TOP - 0.01, lower.left + 0.08, UPPER_Y + 0.01)
     lower_gate, upper_gate = lower.gate_contact(), upper.gate_contact()
-    lower.column("left", RAIL[1] - 0.1)
-    if role == "dummy":
-        for device, gate in ((lower, lower_gate), (upper, upper_gate)):
-            tie_gate_to(device, "left", gate)
-            device.column("right", RAIL[1] - 0.1)
-        upper.column("left", RAIL[1] - 0.1)
-    elif role == "unit":
-        tie_gate_to(lower, "right", lower_gate)
-        via(core, *lower.column("right", REF_LINE), 1, 2)
-        via(core, *upper.column("left", REF_LINE), 1, 2)
-        tie_gate_to(upper, "right", upper_gate)
-        via(core, *upper.column("right", IRAMP_LINE), 1, 2)
-    else:
+
+    if role == "S":
         via(core, *lower_gate, 1, 2)
-        via(core, *lower.column("right", TAIL_LINE), 1, 2)
-        x, y = upper.column("left", TAIL_DROP)
-        via(core, x, y, 1, 3)
-        wire(core, 3, [(x, y), (x, TAIL_LINE)], 0.3)
-        via(core, x, TAIL_LINE, 2, 3)
+        via(core, lower.left, TAIL_LINE, 1, 2)
         via(core, *upper_gate, 1, 2)
         via(core, *upper.column("right", DRAIN_LINE), 1, 2)
+        continue
 
-sink = [index for index, role in enumerate(ROLES) if role == "sink"]
-units = [index for index, role in enumerate(ROLES) if role == "unit"]
-wire(core, 2, [(bottom_row[sink[0]].gate, GATE_LINE), (bottom_row[sink[1]].gate, GATE_LINE)], 0.39)
-wire(core, 2, [(cascode_row[sink[0]].left, TAIL_LINE), (bottom_row[sink[1]].right, TAIL_LINE)], 0.39)
-wire(core, 2, [(cascode_row[units[0]].left, REF_LINE), (cascode_row[units[-1]].left, REF_LINE)], 0.4)
-wire(core, 2, [(cascode_row[sink[0]].gate, CGATE_LINE), (cascode_row[sink[1]].gate, CGATE_LINE)], 0.39)
-wire(core, 2, [(cascode_row[units[0]].right, IRAMP_LINE), (cascode_row[units[-1]].right, IRAMP_LINE)], 0.4)
+    # diodes and dummies: each gate tied across to its own column
+    box(core, METAL[1], lower.left - 0.08, lower_gate[1] - 0.195, lower_gate[0], lower_gate[1] + 0.195)
+    upper.column("right", upper_gate[1] + 0.195)
+    box(core, METAL[1], upper_gate[0], upper_gate[1] - 0.195, upper.right + 0.08, upper_gate[1] + 0.195)
+    if role == "R":
+        via(core, lower.left, REF_LINE, 1, 2)
+        via(core, *upper.column("right", IRAMP_LINE), 1, 2)
+    else:
+        lower.column("right", lower_gate[1] + 0.195)
+        box(core, METAL[1], lower_gate[0], lower_gate[1] - 0.195, lower.right + 0.08, lower_gate[1] + 0.195)
+        upper.column("left", upper_gate[1] + 0.195)
+        box(core, METAL[1], upper.left - 0.08, upper_gate[1] - 0.195, upper_gate[0], upper_gate[1] + 0.195)
 
-# gate filters and dump diode, long narrow devices
-FILTER_Y = RAMP_Y + 14.0
-filter_ref = Mos(core, "n0p15_l10", RAMP_X - 8.09, FILTER_Y)
-filter_cascode = Mos(core, "n0p15_l10", RAMP_X + 5.0, FILTER_Y)
-dump_diode = Mos(core, "n0p15_l10", RAMP_X + 18.0, FILTER_Y)
-PAD_Y = FILTER_Y + 0.15
-for x, line in ((filter_ref.left, REF_LINE), (filter_ref.right, GATE_LINE),
-                (filter_cascode.left, CGATE_LINE), (filter_cascode.right, IRAMP_LINE)):
-    via(core, x, PAD_Y, 1, 3)
-    wire(core, 3, [(x, PAD_Y), (x, line)], 0.3)
-    via(core, x, line, 2, 3)
+for line in (GATE_LINE, REF_LINE, TAIL_LINE, CGATE_LINE, IRAMP_LINE, DRAIN_LINE):
+    wire(core, 2, [(LINE_X[0], line), (LINE_X[1], line)], 0.39)
+
+# drain down the centre gap to A's steering switch
+DRAIN_JOG = GROUP_Y + 18.0
+via(core, CENTRE_X, DRAIN_LINE, 2, 3)
+wire(core, 3, [(CENTRE_X, DRAIN_LINE), (CENTRE_X, DRAIN_JOG)], 0.3)
+via(core, CENTRE_X, DRAIN_JOG, 2, 3)
+wire(core, 2, [(CENTRE_X, DRAIN_JOG), (GROUP_X + DRAIN_X, DRAIN_JOG)], 0.3)
+via(core, GROUP_X + DRAIN_X, DRAIN_JOG, 2, 3)
+wire(core, 3, [(GROUP_X + DRAIN_X, DRAIN_JOG), (GROUP_X + DRAIN_X, GROUP_Y + DRAIN_EXIT_Y)], 0.3)
+
+# ----------------------------------------------------------------------------
+# Gate filters at the left end of the sink
+# ----------------------------------------------------------------------------
+FILTER_X = SINK_X0 - 21.0
+filter_ref = Mos(core, "n0p15_l10", FILTER_X, REF_LINE - 0.15)
+filter_cascode = Mos(core, "n0p15_l10", FILTER_X, IRAMP_LINE - 0.15)
+EXIT_X = SINK_RING[0] - 0.5
+
+# ref and gate on the reference filter's two ends, iramp on its gate
+wire(core, 2, [(LINE_X[0], REF_LINE), (filter_ref.right, REF_LINE)], 0.39)
+via(core, filter_ref.right, REF_LINE, 1, 2)
+filter_ref.column("left", GATE_LINE)
+wire(core, 2, [(LINE_X[0], GATE_LINE), (filter_ref.left, GATE_LINE)], 0.39)
+via(core, filter_ref.left, GATE_LINE, 1, 2)
 x, y = filter_ref.gate_contact()
 via(core, x, y, 1, 3)
 wire(core, 3, [(x, y), (x, IRAMP_LINE)], 0.3)
 via(core, x, IRAMP_LINE, 2, 3)
 
-# steering pair and its two inverters
-STEER_Y = RAMP_Y + 13.5
-STEER_VSS = (RAMP_Y + 12.2, RAMP_Y + 12.8)
-STEER_VDDD = (RAMP_Y + 16.7, RAMP_Y + 17.3)
-UPPER_TAP, DUMP_LINE, OFF_LINE, ON_LINE = RAMP_Y + 12.8, RAMP_Y + 11.5, RAMP_Y + 18.3, RAMP_Y + 18.9
-ramp_in, off = inverter(core, RAMP_X + 31.0, "n0p3", "p0p6", STEER_Y, STEER_Y + 1.5, STEER_Y + 0.9,
-                        STEER_VSS[1], STEER_VDDD[0])
-off_in, on = inverter(core, RAMP_X + 34.0, "n0p3", "p0p6", STEER_Y, STEER_Y + 1.5, STEER_Y + 0.9,
-                      STEER_VSS[1], STEER_VDDD[0])
-wire(core, 2, [off, off_in], 0.3)
-via(core, *ramp_in, 2, 3)
-wire(core, 3, [ramp_in, (ramp_in[0], RAMP_Y + 20.0)], 0.3)
-place(core, kit["ptap"], RAMP_X + 36.0, STEER_VSS[0] - 0.2)
-place(core, kit["ntap"], RAMP_X + 36.0, STEER_VDDD[0] - 0.2)
-box(core, NWELL, RAMP_X + 30.0, STEER_Y + 1.19, RAMP_X + 37.3, STEER_VDDD[0] + 1.6)
-box(core, METAL[1], RAMP_X + 29.6, STEER_VSS[0], RAMP_X + 36.5, STEER_VSS[1])
-box(core, METAL[1], RAMP_X + 9.5, STEER_VDDD[0], RAMP_X + 37.0, STEER_VDDD[1])
-via(core, RAMP_X + 29.8, sum(STEER_VSS) / 2, 1, 3)
-wire(core, 3, [(RAMP_X + 29.8, sum(STEER_VSS) / 2), (RAMP_X + 29.8, sum(RAIL) / 2)], 0.3)
-via(core, RAMP_X + 29.8, sum(RAIL) / 2, 1, 3)
+# iramp and cgate on the cascode filter's ends, vddd on its gate
+wire(core, 2, [(LINE_X[0], IRAMP_LINE), (x, IRAMP_LINE)], 0.39)
+via(core, filter_cascode.right, IRAMP_LINE, 1, 2)
+filter_cascode.column("left", CGATE_LINE)
+wire(core, 2, [(LINE_X[0], CGATE_LINE), (filter_cascode.left, CGATE_LINE)], 0.39)
+via(core, filter_cascode.left, CGATE_LINE, 1, 2)
+VDDD_TIE = filter_cascode.gate_contact(height=0.6)
+via(core, *VDDD_TIE, 1, 2)
 
-dump_switch = Mos(core, "n0p5", RAMP_X + 38.0, STEER_Y)
-out_switch = Mos(core, "n0p5", RAMP_X + 42.0, STEER_Y)
-# each switch's column on the drain node, taken down to the cascode drain line
-steering = ((dump_switch, OFF_LINE, off, "left", UPPER_TAP), (out_switch, ON_LINE, on, "right", DUMP_LINE))
-for device, line, driver, side, height in steering:
-    x, y = device.gate_contact()
-    via(core, x, y, 1, 3)
-    via(core, *driver, 2, 3)
-    for point in ((x, y), driver):
-        wire(core, 3, [point, (point[0], line)], 0.3)
-        via(core, point[0], line, 2, 3)
-    wire(core, 2, [(x, line), (driver[0], line)], 0.3)
-    x, y = device.column(side, height)
-    via(core, x, y, 1, 3)
-    wire(core, 3, [(x, y), (x, DRAIN_LINE)], 0.3)
-    via(core, x, DRAIN_LINE, 2, 3)
-wire(core, 2, [(cascode_row[sink[0]].right, DRAIN_LINE), (out_switch.right, DRAIN_LINE)], 0.39)
+# filter capacitors above the sink, bottom plates onto the sink's ring
+CAP_Y = SINK_RING[3] + 2.0
+GATE_CAP_X, CASCODE_CAP_X = SINK_X0 - 4.4, SINK_RING[2] - 18.0
+place(core, kit["cmim52"], GATE_CAP_X, CAP_Y)
+place(core, kit["cmim18"], CASCODE_CAP_X, CAP_Y)
+for plate_x in (GATE_CAP_X + 26.0, CASCODE_CAP_X + 9.0):
+    box(core, METAL[5], plate_x - 0.75, SINK_RING[3] - 0.4, plate_x + 0.75, CAP_Y)
+    via(core, plate_x, SINK_RING[3] - 0.4, 1, 5, 2, 2)
 
-# dump node and vddd ties
-via(core, *dump_switch.column("right", DUMP_LINE), 1, 2)
-via(core, dump_diode.left, PAD_Y, 1, 2)
-wire(core, 2, [(dump_diode.left, PAD_Y), (dump_diode.left, DUMP_LINE), (dump_switch.right, DUMP_LINE)], 0.3)
-for x, y in (filter_cascode.gate_contact(), dump_diode.gate_contact()):
-    box(core, METAL[1], x - 0.18, y, x + 0.18, STEER_VDDD[0] + 0.1)
-box(core, METAL[1], dump_diode.right - 0.08, PAD_Y, dump_diode.right + 0.08, STEER_VDDD[0] + 0.1)
-
-# node A from the steering switch down to the tracking switches on Metal4
-VA_X = GROUP_X + 2.0
-x, y = out_switch.column("left", UPPER_TAP)
-via(core, x, y, 1, 4)
-wire(core, 4, [(x, y), (VA_X, y), (VA_X, GROUP_Y + DRAIN_Y)], 0.3)
-via(core, VA_X, GROUP_Y + DRAIN_Y, 2, 4)
-
-# filter capacitors, top plates to their filter devices through Metal4
-CAP_Y = RAMP_Y + 20.0
-place(core, kit["cmim52"], RAMP_X - 56.0, CAP_Y)
-place(core, kit["cmim18"], RAMP_X + 5.0, CAP_Y)
-for strap_x, target in ((RAMP_X - 7.0, filter_ref.right), (RAMP_X + 7.0, filter_cascode.left)):
-    box(core, METAL[6], strap_x - 1.0, CAP_Y + 1.0, strap_x + 1.0, CAP_Y - 2.0)
-    via(core, strap_x, CAP_Y - 2.0, 5, 6)
-    wire(core, 5, [(strap_x, CAP_Y - 2.0), (strap_x, CAP_Y - 3.0)], 0.62)
-    via(core, strap_x, CAP_Y - 3.0, 4, 5)
-    wire(core, 4, [(strap_x, CAP_Y - 3.0), (target, CAP_Y - 3.0), (target, PAD_Y)], 0.3)
-    via(core, target, PAD_Y, 3, 4)
-for x in (RAMP_X - 56.3, RAMP_X + 4.7):
-    via(core, x, CAP_Y + 5.0, 2, 5)
+# top plates down beside the ring to their lines
+for tab_x, line, reach in ((GATE_CAP_X + 1.0, GATE_LINE, LINE_X[0]), (SINK_RING[2] + 2.0, CGATE_LINE, LINE_X[1])):
+    stack_y = line - 1.4
+    box(core, METAL[6], tab_x - 1.05, stack_y - 1.05, tab_x + 1.05, CAP_Y + 1.0)
+    via(core, tab_x, stack_y, 3, 6, 2, 2)
+    wire(core, 3, [(tab_x, stack_y), (tab_x, line)], 0.8)
+    via(core, tab_x, line, 2, 3)
+    wire(core, 2, [(tab_x, line), (reach, line)], 0.39)
+box(core, METAL[6], CASCODE_CAP_X + 17.0, CAP_Y + 1.0, SINK_RING[2] + 3.05, CAP_Y + 3.05)
 
 # ----------------------------------------------------------------------------
-# Shared nets on the left of the array, and the ports
+# Buses on the left of the array, and the ports
 # ----------------------------------------------------------------------------
-# Each bus is a Metal3 column met by Metal2 runs from both switch groups;
-# the run nearest the array goes to the innermost column, so none cross.
-BUS = {"vsense": -14.0, "vss": -16.0, "vddd": -18.0, "ped": -20.0}
-VSS_LOCAL, VDDD_LOCAL, PED_LOCAL = sum(VSS_RAIL) / 2, sum(VDDD_RAIL) / 2, 14.0
+# Every return reaches its bus on its own Metal2: the switch rings and the
+# sink ring on the quiet bus, the drivers' rails on their own bus. The two
+# vss buses meet only at the port.
+BUS = {"vsense": -34.0, "quiet": -36.5, "drivers": -39.0, "vddd": -41.5, "ped": -44.0}
+BUS_WIDTH = {"vsense": 0.5, "quiet": 1.2, "drivers": 1.2, "vddd": 1.2, "ped": 0.5}
+reach = {net: [] for net in BUS}
 
 
-def group_y(local, side):
-    return GROUP_Y + local if side == "a" else 2 * CENTRE_Y - GROUP_Y - local
+def run(net, x, y, width=1.0):
+    """Metal2 from (x, y) left to its bus column."""
+    wire(core, 2, [(x, y), (BUS[net], y)], width)
+    via(core, BUS[net], y, 2, 3, 2, 2 if width >= 0.8 else 1)
+    reach[net].append(y)
 
 
 for side in ("a", "b"):
-    y = group_y(SOURCE_Y, side)
-    wire(core, 2, [(GROUP_X - 4.0, y), (BUS["vsense"], y)], 0.3)
-    via(core, BUS["vsense"], y, 2, 3)
-    for net, local in (("vss", VSS_LOCAL), ("vddd", VDDD_LOCAL)):
-        y = group_y(local, side)
-        via(core, GROUP_X - 0.8, y, 1, 2)
-        wire(core, 2, [(GROUP_X - 0.8, y), (BUS[net], y)], 0.3)
-        via(core, BUS[net], y, 2, 3)
-    x, y = drivers[4][0][0], group_y(PED_LOCAL, side)
-    via(core, x, y, 2, 3)
-    wire(core, 2, [(x, y), (BUS["ped"], y)], 0.3)
-    via(core, BUS["ped"], y, 2, 3)
-    label(core, "trk_" + side, 3, drivers[0][0][0], group_y(INPUT_TOP - 0.2, side))
-    label(core, "bot_" + side, 3, drivers[2][0][0], group_y(INPUT_TOP - 0.2, side))
+    run("vsense", *group_point(RING[0] - 0.5, SENSE_Y, side), 0.3)
+    group_via(RING[0] + 0.4, TOP_STRAP_Y, 1, 2, side, 2, 2)
+    run("quiet", *group_point(RING[0] + 0.4, TOP_STRAP_Y, side))
+    left = STEER_LEFT if side == "a" else RAIL_X[0]
+    for net, rail in (("drivers", VSS_RAIL), ("vddd", VDDD_RAIL)):
+        group_via(left + 0.5, sum(rail) / 2, 1, 2, side, 2, 2)
+        run(net, *group_point(left + 0.5, sum(rail) / 2, side))
+    x = drivers[4][0][0]
+    group_via(x, PED_RUN_Y, 2, 3, side)
+    run("ped", *group_point(x, PED_RUN_Y, side), 0.3)
+    label(core, "trk_" + side, 3, *group_point(drivers[0][0][0], INPUT_TOP - 0.2, side))
+    label(core, "bot_" + side, 3, *group_point(drivers[2][0][0], INPUT_TOP - 0.2, side))
 
-# A's pedestal switch takes vped, B's goes to vss
-label(core, "vped", 2, GROUP_X + 17.9, group_y(SOURCE_Y, "a"))
-x = GROUP_X + 18.0
-via(core, x, group_y(SOURCE_Y, "b"), 2, 3)
-wire(core, 3, [(x, group_y(SOURCE_Y, "b")), (x, group_y(VSS_LOCAL, "b"))], 0.3)
-via(core, x, group_y(VSS_LOCAL, "b"), 1, 3)
+via(core, SINK_RING[0] + 0.4, LOWER_Y - 1.0, 1, 2, 2, 2)
+run("quiet", SINK_RING[0] + 0.4, LOWER_Y - 1.0)
+run("vddd", *VDDD_TIE, 0.3)
 
-# ramp sink rails and filter capacitor plates
-CAP_VSS_Y, RAMP_VDDD_Y = CAP_Y + 5.0, sum(STEER_VDDD) / 2
-via(core, RAMP_X - 84.8, sum(RAIL) / 2, 1, 2)
-wire(core, 2, [(RAMP_X - 84.8, sum(RAIL) / 2), (BUS["vss"], sum(RAIL) / 2)], 0.3)
-via(core, BUS["vss"], sum(RAIL) / 2, 2, 3)
-wire(core, 2, [(RAMP_X + 4.7, CAP_VSS_Y), (BUS["vss"], CAP_VSS_Y)], 0.3)
-via(core, BUS["vss"], CAP_VSS_Y, 2, 3)
-via(core, RAMP_X + 9.7, RAMP_VDDD_Y, 1, 2)
-wire(core, 2, [(RAMP_X + 9.7, RAMP_VDDD_Y), (BUS["vddd"], RAMP_VDDD_Y)], 0.3)
-via(core, BUS["vddd"], RAMP_VDDD_Y, 2, 3)
-
-lowest = {"vsense": SOURCE_Y, "vss": VSS_LOCAL, "vddd": VDDD_LOCAL, "ped": PED_LOCAL}
-highest = {"vsense": group_y(SOURCE_Y, "a"), "vss": CAP_VSS_Y, "vddd": RAMP_VDDD_Y, "ped": group_y(PED_LOCAL, "a")}
 for net, x in BUS.items():
-    wire(core, 3, [(x, highest[net]), (x, group_y(lowest[net], "b"))], 0.8)
-    label(core, net, 3, x, CENTRE_Y)
+    wire(core, 3, [(x, min(reach[net]) - 0.5), (x, max(reach[net]) + 0.5)], BUS_WIDTH[net])
+wire(core, 3, [(BUS["quiet"], CENTRE_Y), (BUS["drivers"], CENTRE_Y)], 1.2)
+label(core, "vss", 3, (BUS["quiet"] + BUS["drivers"]) / 2, CENTRE_Y)
+for net in ("vsense", "vddd", "ped"):
+    label(core, net, 3, BUS[net], CENTRE_Y)
 
 label(core, "va", 6, CENTRE_X, TRUNK_Y + 1.0)
 label(core, "vb", 6, CENTRE_X, 2 * CENTRE_Y - TRUNK_Y - 1.0)
-label(core, "iramp", 2, RAMP_X - 50.0, IRAMP_LINE)
-label(core, "ramp", 3, ramp_in[0], RAMP_Y + 19.8)
+label(core, "vped", 2, *group_point(VPED_X - 0.1, SENSE_Y, "a"))
+label(core, "iramp", 2, EXIT_X - 1.0, IRAMP_LINE)
+label(core, "ramp", 3, *group_point(ramp_in[0], INPUT_TOP + 0.8, "a"))
 
 if __name__ == "__main__":
     library.write_gds(sys.argv[1] if len(sys.argv) > 1 else TARGET)

@@ -18,10 +18,10 @@ XMtp   vin gate_p top vin   sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4
 * ----------------------------------------------------------------------------
 * Hold capacitor, four 2 pF units
 * ----------------------------------------------------------------------------
-XC1    top plate cap_cmim w=36.5u l=36.5u                                   $ 1.5 fF/um2, 2.0 pF
-XC2    top plate cap_cmim w=36.5u l=36.5u                                   $ unit as XC1
-XC3    top plate cap_cmim w=36.5u l=36.5u                                   $ unit as XC1
-XC4    top plate cap_cmim w=36.5u l=36.5u                                   $ unit as XC1
+XC1    top plate cap_cmim w=36.2u l=36.2u                                   $ 1.5 fF/um2, 2.0 pF
+XC2    top plate cap_cmim w=36.2u l=36.2u                                   $ unit as XC1
+XC3    top plate cap_cmim w=36.2u l=36.2u                                   $ unit as XC1
+XC4    top plate cap_cmim w=36.2u l=36.2u                                   $ unit as XC1
 
 * ----------------------------------------------------------------------------
 * Bottom-plate switches
