@@ -128,7 +128,7 @@ class Mos:
         """Poly contact beyond the active, centred on the gate."""
         edge = self.top if above else self.bottom
         y = edge + height if above else edge - height
-        half = min(self.length, 0.3) / 2
+        half = min(self.length, 0.64) / 2
         box(self.cell, POLY, self.gate - half, edge, self.gate + half, y)
         poly_contact(self.cell, self.gate, y)
         return self.gate, y
@@ -254,7 +254,7 @@ box(switches, METAL[6], TOP_X - 1.05, TRUNK_LOCAL - 0.5, TOP_X + 1.05, -3.3)
 
 # steering switch: the far side leaves at the left, the gate on Metal2
 steer.column("left", DRAIN_EXIT_Y)
-box(switches, METAL[1], -0.3, DRAIN_EXIT_Y - 0.15, steer.left + 0.08, DRAIN_EXIT_Y + 0.15)
+box(switches, METAL[1], -0.3, DRAIN_EXIT_Y - 0.4, steer.left + 0.08, DRAIN_EXIT_Y + 0.4)
 via(switches, -0.3, DRAIN_EXIT_Y, 1, 2, 1, 2)
 x, y = steer.gate_contact(height=GATE_Y - STEER_SWITCH_Y - 0.5)
 via(switches, x, y, 1, 2)
@@ -344,7 +344,7 @@ steering = library.new_cell("gadroop_steering")
 ramp_in, off = inverter(steering, -11.0, "n0p3", "p0p6", NMOS_Y, PMOS_Y, MIDDLE_Y, VSS_RAIL[1], VDDD_RAIL[0])
 off_in, on = inverter(steering, -8.0, "n0p3", "p0p6", NMOS_Y, PMOS_Y, MIDDLE_Y, VSS_RAIL[1], VDDD_RAIL[0])
 place(steering, kit["ptap"], -14.5, VSS_RAIL[0])
-place(steering, kit["ntap"], -12.2, VDDD_RAIL[0])
+place(steering, kit["ntap"], -10.0, VDDD_RAIL[0])
 wire(steering, 2, [off, off_in], 0.3)
 via(steering, *ramp_in, 2, 3, 1, 2)
 wire(steering, 3, [ramp_in, (ramp_in[0], INPUT_TOP + 1.0)], 0.3)
@@ -488,7 +488,7 @@ for tab_x, line, reach in ((GATE_CAP_X + 1.0, GATE_LINE, LINE_X[0]), (SINK_RING[
     wire(core, 3, [(tab_x, stack_y), (tab_x, line)], 0.8)
     via(core, tab_x, line, 2, 3)
     wire(core, 2, [(tab_x, line), (reach, line)], 0.39)
-box(core, METAL[6], CASCODE_CAP_X + 17.0, CAP_Y + 1.0, SINK_RING[2] + 3.05, CAP_Y + 3.05)
+box(core, METAL[6], CASCODE_CAP_X + 16.0, CAP_Y - 1.0, SINK_RING[2] + 3.05, CAP_Y + 3.05)
 
 # ----------------------------------------------------------------------------
 # Buses on the left of the array, and the ports
