@@ -72,7 +72,7 @@ def poly_contact(cell, x, y):
     box(cell, METAL[1], x - 0.4, y - 0.195, x + 0.4, y + 0.195)
 
 
-def ptap_ring(cell, x0, y0, x1, y1, width=0.8):
+def ptap_ring(cell, x0, y0, x1, y1, width=1.0):
     """Substrate ring on Metal1 with its contacts; x0..x1 and y0..y1 are the outer edges."""
     sides = ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
              (x0, y0 + width, x0 + width, y1 - width), (x1 - width, y0 + width, x1, y1 - width))
@@ -220,7 +220,7 @@ TRUNK_LOCAL = -5.5
 
 SWITCH_Y, STEER_SWITCH_Y, GATE_Y = 2.0, 3.5, 4.42
 TOP_STRAP_Y, SENSE_Y, DRAIN_EXIT_Y = 1.0, -0.3, 2.6
-RING = (-1.6, -1.8, 20.1, 5.8)
+RING = (-1.8, -2.0, 20.3, 6.0)
 NMOS_Y, PMOS_Y, MIDDLE_Y = 8.0, 9.7, 9.1
 VSS_RAIL, VDDD_RAIL = (6.6, 7.6), (12.8, 13.8)
 RAIL_X = (0.5, 20.0)
@@ -269,7 +269,7 @@ wire(switches, 4, [(PLATE_X, TOP_STRAP_Y), (PLATE_X, TRUNK_LOCAL - 1.0)], 0.8)
 via(switches, PLATE_X, TRUNK_LOCAL - 1.0, 4, 5, 2, 2)
 
 # bottom-plate switch straight onto the ring; pedestal reference out at the right
-bottom.column("left", RING[1] + 0.4)
+bottom.column("left", RING[1] + 0.5)
 pedestal.column("right", SENSE_Y)
 via(switches, pedestal.right, SENSE_Y, 1, 2, 2, 2)
 wire(switches, 2, [(pedestal.right, SENSE_Y), (VPED_X, SENSE_Y)], 0.3)
@@ -327,7 +327,7 @@ group_wire(2, [(-0.3, DRAIN_EXIT_Y), (-0.3, TOP_STRAP_Y), (steer.right, TOP_STRA
 group_via(-1.2, GATE_Y, 1, 2, "b", 1, 2)
 
 # B's pedestal switch returns to the ring
-group_box(METAL[1], pedestal.right - 0.15, SENSE_Y, pedestal.right + 0.15, RING[1] + 0.4, "b")
+group_box(METAL[1], pedestal.right - 0.15, SENSE_Y, pedestal.right + 0.15, RING[1] + 0.5, "b")
 
 # ----------------------------------------------------------------------------
 # Steering inverters, dump switch and dump diode, beside A's drivers
@@ -398,8 +398,8 @@ LOWER_TOP = LOWER_Y + 2.0
 UPPER_Y = LOWER_TOP + 2.6
 UPPER_TOP = UPPER_Y + 2.0
 GATE_LINE, REF_LINE, TAIL_LINE = LOWER_TOP + 0.42, LOWER_TOP + 1.1, LOWER_TOP + 1.8
-CGATE_LINE, IRAMP_LINE, DRAIN_LINE = UPPER_TOP + 0.42, UPPER_TOP + 1.1, UPPER_TOP + 1.8
-SINK_RING = (SINK_X0 - 1.4, LOWER_Y - 1.4, SINK_X0 + len(ROLES) * SINK_PITCH + 1.4, UPPER_TOP + 3.4)
+CGATE_LINE, IRAMP_LINE, DRAIN_LINE = UPPER_TOP + 0.42, UPPER_TOP + 1.1, UPPER_TOP + 2.2
+SINK_RING = (SINK_X0 - 1.6, LOWER_Y - 1.6, SINK_X0 + len(ROLES) * SINK_PITCH + 1.6, UPPER_TOP + 4.0)
 LINE_X = (SINK_X0 - 0.5, SINK_X0 + len(ROLES) * SINK_PITCH + 0.5)
 
 ptap_ring(core, *SINK_RING)
@@ -407,7 +407,7 @@ for index, role in enumerate(ROLES):
     x = SINK_X0 + index * SINK_PITCH + 0.66
     lower = Mos(core, "n2_l5", x, LOWER_Y)
     upper = Mos(core, "n2_l10", x, UPPER_Y)
-    lower.column("right", SINK_RING[1] + 0.4)
+    lower.column("right", SINK_RING[1] + 0.5)
     box(core, METAL[1], lower.left - 0.08, LOWER_TOP - 0.01, lower.left + 0.08, UPPER_Y + 0.01)
     lower_gate, upper_gate = lower.gate_contact(), upper.gate_contact()
 
@@ -431,8 +431,18 @@ for index, role in enumerate(ROLES):
         upper.column("left", upper_gate[1] + 0.195)
         box(core, METAL[1], upper.left - 0.08, upper_gate[1] - 0.195, upper_gate[0], upper_gate[1] + 0.195)
 
-for line in (GATE_LINE, REF_LINE, TAIL_LINE, CGATE_LINE, IRAMP_LINE, DRAIN_LINE):
+for line in (GATE_LINE, REF_LINE, CGATE_LINE, IRAMP_LINE):
     wire(core, 2, [(LINE_X[0], line), (LINE_X[1], line)], 0.39)
+
+# The tail and drain lines join the two sink halves only. Their ends beyond
+# the halves are dummy segments on the ring, so every unit still sees the
+# line, while the drain node, which joins node A during the ramp, stays short.
+first, last = (SINK_X0 + index * SINK_PITCH + 0.66 for index in (ROLES.index("S"), len(ROLES) - 1 - ROLES[::-1].index("S")))
+for line, start, end in ((TAIL_LINE, first - 0.6, last + 0.9), (DRAIN_LINE, first - 0.3, last + 11.3)):
+    wire(core, 2, [(start, line), (end, line)], 0.39)
+    for outer, inner in ((SINK_RING[0] + 0.5, start - 0.9), (SINK_RING[2] - 0.5, end + 0.9)):
+        wire(core, 2, [(outer, line), (inner, line)], 0.39)
+        via(core, outer, line, 1, 2)
 
 # drain down the centre gap to A's steering switch
 DRAIN_JOG = GROUP_Y + 18.0
@@ -477,8 +487,8 @@ GATE_CAP_X, CASCODE_CAP_X = SINK_X0 - 4.4, SINK_RING[2] - 18.0
 place(core, kit["cmim52"], GATE_CAP_X, CAP_Y)
 place(core, kit["cmim18"], CASCODE_CAP_X, CAP_Y)
 for plate_x in (GATE_CAP_X + 26.0, CASCODE_CAP_X + 9.0):
-    box(core, METAL[5], plate_x - 0.75, SINK_RING[3] - 0.4, plate_x + 0.75, CAP_Y)
-    via(core, plate_x, SINK_RING[3] - 0.4, 1, 5, 2, 2)
+    box(core, METAL[5], plate_x - 0.75, SINK_RING[3] - 0.5, plate_x + 0.75, CAP_Y)
+    via(core, plate_x, SINK_RING[3] - 0.5, 1, 5, 2, 2)
 
 # top plates down beside the ring to their lines
 for tab_x, line, reach in ((GATE_CAP_X + 1.0, GATE_LINE, LINE_X[0]), (SINK_RING[2] + 2.0, CGATE_LINE, LINE_X[1])):
@@ -510,8 +520,8 @@ def run(net, x, y, width=1.0):
 
 for side in ("a", "b"):
     run("vsense", *group_point(RING[0] - 0.5, SENSE_Y, side), 0.3)
-    group_via(RING[0] + 0.4, TOP_STRAP_Y, 1, 2, side, 2, 2)
-    run("quiet", *group_point(RING[0] + 0.4, TOP_STRAP_Y, side))
+    group_via(RING[0] + 0.5, TOP_STRAP_Y, 1, 2, side, 2, 2)
+    run("quiet", *group_point(RING[0] + 0.5, TOP_STRAP_Y, side))
     left = STEER_LEFT if side == "a" else RAIL_X[0]
     for net, rail in (("drivers", VSS_RAIL), ("vddd", VDDD_RAIL)):
         group_via(left + 0.5, sum(rail) / 2, 1, 2, side, 2, 2)
@@ -522,8 +532,8 @@ for side in ("a", "b"):
     label(core, "trk_" + side, 3, *group_point(drivers[0][0][0], INPUT_TOP - 0.2, side))
     label(core, "bot_" + side, 3, *group_point(drivers[2][0][0], INPUT_TOP - 0.2, side))
 
-via(core, SINK_RING[0] + 0.4, LOWER_Y - 1.0, 1, 2, 2, 2)
-run("quiet", SINK_RING[0] + 0.4, LOWER_Y - 1.0)
+via(core, SINK_RING[0] + 0.5, LOWER_Y - 1.1, 1, 2, 2, 2)
+run("quiet", SINK_RING[0] + 0.5, LOWER_Y - 1.1)
 run("vddd", *VDDD_TIE, 0.3)
 
 for net, x in BUS.items():
