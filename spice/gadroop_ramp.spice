@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 * The stacked diodes set the sink's cascode gate, so every bottom device,
 * reference and sink alike, sits at the same VDS (one VGS).
-* Each 4 um unit is drawn as two 2 um halves to put the sink at its row's centroid.
+* Each 4 um unit is drawn as two 2 um halves, interleaved as RRRSRR|RRSRRR.
 XMCR1a iramp iramp ref vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm/ID 23 (tt) at 50 nA/um, L 10u for low DIBL, gmid_lv_nmos_tt.csv
 XMCR1b iramp iramp ref vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; other half
 XMCR2a iramp iramp ref vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMCR1a

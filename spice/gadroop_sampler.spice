@@ -16,9 +16,12 @@ XMtn   vin gate_n top vss   sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4
 XMtp   vin gate_p top vin   sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ well on vin, no body effect; same W as Mtn halves its gate leakage
 
 * ----------------------------------------------------------------------------
-* Hold capacitor, four 2 pF units
+* Hold capacitor, four 1.97 pF units
 * ----------------------------------------------------------------------------
-XC1    top plate cap_cmim w=36.2u l=36.2u                                   $ 1.5 fF/um2, 2.0 pF
+* The unit is trimmed from 36.5 um so that node A, with its extracted wiring,
+* switches, sink and comparator input, comes to 8.0 pF. That puts the gain at
+* 4.0 counts/mV at tt and centres its spread over the corners in the window.
+XC1    top plate cap_cmim w=36.2u l=36.2u                                   $ 1.5 fF/um2, 1.966 pF
 XC2    top plate cap_cmim w=36.2u l=36.2u                                   $ unit as XC1
 XC3    top plate cap_cmim w=36.2u l=36.2u                                   $ unit as XC1
 XC4    top plate cap_cmim w=36.2u l=36.2u                                   $ unit as XC1
