@@ -241,6 +241,59 @@ which only the script's placement table keeps. The planted fault
 (tests/faults/layout_plate_swap.patch) now ties A's bottom-plate net to
 B's, and the match fails.
 
+7.7 Capacitor units left open by the trim
+-----------------------------------------
+
+When the eight hold units were trimmed from 36.5 to 36.2 um, the cmim
+PCell's TopMetal1 moved 0.46 um inside the unit's edge (0.02 um before), and
+the plate channels, which overlapped each unit by 0.1 um, no longer reached
+it. LVS counted eight capacitors instead of four. The channels now overlap
+the units by 1.0 um.
+
+7.8 Open diffusions at the column contacts
+------------------------------------------
+
+The column helper overlapped the PCell's Metal1 by 0.01 um, and on the
+0.15 um by 10 um devices that Metal1 starts 0.02 um inside the active, so
+the dump diode and the reference filter were left open. The overlap is now
+0.1 um.
+
+7.9 Cascode filter capacitor met its wire at a corner
+-----------------------------------------------------
+
+The TopMetal1 tab of the cascode gate's filter capacitor touched its wire
+only at a corner, which LVS read as open and TM1.b flagged. One overlapping
+box replaces it.
+
+7.10 Gate contact notch
+-----------------------
+
+A two-contact poly pad on a 0.3 um neck left a 0.09 um notch to the end of
+the gate (Gat.b). The neck is now as wide as the pad, up to 0.64 um.
+
+7.11 Buried layer sliver at the steering tie
+--------------------------------------------
+
+The steering switch's ntap straddled the edge of the buried layer that the
+DRC deck derives inside a wide n-well, which left a 0.94 um sliver (NBL.a).
+The ntap was moved inside.
+
+7.12 Metal notches at the steering exit
+---------------------------------------
+
+The steering switch's exit left a Metal1 notch (M1.b), and a vertical Via1
+pad sat 0.1 um from the reference line (M2.b). The exit is now one solid
+pad and the via pad is turned horizontal.
+
+7.13 Drain line shorted to the ring
+-----------------------------------
+
+Splitting the sink's drain line into a live segment and dummy segments tied
+to the guard ring, one edit placed a dummy segment on the live one. LVS
+failed and core_gain read 0.0001 counts/mV. The segment was moved back. The
+split itself was made because the full-width drain line had carried
+40.9 fF, 25 fF of it to iramp.
+
 8 Reading noise
 ===============
 
@@ -266,6 +319,20 @@ its share to 29 uV and its ramp delay (comp_speed bench) to 314 ns at tt. The es
 0.25 to 0.26 LSB rms at every corner. The drawn core grew from 35,345 to
 40,101 um2. The comparator speed bench's ramp window was lengthened from 1 to
 1.5 us, because the longer delay put the fall past its end.
+
+8.2 Interval between the crossings understated
+----------------------------------------------
+
+The estimate took 159 cycles from the end of the measurement ramp to the
+start of the zero ramp, which assumed that the comparator rose 25 cycles
+into the pedestal state. The pedestal state lasts exactly 64 cycles, and the
+comparator's fall delay and the synchroniser add to the gap, so the
+comparator's slow noise was understated. The estimate now reads the state
+lengths from the sequencer and takes the fall delay from a third comparator
+in the noise bench (288 ns at tt), which gives 292 cycles between the two
+crossings. The estimate at tt moved from 0.261 to 0.264 LSB rms
+(``signoff sim`` of the noise bench on commit 8c9de31, schematic comparator
+and bias, extracted core).
 
 9 Channel model
 ===============
