@@ -47,7 +47,7 @@ XWout   out    0      cparasitic c=5f
 * ----------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(inp) v(inn) v(out) v(half) v(vdda) v(vddd) v(xdut.m) v(xdut.x) v(xdut.xb)
+save v(inp) v(inn) v(out) v(half) v(vdda) v(vddd) v(xdut.m) v(xdut.x) v(xdut.y)
 + v(xdut.pb) v(xdut.pbf) v(xdut.tmid) v(xdut.pcf) v(xdut.tail) v(xdut.n1) v(xdut.n2)
 
 dc Vsp 0.56 0.64 0.0001
@@ -56,7 +56,7 @@ let offset_mv = 1000*(trip_v - v(inn)[0])
 
 * largest gate-source voltage in each domain, from node voltages
 let vgs_lv_max_v = 0
-foreach vgs v(vddd)-v(xdut.m) v(xdut.x) v(vddd)-v(xdut.x) v(xdut.xb) v(vddd)-v(xdut.xb) v(out) v(vddd)-v(out)
+foreach vgs v(vddd)-v(xdut.m) v(vddd)-v(xdut.x) v(xdut.y) v(vddd)-v(xdut.y) v(out) v(vddd)-v(out)
   if vecmax($vgs) > vgs_lv_max_v
     let vgs_lv_max_v = vecmax($vgs)
   end

@@ -47,17 +47,21 @@ XM6    m     n2    vss   vss   sg13_hv_nmos w=12u l=7.5u  ng=1 as=4.08p ad=4.08p
 XM7    m     m     vddd  vddd  sg13_lv_pmos w=8u  l=2u    ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ gm/ID 10.3, L 2u, 16 um2 for matching, sizing/tables/gmid_lv_pmos_tt.csv
 XM8    x     m     vddd  vddd  sg13_lv_pmos w=8u  l=2u    ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ matched to XM7
 
-* The cap at x narrows the comparator's bandwidth. Without it the noise
-* bench gave 56 uV at the two crossings of a reading at tt, with it 29 uV.
-XCx    x     vss   cap_cmim w=11u l=11u                                                               $ 0.18 pF, ramp delay about 31 counts at tt
+* The cap at x narrows the comparator's bandwidth. The noise bench gives
+* 26 uV at the two crossings of a reading at tt, against 56 uV without the
+* cap and with the earlier inverter stage.
+* The cap goes to vddd, and XM9 takes the threshold from vddd, so x slews
+* the same distance whatever vddd does. With the cap on vss and an
+* inverter's threshold at half of vddd, the ramp crossing followed vddd.
+XCx    x     vddd  cap_cmim w=11u l=11u                                                               $ 0.18 pF, ramp delay about 22 counts at tt
 
 * ----------------------------------------------------------------------------
-* Output inverters
+* Threshold from vddd and output inverter
 * ----------------------------------------------------------------------------
-XM9    xb    x     vss   vss   sg13_lv_nmos w=0.5u  l=0.5u  ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u  $ L 0.5u limits crowbar current near the trip, sizing/tables/gmid_lv_nmos_tt.csv
-XM10   xb    x     vddd  vddd  sg13_lv_pmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ 2:1 with XM9, sizing/tables/gmid_lv_pmos_tt.csv
-XM11   out   xb    vss   vss   sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u  $ standard-cell inverter size
-XM12   out   xb    vddd  vddd  sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u  $ standard-cell inverter size
+XM9    y     x     vddd  vddd  sg13_lv_pmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ trips at 0.45 V below vddd, gm/ID 15 at 1 uA, L 0.5u, sizing/tables/gmid_lv_pmos_tt.csv
+XM10   y     n2    vss   vss   sg13_hv_nmos w=2.4u  l=7.5u  ng=1 as=0.82p  ad=0.82p  ps=5.48u pd=5.48u   $ 1:5 with XM4, 1 uA, gm/ID 7.1, sizing/tables/gmid_hv_nmos_tt.csv
+XM11   out   y     vss   vss   sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u  $ standard-cell inverter size
+XM12   out   y     vddd  vddd  sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u  $ standard-cell inverter size
 
 * ----------------------------------------------------------------------------
 * Estimated wiring
@@ -67,5 +71,6 @@ XWinn  inn   vss   cparasitic c=3f
 XWn1   n1    vss   cparasitic c=2f
 XWn2   n2    vss   cparasitic c=2f
 XWx    x     vss   cparasitic c=2f
+XWy    y     vss   cparasitic c=1f
 
 .ends gadroop_comp
