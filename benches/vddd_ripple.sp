@@ -25,17 +25,31 @@ Gadroop vddd_ripple: 20 mV reading without and with vddd ripple
 .csparam flat     = {0.5/25e6-1n}
 .csparam cycle    = {1/25e6}
 .csparam settled  = {tstart+tperiod+100n}
-.csparam finished = {tstop}
 
 .control
 set num_threads=1
 alter @vddd[pulse] = [ $&rail $&crest $&onset 1n 1n $&flat $&cycle ]
 save v(vsense) v(vddd) v(bot_a) v(bot_b) v(ramp) v(cmp) v(done) v(droop_code) v(flag_code)
+* The run stops as the last result's done falls, about 2 us before tstop.
+let results = 3
+stop when v(done) > 0.6
 run
+repeat $&results
+  delete all
+  stop when v(done) < 0.6
+  resume
+  let results = results - 1
+  if results > 0
+    delete all
+    stop when v(done) > 0.6
+    resume
+  end
+end
+delete all
 
 * ripple that reached the rail
-meas tran rail_low min v(vddd) from=$&settled to=$&finished
-meas tran rail_high max v(vddd) from=$&settled to=$&finished
+meas tran rail_low min v(vddd) from=$&settled
+meas tran rail_high max v(vddd) from=$&settled
 let ripple_mv = (rail_high - rail_low) * 1000
 
 * unrounded counts of the six conversions

@@ -37,7 +37,22 @@ Gadroop vddd_step: 20 mV reading with a vddd step between its conversions
 set num_threads=1
 alter @vddd[pwl] = [ 0 $&rail $&up_at $&rail $&up_done $&lifted $&down_at $&lifted $&down_done $&rail ]
 save v(vsense) v(vddd) v(bot_a) v(ramp) v(bot_b) v(cmp) v(done) v(droop_code) v(flag_code)
+* The run stops as the last result's done falls, about 2 us before tstop.
+let results = 3
+stop when v(done) > 0.6
 run
+repeat $&results
+  delete all
+  stop when v(done) < 0.6
+  resume
+  let results = results - 1
+  if results > 0
+    delete all
+    stop when v(done) > 0.6
+    resume
+  end
+end
+delete all
 
 * step that reached the rail
 meas tran rail_before find v(vddd) at=$&before_up
