@@ -44,6 +44,21 @@ mirror and the input pair at gm/ID 11. The pair was moved to gm/ID 15.6
 with 24 um2 per device, the loads to 90 um2 and the mirror to 16 um2. The
 sigma is now 2.1 mV.
 
+1.4 Delay followed vddd
+-----------------------
+
+Node x, loaded by 0.18 pF to vss, slewed from near vddd down to an
+inverter's threshold near half of vddd, so both the start and the end of its
+slew moved with vddd. A 60 mV rise of vddd moved the comparator's crossing
+on the ramp by 14.1 ns at tt (comparator alone), and the zero conversion
+cancels only what stays put: the vddd_step bench read -1.86 LSB and the
+vddd_ripple bench -0.87 LSB at tt. The cap now goes from x to vddd, and the
+threshold is taken by an sg13_lv PMOS with its source on vddd against a
+1 uA sg13_hv sink, so x slews the same distance from the same rail whatever
+vddd does. The crossing now moves 0.64 to 0.89 ns for 60 mV over the three
+corners, and vddd_step reads -0.51 LSB at tt (``signoff sim`` of each bench
+on the comparator schematic with the core extracted before its redraw).
+
 2 Logic
 =======
 
@@ -158,6 +173,15 @@ operating point by gmin stepping.
 On a clean clone the listed residual case failed, because `make test` ran
 it before `make layout` had written the core's GDS, and `signoff sim`
 refused the missing layout. The test target now builds the layout first.
+
+5.6 vddd step inside the measurement ramp
+-----------------------------------------
+
+The vddd_step bench first stepped vddd 5.0 us after each start, which at tt
+came 25 to 35 ns before the measurement ramp ended, and the bench's check
+that both steps fall inside the re-track printed no figure. The step now
+comes 5.65 us after the start. Over the corners the ramp ends 4.79 to
+5.26 us after the start and the zero hold follows 1.29 us later.
 
 6 Sampler
 =========
