@@ -1,11 +1,12 @@
-Gadroop offset_reading: 20 mV reading with a 9 mV comparator offset
+Gadroop offset_reading: 20 mV reading under a comparator offset of either sign
 * ============================================================================
 * offset_reading.sp  Shift of a 20 mV reading under comparator offset
 * ============================================================================
 * Three measurements of 20 mV run back to back, with no comparator offset,
 * then +offset, then -offset (input-referred). A positive offset opposes the
 * 16 mV pedestal. The row takes the unrounded shift, because the flooring of
-* each count alone can move a registered reading by one count.
+* each count alone can move a registered reading by one count. A reading
+* that a flag voids is left out of the shift and counted.
 
 .param vdd=3.3 vddd=1.2
 .param v1=0.6 v1code=600 droop=20m droop2=20m
@@ -41,94 +42,136 @@ XWramp   iramp vss cparasitic c=20f
 
 XDUT     vdda vddd 0 iref vsense trk_a bot_a trk_b bot_b ped ramp cmp gadroop_offset
 
+* The last measurement takes 8 us at ss_cold with 14 mV aiding the pedestal.
 .options method=gear reltol=1e-4
-.param tstop={tstart+2*tperiod+twindow+7.5u}
+.param tstop={tstart+2*tperiod+twindow+8.5u}
 .tran 1n {tstop}
 
 .control
 set num_threads=1
-save v(vsense) v(bot_a) v(bot_b) v(ramp) v(cmp) v(done) v(droop_code) v(flag_code)
+save v(start) v(vsense) v(bot_a) v(bot_b) v(ped) v(ramp) v(cmp) v(done) v(droop_code) v(flag_code)
 run
 
 * ----------------------------------------------------------------------------
-* Registered readings and flags
+* Registered readings, flags and droops
 * ----------------------------------------------------------------------------
-meas tran reading_clean find v(droop_code) when v(done)=0.6 fall=1
-meas tran reading_positive find v(droop_code) when v(done)=0.6 fall=2
-meas tran reading_negative find v(droop_code) when v(done)=0.6 fall=3
-meas tran flags_clean find v(flag_code) when v(done)=0.6 fall=1
-meas tran flags_positive find v(flag_code) when v(done)=0.6 fall=2
-meas tran flags_negative find v(flag_code) when v(done)=0.6 fall=3
-let flags_any = flags_clean + flags_positive + flags_negative
+* Each measurement is read from its own start edge on, because a flagged
+* measurement has no zero conversion and so fewer switch edges.
+let number = 1
+foreach reading clean positive negative
+  meas tran start_{$reading} when v(start)=0.6 rise=$&number
+  meas tran reading_{$reading} find v(droop_code) when v(done)=0.6 fall=1 td=start_{$reading}
+  meas tran flags_{$reading} find v(flag_code) when v(done)=0.6 fall=1 td=start_{$reading}
+  meas tran v_first_{$reading} find v(vsense) when v(bot_a)=0.6 fall=1 td=start_{$reading}
+  meas tran v_second_{$reading} find v(vsense) when v(bot_b)=0.6 fall=1 td=start_{$reading}
+  let number = number + 1
+end
 
-* droop of each measurement; bot_a opens twice and bot_b four times in each
-meas tran v_first_clean find v(vsense) when v(bot_a)=0.6 fall=1
-meas tran v_second_clean find v(vsense) when v(bot_b)=0.6 fall=1
-meas tran v_first_positive find v(vsense) when v(bot_a)=0.6 fall=3
-meas tran v_second_positive find v(vsense) when v(bot_b)=0.6 fall=5
-meas tran v_first_negative find v(vsense) when v(bot_a)=0.6 fall=5
-meas tran v_second_negative find v(vsense) when v(bot_b)=0.6 fall=9
 let droops = vector(3)
 let droops[0] = v_first_clean - v_second_clean
 let droops[1] = v_first_positive - v_second_positive
 let droops[2] = v_first_negative - v_second_negative
 let droop_mv = 1000 * droops[0]
 let droop_change_uv = 1e6 * (vecmax(droops) - vecmin(droops))
+let flags_any = flags_clean + flags_positive + flags_negative
 
 echo "droop_mv = $&droop_mv"
 echo "droop_change_uv = $&droop_change_uv"
 echo "flags_any = $&flags_any"
 
 * ----------------------------------------------------------------------------
+* Comparator rise in each pedestal state
+* ----------------------------------------------------------------------------
+* Time from the ped edge to the cmp rise, 0 where cmp is already high at the
+* edge. The zero conversion runs only after an unflagged measurement, and
+* its pedestal then starts 132 cycles after ped falls, so ped is high again
+* 1.6 us after that fall. The state lasts 640 ns.
+foreach reading clean positive negative
+  meas tran ped_{$reading}_measure when v(ped)=0.6 rise=1 td=start_{$reading}
+  meas tran ped_off_{$reading} when v(ped)=0.6 fall=1 td=start_{$reading}
+  let zero_probe = ped_off_{$reading} + 1.6u
+  meas tran ped_again_{$reading} find v(ped) at=zero_probe
+  let ran_measure = 1
+  let ran_zero = ped_again_{$reading} > 0.6
+  if ran_zero > 0.5
+    meas tran ped_{$reading}_zero when v(ped)=0.6 rise=1 td=ped_off_{$reading}
+  end
+  foreach conversion measure zero
+    let ran = ran_{$conversion}
+    if ran > 0.5
+      let ped_edge = ped_{$reading}_{$conversion}
+      let ped_end = ped_edge + 635n
+      meas tran cmp_edge_{$reading}_{$conversion} find v(cmp) at=ped_edge
+      meas tran cmp_end_{$reading}_{$conversion} find v(cmp) at=ped_end
+      let high_at_edge = cmp_edge_{$reading}_{$conversion}
+      let high_at_end = cmp_end_{$reading}_{$conversion}
+      if high_at_edge > 0.6
+        let value = 0
+        echo "rise_{$reading}_{$conversion}_ns = $&value"
+      else
+        if high_at_end > 0.6
+          meas tran cmp_up_{$reading}_{$conversion} when v(cmp)=0.6 rise=1 td=ped_edge
+          let value = 1e9 * (cmp_up_{$reading}_{$conversion} - ped_edge)
+          echo "rise_{$reading}_{$conversion}_ns = $&value"
+        else
+          echo "offset_reading: cmp stayed low through the $conversion pedestal of the $reading reading"
+        end
+      end
+    end
+  end
+end
+
+* ----------------------------------------------------------------------------
+* Unrounded reading of each unflagged measurement
+* ----------------------------------------------------------------------------
+foreach reading clean positive negative
+  let flagged = flags_{$reading}
+  if flagged < 0.5
+    meas tran ramp_{$reading}_measure when v(ramp)=0.6 rise=1 td=start_{$reading}
+    meas tran trip_{$reading}_measure when v(cmp)=0.6 fall=1 td=ramp_{$reading}_measure
+    meas tran ramp_{$reading}_zero when v(ramp)=0.6 rise=2 td=start_{$reading}
+    meas tran trip_{$reading}_zero when v(cmp)=0.6 fall=1 td=ramp_{$reading}_zero
+    let count = (trip_{$reading}_zero - ramp_{$reading}_zero) / 10n
+    let zero_{$reading} = count
+    let analog_{$reading} = (trip_{$reading}_measure - ramp_{$reading}_measure) / 10n - count
+    echo "zero_{$reading} = $&count"
+  end
+end
+
+* ----------------------------------------------------------------------------
 * Shifts against the reading without offset
 * ----------------------------------------------------------------------------
-* A clipped conversion has no ramp, so the crossings are only measured when
-* no flag is set.
-if flags_any < 0.5
-  meas tran ramp_1 when v(ramp)=0.6 rise=1
-  meas tran trip_1 when v(cmp)=0.6 fall=1 td=$&ramp_1
-  meas tran ramp_2 when v(ramp)=0.6 rise=2
-  meas tran trip_2 when v(cmp)=0.6 fall=1 td=$&ramp_2
-  meas tran ramp_3 when v(ramp)=0.6 rise=3
-  meas tran trip_3 when v(cmp)=0.6 fall=1 td=$&ramp_3
-  meas tran ramp_4 when v(ramp)=0.6 rise=4
-  meas tran trip_4 when v(cmp)=0.6 fall=1 td=$&ramp_4
-  meas tran ramp_5 when v(ramp)=0.6 rise=5
-  meas tran trip_5 when v(cmp)=0.6 fall=1 td=$&ramp_5
-  meas tran ramp_6 when v(ramp)=0.6 rise=6
-  meas tran trip_6 when v(cmp)=0.6 fall=1 td=$&ramp_6
-  let zero_clean = (trip_2 - ramp_2) / 10n
-  let zero_positive = (trip_4 - ramp_4) / 10n
-  let zero_negative = (trip_6 - ramp_6) / 10n
-  let analog_clean = (trip_1 - ramp_1) / 10n - zero_clean
-  let analog_positive = (trip_3 - ramp_3) / 10n - zero_positive
-  let analog_negative = (trip_5 - ramp_5) / 10n - zero_negative
-
-  let shift_positive_lsb = analog_positive - analog_clean
-  let shift_negative_lsb = analog_negative - analog_clean
-  let shift_positive_counts = reading_positive - reading_clean
-  let shift_negative_counts = reading_negative - reading_clean
-  let shift_lsb = shift_positive_lsb
-  if abs(shift_negative_lsb) > abs(shift_positive_lsb)
-    let shift_lsb = shift_negative_lsb
-  end
-  let shift_counts = shift_positive_counts
-  if abs(shift_negative_counts) > abs(shift_positive_counts)
-    let shift_counts = shift_negative_counts
-  end
-
-  echo "zero_clean = $&zero_clean"
-  echo "zero_positive = $&zero_positive"
-  echo "zero_negative = $&zero_negative"
+* The shift figures take the worst unflagged reading, and 0 when a flag
+* voids both, which is the clean reading's own shift. A void clean reading
+* gives no figure.
+if flags_clean > 0.5
+  echo "offset_reading: the reading without offset is void, flags $&flags_clean"
+else
   echo "analog_clean = $&analog_clean"
-  echo "shift_positive_lsb = $&shift_positive_lsb"
-  echo "shift_negative_lsb = $&shift_negative_lsb"
-  echo "shift_positive_counts = $&shift_positive_counts"
-  echo "shift_negative_counts = $&shift_negative_counts"
+  let shift_lsb = 0
+  let shift_counts = 0
+  let flagged_readings = 0
+  foreach reading positive negative
+    let flagged = flags_{$reading}
+    if flagged > 0.5
+      let flagged_readings = flagged_readings + 1
+      echo "offset_reading: the $reading reading is void and left out of the shift"
+    else
+      let shift = analog_{$reading} - analog_clean
+      let counts = reading_{$reading} - reading_clean
+      echo "shift_{$reading}_lsb = $&shift"
+      echo "shift_{$reading}_counts = $&counts"
+      if abs(shift) > abs(shift_lsb)
+        let shift_lsb = shift
+      end
+      if abs(counts) > abs(shift_counts)
+        let shift_counts = counts
+      end
+    end
+  end
+  echo "flagged_readings = $&flagged_readings"
   echo "shift_counts = $&shift_counts"
   echo "shift_lsb = $&shift_lsb"
-else
-  echo "offset_reading: reading void, flags set"
 end
 .endc
 

@@ -194,12 +194,61 @@ def test_order_step_and_void(tmp_path, readings, flags, step):
 
 
 # ----------------------------------------------------------------------------
-# offset_reading: worst shift of either offset sign, void under a flag
+# offset_reading: worst unflagged shift, flagged readings counted, rise times
 # ----------------------------------------------------------------------------
+# A conversion is (count, rise): count is its ramp in clock periods, or None
+# when it clipped in its pedestal state; rise is the cmp rise after the ped
+# edge in ns, 0 for cmp already high, or None for no rise in the state. A
+# measurement is (measure, zero, reading, flags), with zero None when the
+# measurement clipped and so had no zero conversion.
 
-def offset_counts(positive, negative, measure=150.0, zero=70.0):
-    """Six conversion counts whose readings move by the given measure and zero shifts."""
-    return [measure, zero, measure + positive[0], zero + positive[1], measure + negative[0], zero + negative[1]]
+OFFSET_PERIOD = 10.3e-6
+PEDESTAL = 640e-9
+
+
+def offset_nodes(measurements, v1=0.6, droop_mv=20.0):
+    start, bot_a, bot_b, vsense, ped, ramp, cmp, done, codes, flag_codes = ([] for _ in range(10))
+    for number, (measure, zero, reading, flags) in enumerate(measurements):
+        begin = 0.5e-6 + number * OFFSET_PERIOD
+        start += [(begin, 1.2), (begin + 30e-9, 0.0)]
+        bot_a += [(begin + 50e-9, 0.0), (begin + 5.0e-6, 1.2)]
+        bot_b += [(begin + 2.5e-6, 0.0), (begin + 2.7e-6, 1.2)]
+        vsense += [(begin + 0.1e-6, v1 - droop_mv / 1000), (begin + 2.6e-6, v1)]
+        edge = begin + 2.7e-6
+        for conversion in (measure, zero):
+            if conversion is None:
+                break
+            count, rise = conversion
+            ped.append((edge, 1.2))
+            if rise == 0:
+                cmp.append((edge - 300e-9, 1.2))
+            elif rise is not None:
+                cmp.append((edge + rise * 1e-9, 1.2))
+            if count is None:
+                off = edge + PEDESTAL
+            else:
+                ramp += [(edge + PEDESTAL, 1.2), (edge + PEDESTAL + (count + 1) * 10e-9, 0.0)]
+                cmp.append((edge + PEDESTAL + count * 10e-9, 0.0))
+                off = edge + PEDESTAL + (count + 1) * 10e-9
+            ped.append((off, 0.0))
+            if rise is not None and count is None:
+                cmp.append((off + 20e-9, 0.0))
+            edge = off + 1.33e-6
+        done += [(begin + 8.8e-6, 1.2), (begin + 8.81e-6, 0.0)]
+        codes.append((begin + 8.7e-6, reading))
+        flag_codes.append((begin + 8.7e-6, flags))
+    return {"start": waveform(0.0, start), "bot_a": waveform(1.2, bot_a), "bot_b": waveform(1.2, bot_b),
+            "vsense": waveform(v1, vsense), "ped": waveform(0.0, ped), "ramp": waveform(0.0, ramp),
+            "cmp": waveform(0.0, cmp), "done": waveform(0.0, done), "droop_code": waveform(0.0, codes),
+            "flag_code": waveform(0.0, flag_codes)}
+
+
+def clean(measure, zero, reading, zero_rise=120):
+    return ((measure, 0), (zero, zero_rise), reading, 0)
+
+
+def run_offset(measurements, folder):
+    return simulate("offset_reading", offset_nodes(measurements), 31e-6, folder)
 
 
 @pytest.mark.parametrize("positive, negative, readings, worst_lsb, worst_counts", [
@@ -207,8 +256,9 @@ def offset_counts(positive, negative, measure=150.0, zero=70.0):
     ((0.1, 0.3), (-0.5, 0.1), (80, 82, 79), -0.6, 2),      # unrounded worst with the negative offset
 ])
 def test_offset_reading_takes_the_worst_sign(tmp_path, positive, negative, readings, worst_lsb, worst_counts):
-    nodes = psrr_nodes(offset_counts(positive, negative), readings=readings)
-    figures = simulate("offset_reading", nodes, 30e-6, tmp_path)
+    figures = run_offset([clean(150.0, 70.0, readings[0]),
+                          clean(150.0 + positive[0], 70.0 + positive[1], readings[1]),
+                          clean(150.0 + negative[0], 70.0 + negative[1], readings[2])], tmp_path)
     assert figures["shift_positive_lsb"] == pytest.approx(positive[0] - positive[1], abs=0.01)
     assert figures["shift_negative_lsb"] == pytest.approx(negative[0] - negative[1], abs=0.01)
     assert figures["shift_lsb"] == pytest.approx(worst_lsb, abs=0.01)
@@ -216,24 +266,61 @@ def test_offset_reading_takes_the_worst_sign(tmp_path, positive, negative, readi
     assert figures["shift_negative_counts"] == readings[2] - readings[0]
     assert figures["shift_counts"] == worst_counts
     assert figures["zero_positive"] == pytest.approx(70.0 + positive[1], abs=0.01)
+    assert figures["flagged_readings"] == 0
     assert figures["droop_mv"] == pytest.approx(20.0, abs=0.01)
 
 
-@pytest.mark.parametrize("flags", [(2, 0, 0), (0, 1, 0), (0, 0, 4)])
-def test_offset_reading_is_void_under_a_flag(tmp_path, flags):
-    nodes = psrr_nodes(offset_counts((0, 0), (0, 0)), flags=flags)
-    nodes["ramp"] = waveform(0.0, [(1.0e-6, 1.2), (4.0e-6, 0.0)])
-    figures = simulate("offset_reading", nodes, 30e-6, tmp_path)
+def test_offset_reading_gives_the_rise_of_each_pedestal(tmp_path):
+    figures = run_offset([clean(150, 70, 80, zero_rise=95), clean(150, 70, 80, zero_rise=240),
+                          ((150, 310), (70, 0), 80, 0)], tmp_path)
+    assert figures["rise_clean_measure_ns"] == 0
+    assert figures["rise_clean_zero_ns"] == pytest.approx(95, abs=0.5)
+    assert figures["rise_positive_zero_ns"] == pytest.approx(240, abs=0.5)
+    assert figures["rise_negative_measure_ns"] == pytest.approx(310, abs=0.5)
+    assert figures["rise_negative_zero_ns"] == 0
+
+
+# A clipped zero conversion in the first offset reading, then in the last
+@pytest.mark.parametrize("void, kept", [("positive", "negative"), ("negative", "positive")])
+def test_offset_reading_leaves_out_a_clipped_zero_conversion(tmp_path, void, kept):
+    measurements = {"clean": clean(150, 70, 80), "positive": clean(150.5, 70, 81), "negative": clean(149.5, 70, 79)}
+    measurements[void] = ((150, 0), (None, None), 0, 2)
+    figures = run_offset(list(measurements.values()), tmp_path)
+    assert f"shift_{void}_lsb" not in figures and f"rise_{void}_zero_ns" not in figures
+    assert figures[f"shift_{kept}_lsb"] == pytest.approx(0.5 if kept == "positive" else -0.5, abs=0.01)
+    assert figures["shift_lsb"] == figures[f"shift_{kept}_lsb"]
+    assert figures["flagged_readings"] == 1
+    assert figures[f"flags_{void}"] == 2
+
+
+# A measurement that clips has no zero conversion, and a late rise still
+# shows as one after the pedestal state.
+def test_offset_reading_counts_a_clipped_measurement(tmp_path):
+    figures = run_offset([clean(150, 70, 80), ((None, 700), None, 0, 2), ((None, None), None, 0, 2)], tmp_path)
+    assert figures["flagged_readings"] == 2
+    assert figures["shift_lsb"] == 0 and figures["shift_counts"] == 0
+    assert "rise_positive_measure_ns" not in figures and "rise_positive_zero_ns" not in figures
+    assert "rise_negative_zero_ns" not in figures
+
+
+def test_offset_reading_gives_no_shift_when_the_clean_reading_is_void(tmp_path):
+    figures = run_offset([((150, 0), (None, None), 0, 2), clean(150, 70, 80), clean(150, 70, 80)], tmp_path)
     assert "shift_lsb" not in figures and "shift_counts" not in figures
-    assert figures["flags_any"] == sum(flags)
+    assert figures["flags_clean"] == 2
 
 
 def test_offset_reading_fails_without_the_last_ramp(tmp_path):
-    nodes = psrr_nodes(offset_counts((0, 0), (0, 0)))
-    nodes["ramp"] = waveform(0.0, [(1.0e-6 + k * 5.15e-6, 1.2) for k in range(5)]
-                             + [(4.0e-6 + k * 5.15e-6, 0.0) for k in range(5)])
+    nodes = offset_nodes([clean(150, 70, 80), clean(150, 70, 80), clean(150, 70, 80)])
+    nodes["ramp"] = waveform(0.0, [(3.34e-6, 1.2), (4.85e-6, 0.0)])
     with pytest.raises(RuntimeError):
-        simulate("offset_reading", nodes, 30e-6, tmp_path)
+        simulate("offset_reading", nodes, 31e-6, tmp_path)
+
+
+def test_offset_reading_fails_without_the_pedestal(tmp_path):
+    nodes = offset_nodes([clean(150, 70, 80), clean(150, 70, 80), clean(150, 70, 80)])
+    nodes["ped"] = "dc 0"
+    with pytest.raises(RuntimeError):
+        simulate("offset_reading", nodes, 31e-6, tmp_path)
 
 
 # ----------------------------------------------------------------------------
