@@ -14,8 +14,9 @@ module gadroop_channel #(
     parameter real DRIFT_A    = 0.0,      // held node A drift (V/s)
     parameter real DRIFT_B    = 0.0,      // held node B drift (V/s)
     parameter real OFFSET     = 0.0,      // comparator input offset, A less B at the trip (V)
-    parameter real DELAY_FALL = 150.0e-9, // comparator fall delay at the ramp's slope (s)
-    parameter real DELAY_RISE = 200.0e-9  // comparator rise delay on the pedestal step (s)
+    parameter real DELAY_FALL = 290.0e-9, // fall delay on the ramp at SLOPE, node x from its top rail (s)
+    parameter real DELAY_RISE = 75.0e-9,  // rise delay on a step of RISE_STEP, node x from its bottom rail (s)
+    parameter real RISE_STEP  = PEDESTAL - 1.0e-3  // overdrive of that step (V)
 ) (
     input  real  vsense,
     input  logic trk_a,
@@ -45,8 +46,6 @@ module gadroop_channel #(
     real    updated     = 0.0;
     logic   bot_a_last  = 1'b0;
     logic   bot_b_last  = 1'b0;
-    integer generation  = 0;
-    logic   decision    = 1'b0;
 
     initial cmp = 1'b0;
 
@@ -103,54 +102,138 @@ module gadroop_channel #(
     // ------------------------------------------------------------------------
     // Comparator
     // ------------------------------------------------------------------------
-    // The input difference is linear in time between events, so its zero
-    // crossing is found exactly and scheduled. Each event cancels the
-    // crossing scheduled before it.
+    // The preamp turns the input difference d into a current that charges
+    // node x, so x moves at GAIN * d between its rails (0 and 1 here), and
+    // cmp is high while x is above the output inverter's THRESHOLD. A rise
+    // from the bottom rail on a step of d then takes THRESHOLD / (GAIN * d),
+    // and a fall from the top rail on a ramp that crosses the trip point at
+    // SLOPE takes sqrt(2 (1 - THRESHOLD) / (GAIN * SLOPE)). The two delays
+    // measured on the transistors give GAIN and THRESHOLD. A comparator
+    // that leaves the pedestal with x short of its top rail falls early on
+    // the ramp.
+    localparam real RATIO     = 2.0 * DELAY_RISE * RISE_STEP / (SLOPE * DELAY_FALL * DELAY_FALL);
+    localparam real THRESHOLD = RATIO / (1.0 + RATIO);
+    localparam real GAIN      = THRESHOLD / (DELAY_RISE * RISE_STEP);
+
+    // Events of node x
+    localparam integer INPUT   = 0;
+    localparam integer TRIP    = 1;
+    localparam integer RAIL    = 2;
+    localparam integer RELEASE = 3;
+
+    real    node_x     = 0.0;
+    real    x_updated  = 0.0;
+    real    difference = 0.0;
+    real    trend      = 0.0;
+    integer generation = 0;
+
+    // x sits on a rail while d pushes it there
+    function automatic logic pinned();
+        if (node_x >= 1.0)
+            return difference > 0.0 || (difference == 0.0 && trend >= 0.0);
+        if (node_x <= 0.0)
+            return difference < 0.0 || (difference == 0.0 && trend <= 0.0);
+        return 1'b0;
+    endfunction
+
+    // Time from now at which x reaches a level, over 0.1 ps, or -1 for never
+    function automatic real reach(input real level);
+        real a;
+        real b;
+        real c;
+        real root;
+        real best;
+        real discriminant;
+
+        a    = 0.5 * GAIN * trend;
+        b    = GAIN * difference;
+        c    = node_x - level;
+        best = -1.0;
+        if (a == 0.0) begin
+            if (b != 0.0)
+                best = -c / b;
+        end else begin
+            discriminant = b * b - 4.0 * a * c;
+            if (discriminant >= 0.0) begin
+                root = (-b - $sqrt(discriminant)) / (2.0 * a);
+                if (root > 1.0e-13)
+                    best = root;
+                root = (-b + $sqrt(discriminant)) / (2.0 * a);
+                if (root > 1.0e-13 && (best < 0.0 || root < best))
+                    best = root;
+            end
+        end
+        return (best > 1.0e-13) ? best : -1.0;
+    endfunction
 
     task automatic compare();
-        real difference;
-        real trend;
-        real crossing;
+        step_x(INPUT);
+    endtask
 
-        difference = node_a - node_b - OFFSET;
-        trend      = rate_a - rate_b;
+    // Bring x up to now on the difference of the last interval, take the
+    // new difference, and schedule the next event of x. d is linear in
+    // time between events, so x is quadratic and its events are exact.
+    task automatic step_x(input integer kind);
+        real    now;
+        real    elapsed;
+        real    wait_s;
+        real    candidate;
+        integer next_kind;
+
+        now     = $realtime * 1.0e-9;
+        elapsed = now - x_updated;
+        if (!pinned())
+            node_x = node_x + GAIN * (difference * elapsed + 0.5 * trend * elapsed * elapsed);
+        x_updated  = now;
+        difference = difference + trend * elapsed;
+
+        if (kind == INPUT) begin
+            difference = node_a - node_b - OFFSET;
+            trend      = rate_a - rate_b;
+        end
+        if (kind == RAIL)
+            node_x = (node_x > 0.5) ? 1.0 : 0.0;
+        if (kind == TRIP)
+            node_x = THRESHOLD;
+        node_x = (node_x > 1.0) ? 1.0 : (node_x < 0.0) ? 0.0 : node_x;
+
+        // At a trip the direction of x decides the output.
+        if (kind == TRIP)
+            cmp = (difference > 0.0 || (difference == 0.0 && trend > 0.0));
+        else if (node_x != THRESHOLD)
+            cmp = (node_x > THRESHOLD);
+
         generation = generation + 1;
-
-        decide(difference > 0.0);
-        if (trend != 0.0) begin
-            crossing = -difference / trend;
-            if (crossing > 0.0)
-                fork
-                    cross_after(generation, crossing, difference < 0.0);
-                join_none
+        wait_s     = -1.0;
+        next_kind  = INPUT;
+        if (pinned()) begin
+            if (trend != 0.0 && difference * trend < 0.0) begin
+                wait_s    = -difference / trend;
+                next_kind = RELEASE;
+            end
+        end else begin
+            candidate = reach(THRESHOLD);
+            if (candidate > 0.0) begin
+                wait_s    = candidate;
+                next_kind = TRIP;
+            end
+            candidate = reach(node_x > THRESHOLD || (node_x == THRESHOLD && difference > 0.0) ? 1.0 : 0.0);
+            if (candidate > 0.0 && (wait_s < 0.0 || candidate < wait_s)) begin
+                wait_s    = candidate;
+                next_kind = RAIL;
+            end
         end
-    endtask
-
-    task automatic cross_after(input integer token, input real wait_s, input logic level);
-        #(wait_s * 1.0e9);
-        if (token == generation)
-            decide(level);
-    endtask
-
-    // Output follows the decision after the delay of its direction. A
-    // decision that reverses before it reaches the output is dropped, as a
-    // comparator's output never settles on a level its input has left.
-    integer settling = 0;
-
-    task automatic decide(input logic level);
-        if (level != decision) begin
-            decision = level;
-            settling = settling + 1;
+        if (wait_s > 0.0)
             fork
-                settle_after(settling, level);
+                x_after(generation, wait_s, next_kind);
             join_none
-        end
     endtask
 
-    task automatic settle_after(input integer token, input logic level);
-        #((level ? DELAY_RISE : DELAY_FALL) * 1.0e9);
-        if (token == settling)
-            cmp = level;
+    // Events land on the next whole picosecond, never ahead of the instant.
+    task automatic x_after(input integer token, input real wait_s, input integer kind);
+        #($ceil(wait_s * 1.0e12) * 1.0e-3);
+        if (token == generation)
+            step_x(kind);
     endtask
 
 endmodule

@@ -13,8 +13,9 @@ module gadroop_sensor #(
     parameter real DRIFT_A    = 0.0,
     parameter real DRIFT_B    = 0.0,
     parameter real OFFSET     = 0.0,
-    parameter real DELAY_FALL = 150.0e-9,
-    parameter real DELAY_RISE = 200.0e-9
+    parameter real DELAY_FALL = 290.0e-9,
+    parameter real DELAY_RISE = 75.0e-9,
+    parameter real RISE_STEP  = PEDESTAL - 1.0e-3
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -52,7 +53,8 @@ module gadroop_sensor #(
         .DRIFT_B    (DRIFT_B),
         .OFFSET     (OFFSET),
         .DELAY_FALL (DELAY_FALL),
-        .DELAY_RISE (DELAY_RISE)
+        .DELAY_RISE (DELAY_RISE),
+        .RISE_STEP  (RISE_STEP)
     ) channel (.*);
 
 endmodule

@@ -91,3 +91,48 @@ def test_model_comparator_follows_a_short_decision(tmp_path):
     sources = ["model/gadroop_channel.sv", str(CASES / "model_stale_level.sv")]
     stale, _ = run_rtl.run_bench("model_stale_level", sources, "stale_levels", tmp_path)
     assert stale == 0
+
+
+# Node x of the model integrated in small steps, apart from the model's own
+# closed-form events: x moves at GAIN * d between 0 and 1, cmp trips at
+# THRESHOLD.
+def node_x_times(slope=25.0e3, rise=80.0e-9, fall=300.0e-9, rise_step=15.0e-3, step=1e-11):
+    ratio = 2 * rise * rise_step / (slope * fall * fall)
+    threshold = ratio / (1 + ratio)
+    gain = threshold / (rise * rise_step)
+
+    def run(x, overdrive, hold, ramp, stop=1.0):
+        """From x, hold the overdrive, then ramp it down until stop past the trip; times of the cmp edges."""
+        time, up = 0.0, None
+        crossing = hold + overdrive / slope
+        while True:
+            difference = overdrive - (slope * (min(time, crossing + stop) - hold) if ramp and time > hold else 0.0)
+            before = x
+            x = min(1.0, max(0.0, x + gain * difference * step))
+            time += step
+            if up is None and before <= threshold < x:
+                up = time
+            if ramp and before >= threshold > x:
+                return up, time - crossing
+            if not ramp and up is not None:
+                return up, None
+
+    return {"rise_step_ns": run(0.0, 15e-3, 0, False)[0] * 1e9,
+            "rise_half_ns": run(0.0, 7.5e-3, 0, False)[0] * 1e9,
+            "fall_rail_ns": run(1.0, 20e-3, 2e-6, True)[1] * 1e9,
+            "fall_stopped_ns": run(1.0, 20e-3, 2e-6, True, stop=150e-9)[1] * 1e9,
+            "rise_short_ns": run(0.0, 3e-3, 500e-9, True)[0] * 1e9,
+            "fall_short_ns": run(0.0, 3e-3, 500e-9, True)[1] * 1e9}
+
+
+def test_model_node_x_sets_both_delays(tmp_path):
+    sources = ["model/gadroop_channel.sv", str(CASES / "model_node_x.sv")]
+    events, text = run_rtl.run_bench("model_node_x", sources, "events", tmp_path)
+    assert events == 6
+    printed = dict(line.split(" = ") for line in text.splitlines() if "_ns = " in line)
+    expected = node_x_times()
+    assert expected["rise_half_ns"] == pytest.approx(2 * expected["rise_step_ns"], rel=1e-3)
+    assert expected["fall_short_ns"] < expected["fall_rail_ns"] - 50
+    assert expected["fall_stopped_ns"] > expected["fall_rail_ns"] + 50
+    for name, value in expected.items():
+        assert float(printed[name]) == pytest.approx(value, abs=0.5), name
