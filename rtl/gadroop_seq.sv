@@ -66,15 +66,25 @@ module gadroop_seq (
     localparam logic [11:0] PEDESTAL_LAST = 12'd63;
     localparam logic [11:0] RETRACK_LAST  = 12'd127;
 
+    // The synchronised cmp must be high through the last PEDESTAL_HIGH
+    // cycles of the pedestal state, so the comparator must rise within
+    // 240 ns of the ped edge. A later rise leaves node x short of its rail
+    // when the ramp starts, and the zero ramp then trips early. In the
+    // offset_reading runs a rise at 230 ns read 0.21 LSB off (tt, 12 mV)
+    // and the shift reached 1 LSB near 255 ns at every corner, while a
+    // 9 mV offset rose by 178 ns (ff_hot).
+    localparam logic [11:0] PEDESTAL_HIGH = 12'd39;
+    localparam logic [11:0] PEDESTAL_LATE = PEDESTAL_LAST - PEDESTAL_HIGH + 12'd1;
+
     logic [4:0]  state;
     logic [4:0]  state_next;
     logic [11:0] timer;
     logic        start_previous;
     logic        start_pending;
-    logic        cmp_previous;
+    logic        cmp_late;
     logic        track_ready;
     logic        start_rise;
-    logic        cmp_held;
+    logic        cmp_settled;
     logic        flagged;
     logic        set_clip;
     logic        set_overrange;
@@ -83,7 +93,7 @@ module gadroop_seq (
 
     assign track_ready = (timer == TRACK_LAST);
     assign start_rise  = start_sync && !start_previous;
-    assign cmp_held    = cmp_sync && cmp_previous;
+    assign cmp_settled = cmp_sync && !cmp_late;
     assign flagged     = clip || overrange || timeout;
 
     // ------------------------------------------------------------------------
@@ -127,7 +137,7 @@ module gadroop_seq (
 
             PEDESTAL, ZERO_PEDESTAL:
                 if (timer == PEDESTAL_LAST) begin
-                    if (cmp_held)
+                    if (cmp_settled)
                         state_next = (state == PEDESTAL) ? RAMP : ZERO_RAMP;
                     else begin
                         state_next = DEAD;
@@ -236,15 +246,23 @@ module gadroop_seq (
         if (!rst_n) begin
             start_previous <= 1'b0;
             start_pending  <= 1'b0;
-            cmp_previous   <= 1'b0;
         end else begin
             start_previous <= start_sync;
-            cmp_previous   <= cmp_sync;
             if (accept || state != TRACK)
                 start_pending <= 1'b0;
             else if (start_rise)
                 start_pending <= 1'b1;
         end
+    end
+
+    // Comparator low late in the pedestal
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            cmp_late <= 1'b0;
+        else if (state_next != state)
+            cmp_late <= 1'b0;
+        else if ((state == PEDESTAL || state == ZERO_PEDESTAL) && timer >= PEDESTAL_LATE && !cmp_sync)
+            cmp_late <= 1'b1;
     end
 
     // Flags

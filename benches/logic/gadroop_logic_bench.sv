@@ -12,8 +12,8 @@ module gadroop_logic_bench #(
     parameter real   INJECT_A   = 0.0,
     parameter real   INJECT_B   = 0.0,
     parameter real   OFFSET     = 0.0,
-    parameter real   DELAY_FALL = 150.0e-9,
-    parameter real   DELAY_RISE = 200.0e-9
+    parameter real   DELAY_FALL = 290.0e-9,
+    parameter real   DELAY_RISE = 75.0e-9
 ) (
     output int   failures,
     output int   unknown_outputs,
@@ -26,6 +26,7 @@ module gadroop_logic_bench #(
     localparam int  WINDOW      = 200;     // load operations, one a cycle
     localparam int  TIME_OUT    = 4096;
     localparam int  RAMP_LAST   = 1024;    // ramp cycles up to the count of 1023
+    localparam int  CMP_HIGH    = 39;      // synchronised cycles cmp must end the pedestal with
 
     localparam logic [2:0] CLEAN     = 3'b000;  // clip overrange timeout
     localparam logic [2:0] CLIP      = 3'b100;
@@ -326,15 +327,17 @@ module gadroop_logic_bench #(
                 end
 
             PEDESTAL_ON, ZERO_PEDESTAL:
-                // Four samples high at the end are two synchronised cycles
-                // with a margin.
+                // Samples fall mid-cycle, so a cmp that the sequencer saw
+                // high for CMP_HIGH cycles shows CMP_HIGH + 1 samples high,
+                // and a clipped one at most that many.
                 if (to == DEAD) begin
                     voided = 1'b1;
-                    if (cmp_high_end >= 4)
+                    if (cmp_high_end >= CMP_HIGH + 2)
                         fail($sformatf("%s clipped with cmp high for its last %0d cycles",
                                        phase_name(from), cmp_high_end));
-                end else if (cmp_high == 0)
-                    fail($sformatf("%s went on to the ramp with cmp never high", phase_name(from)));
+                end else if (cmp_high_end < CMP_HIGH)
+                    fail($sformatf("%s went on to the ramp with cmp high for its last %0d cycles",
+                                   phase_name(from), cmp_high_end));
 
             RAMP_ON, ZERO_RAMP:
                 if (length == RAMP_LAST)
@@ -511,6 +514,13 @@ module gadroop_logic_bench #(
         convert(code,  0.0, WINDOW, CLEAN);
     endtask
 
+    task automatic read_each_voided(input int code);
+        convert(code,  4.0, WINDOW, CLIP);
+        convert(code, 20.0, WINDOW, CLIP);
+        convert(code, 36.0, WINDOW, CLIP);
+        convert(code,  0.0, WINDOW, CLIP);
+    endtask
+
     // Start pulses in the window, the pedestal and the zero ramp are lost,
     // and the reading then holds with no second conversion.
     task automatic start_while_busy();
@@ -600,25 +610,45 @@ module gadroop_logic_bench #(
             convert(600,  20.0, -1,     TIMEOUT);
             convert(600,  20.0, WINDOW, CLEAN);
             start_while_busy();
-        end else if (suite == "slow" || suite == "injection") begin
+        end else if (suite == "injection") begin
             read_each(600);
             convert(600, -8.0, WINDOW, CLEAN);
             convert(450,  4.0, WINDOW, CLEAN);
             convert(800, 36.0, WINDOW, CLEAN);
+        end else if (suite == "slow") begin
+            // A droop of -8 mV takes the measurement past the pedestal.
+            read_each(600);
+            convert(600, -8.0, WINDOW, CLIP);
+            convert(450,  4.0, WINDOW, CLEAN);
+            convert(800, 36.0, WINDOW, CLEAN);
         end else if (suite == "too_slow") begin
             convert(600, 20.0, WINDOW, CLIP);
+        end else if (suite == "offset_healthy") begin
+            read_each(450);
+            convert(450, -6.0, WINDOW, CLEAN);
+            read_each(800);
+            convert(800, -6.0, WINDOW, CLEAN);
+        end else if (suite == "offset_nine") begin
+            // A droop of -5 mV leaves the measurement 2 mV, where node x
+            // stays short of its rail and the model reads 15 counts high.
+            read_each(450);
+            read_each(800);
+            convert(600, -5.0, WINDOW, CLIP);
         end else if (suite == "offset_high") begin
-            // 3 mV of the pedestal is left, so a rise of 8 mV clips.
-            read_each(450);
-            convert(450, -8.0, WINDOW, CLIP);
-            read_each(800);
-            convert(800, -8.0, WINDOW, CLIP);
+            // 2 mV of the pedestal is left, so node x stays short of its
+            // rail in every zero conversion and the model reads 15 counts
+            // high.
+            read_each_voided(450);
+            read_each_voided(800);
         end else if (suite == "offset_low") begin
-            // The offset adds to the pedestal, so a rise of 25 mV still reads.
+            // The offset adds to the pedestal, so a rise of 20 mV still
+            // reads. At 25 mV the measurement keeps 4 mV and is voided.
             read_each(450);
-            convert(450, -25.0, WINDOW, CLEAN);
+            convert(450, -20.0, WINDOW, CLEAN);
+            convert(450, -25.0, WINDOW, CLIP);
             read_each(800);
-            convert(800, -25.0, WINDOW, CLEAN);
+            convert(800, -20.0, WINDOW, CLEAN);
+            convert(800, -25.0, WINDOW, CLIP);
         end else if (suite == "offset_over") begin
             convert(600,  0.0, WINDOW, CLIP);
             convert(600, 30.0, WINDOW, CLIP);

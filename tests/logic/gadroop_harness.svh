@@ -87,6 +87,7 @@ int   measure_rise  = 8;
 int   zero_rise     = 8;
 int   measure_fall  = 100;
 int   zero_fall     = 60;
+int   zero_dip      = -1;    // pedestal cycle with cmp low in the zero conversion
 
 int   run_cycles    = 0;
 int   ped_cycles    = 0;
@@ -119,7 +120,8 @@ always @(negedge clk) begin
         rise = (ped_number == 1) ? measure_rise : zero_rise;
         fall = (ped_number == 1) ? measure_fall : zero_fall;
         cmp <= rise >= 0 && ped_cycles >= rise
-               && !(ramp && fall >= 0 && ramp_cycles >= fall);
+               && !(ramp && fall >= 0 && ramp_cycles >= fall)
+               && !(ped_number == 2 && ped_cycles == zero_dip);
     end
 end
 

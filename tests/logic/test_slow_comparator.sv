@@ -1,6 +1,6 @@
 // ============================================================================
 // test_slow_comparator.sv
-// Late comparator rise within the pedestal
+// Comparator rise against the pedestal deadline
 // ============================================================================
 
 `timescale 1ns/1ps
@@ -14,18 +14,34 @@ initial begin
     measure_fall = 90;
     zero_fall    = 50;
 
-    // Rises 50 cycles into both pedestals
-    measure_rise = 50;
-    zero_rise    = 50;
+    // Rises 20 cycles into both pedestals
+    measure_rise = 20;
+    zero_rise    = 20;
     convert(40, 40 * 600, 0, 0, 0);
 
-    // Latest rise that still leaves two synchronised high cycles
-    measure_rise = 61;
-    zero_rise    = 61;
+    // Latest rise that still leaves 39 synchronised high cycles
+    measure_rise = 24;
+    zero_rise    = 24;
     convert(40, 40 * 600, 0, 0, 0);
 
-    // One cycle later clips
-    zero_rise = 62;
+    // One cycle later clips, in the zero conversion and in the measurement
+    zero_rise = 25;
+    convert(0, 0, 1, 0, 0);
+
+    measure_rise = 25;
+    zero_rise    = 24;
+    convert(0, 0, 1, 0, 0);
+
+    // A one-cycle drop of cmp counts only within the last 39 cycles
+    measure_rise = 8;
+    zero_rise    = 8;
+    zero_dip     = 23;
+    convert(40, 40 * 600, 0, 0, 0);
+
+    zero_dip = 24;
+    convert(0, 0, 1, 0, 0);
+
+    zero_dip = 62;
     convert(0, 0, 1, 0, 0);
 
     finish_test("slow_comparator");
