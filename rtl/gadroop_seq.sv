@@ -70,9 +70,9 @@ module gadroop_seq (
     // cycles of the pedestal state, so the comparator must rise within
     // 240 ns of the ped edge. A later rise leaves node x short of its rail
     // when the ramp starts, and the zero ramp then trips early. In the
-    // offset_reading runs a rise at 230 ns read 0.21 LSB off (tt, 12 mV)
-    // and the shift reached 1 LSB near 255 ns at every corner, while a
-    // 9 mV offset rose by 178 ns (ff_hot).
+    // offset_reading runs on the channel (extracted core) a reading moved
+    // 0.21 LSB with a rise at 230 ns (tt, 12 mV) and reached 1 LSB between
+    // 255 and 262 ns at the three corners, while 9 mV rose by 178 ns.
     localparam logic [11:0] PEDESTAL_HIGH = 12'd39;
     localparam logic [11:0] PEDESTAL_LATE = PEDESTAL_LAST - PEDESTAL_HIGH + 12'd1;
 

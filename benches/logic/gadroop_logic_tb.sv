@@ -26,10 +26,10 @@ module gadroop_logic_tb;
     gadroop_logic_bench #(.SUITE("too_slow"), .OFFSET(6.0e-3), .DELAY_RISE(173.3e-9))
         too_slow (.failures(failures[2]), .unknown_outputs(unknown[2]), .finished(finished[2]));
 
-    // Offsets opposing the pedestal: the worst of the mismatch runs, 9 mV,
+    // Offsets opposing the pedestal (the worst of the mismatch runs, 9 mV,
     // and the 14 mV limit of the raw offset, where node x no longer reaches
-    // its rail; one aiding it,
-    // one past the pedestal, and one that overranges the zero ramp
+    // its rail), one aiding it, one past the pedestal, and one that
+    // overranges the zero ramp
     gadroop_logic_bench #(.SUITE("offset_healthy"), .OFFSET(3.0e-3))
         offset_healthy (.failures(failures[3]), .unknown_outputs(unknown[3]), .finished(finished[3]));
 
