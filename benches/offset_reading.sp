@@ -50,7 +50,22 @@ XDUT     vdda vddd 0 iref vsense trk_a bot_a trk_b bot_b ped ramp cmp gadroop_of
 .control
 set num_threads=1
 save v(start) v(vsense) v(bot_a) v(bot_b) v(ped) v(ramp) v(cmp) v(done) v(droop_code) v(flag_code)
+* The run stops as the last result's done falls, about 2 us before tstop.
+let results = 3
+stop when v(done) > 0.6
 run
+repeat $&results
+  delete all
+  stop when v(done) < 0.6
+  resume
+  let results = results - 1
+  if results > 0
+    delete all
+    stop when v(done) > 0.6
+    resume
+  end
+end
+delete all
 
 * ----------------------------------------------------------------------------
 * Registered readings, flags and droops
