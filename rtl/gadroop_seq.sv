@@ -68,12 +68,14 @@ module gadroop_seq (
 
     // The synchronised cmp must be high through the last PEDESTAL_HIGH
     // cycles of the pedestal state, so the comparator must rise within
-    // 240 ns of the ped edge. A later rise leaves node x short of its rail
-    // when the ramp starts, and the zero ramp then trips early. In the
-    // offset_reading runs on the channel (extracted core) a reading moved
-    // 0.21 LSB with a rise at 230 ns (tt, 12 mV) and reached 1 LSB between
-    // 255 and 262 ns at the three corners, while 9 mV rose by 178 ns.
-    localparam logic [11:0] PEDESTAL_HIGH = 12'd39;
+    // about 290 ns of the ped edge. A later rise leaves node x short of its
+    // rail when the ramp starts, and the zero ramp then trips early. In
+    // offset_reading runs on the channel without the deadline (extracted
+    // core, offsets of 9 to 14 mV), a zero-conversion rise at 274 ns moved
+    // the reading 0.11 LSB and one at 334 ns 1.39 LSB at ss_cold, the
+    // earliest corner to read wrong, while tt and ff_hot stayed within
+    // 0.4 LSB up to 402 and 444 ns.
+    localparam logic [11:0] PEDESTAL_HIGH = 12'd34;
     localparam logic [11:0] PEDESTAL_LATE = PEDESTAL_LAST - PEDESTAL_HIGH + 12'd1;
 
     logic [4:0]  state;

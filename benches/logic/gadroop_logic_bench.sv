@@ -26,7 +26,7 @@ module gadroop_logic_bench #(
     localparam int  WINDOW      = 200;     // load operations, one a cycle
     localparam int  TIME_OUT    = 4096;
     localparam int  RAMP_LAST   = 1024;    // ramp cycles up to the count of 1023
-    localparam int  CMP_HIGH    = 39;      // synchronised cycles cmp must end the pedestal with
+    localparam int  CMP_HIGH    = 34;      // synchronised cycles cmp must end the pedestal with
 
     localparam logic [2:0] CLEAN     = 3'b000;  // clip overrange timeout
     localparam logic [2:0] CLIP      = 3'b100;
@@ -641,14 +641,15 @@ module gadroop_logic_bench #(
             read_each_voided(450);
             read_each_voided(800);
         end else if (suite == "offset_low") begin
-            // The offset adds to the pedestal, so a rise of 20 mV still
-            // reads. At 25 mV the measurement keeps 4 mV and is voided.
+            // The offset adds to the pedestal, so a rise of 25 mV still
+            // reads, its measurement rising 281 ns into the pedestal with
+            // 4 mV left. At 27 mV 2 mV is left and the reading is voided.
             read_each(450);
-            convert(450, -20.0, WINDOW, CLEAN);
-            convert(450, -25.0, WINDOW, CLIP);
+            convert(450, -25.0, WINDOW, CLEAN);
+            convert(450, -27.0, WINDOW, CLIP);
             read_each(800);
-            convert(800, -20.0, WINDOW, CLEAN);
-            convert(800, -25.0, WINDOW, CLIP);
+            convert(800, -25.0, WINDOW, CLEAN);
+            convert(800, -27.0, WINDOW, CLIP);
         end else if (suite == "offset_over") begin
             convert(600,  0.0, WINDOW, CLIP);
             convert(600, 30.0, WINDOW, CLIP);

@@ -16,14 +16,14 @@ module gadroop_logic_tb;
     gadroop_logic_bench #(.SUITE("nominal"))
         nominal (.failures(failures[0]), .unknown_outputs(unknown[0]), .finished(finished[0]));
 
-    // Comparators that rise 220 ns and 260 ns after the ped edge of the zero
-    // conversion, either side of the 240 ns that the sequencer allows. The
+    // Comparators that rise 270 ns and 310 ns after the ped edge of the zero
+    // conversion, either side of the 290 ns that the sequencer allows. The
     // offset keeps 10 mV of the pedestal and takes node x to its bottom rail
     // while both capacitors track.
-    gadroop_logic_bench #(.SUITE("slow"), .OFFSET(6.0e-3), .DELAY_RISE(146.7e-9))
+    gadroop_logic_bench #(.SUITE("slow"), .OFFSET(6.0e-3), .DELAY_RISE(180.0e-9))
         slow (.failures(failures[1]), .unknown_outputs(unknown[1]), .finished(finished[1]));
 
-    gadroop_logic_bench #(.SUITE("too_slow"), .OFFSET(6.0e-3), .DELAY_RISE(173.3e-9))
+    gadroop_logic_bench #(.SUITE("too_slow"), .OFFSET(6.0e-3), .DELAY_RISE(206.7e-9))
         too_slow (.failures(failures[2]), .unknown_outputs(unknown[2]), .finished(finished[2]));
 
     // Offsets opposing the pedestal (the worst of the mismatch runs, 9 mV,

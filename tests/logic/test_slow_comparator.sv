@@ -19,26 +19,26 @@ initial begin
     zero_rise    = 20;
     convert(40, 40 * 600, 0, 0, 0);
 
-    // Latest rise that still leaves 39 synchronised high cycles
-    measure_rise = 24;
-    zero_rise    = 24;
+    // Latest rise that still leaves 34 synchronised high cycles
+    measure_rise = 29;
+    zero_rise    = 29;
     convert(40, 40 * 600, 0, 0, 0);
 
     // One cycle later clips, in the zero conversion and in the measurement
-    zero_rise = 25;
+    zero_rise = 30;
     convert(0, 0, 1, 0, 0);
 
-    measure_rise = 25;
-    zero_rise    = 24;
+    measure_rise = 30;
+    zero_rise    = 29;
     convert(0, 0, 1, 0, 0);
 
-    // A one-cycle drop of cmp counts only within the last 39 cycles
+    // A one-cycle drop of cmp counts only within the last 34 cycles
     measure_rise = 8;
     zero_rise    = 8;
-    zero_dip     = 23;
+    zero_dip     = 28;
     convert(40, 40 * 600, 0, 0, 0);
 
-    zero_dip = 24;
+    zero_dip = 29;
     convert(0, 0, 1, 0, 0);
 
     zero_dip = 62;
