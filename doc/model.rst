@@ -34,10 +34,28 @@ While ramp is high, node A falls and both nodes drift::
 
     dv_A/dt = DRIFT_A - SLOPE          dv_B/dt = DRIFT_B
 
-The comparator decides on v_A - v_B - OFFSET. Its output cmp rises
-DELAY_RISE after the difference turns positive and falls DELAY_FALL after it
-turns negative. The difference is linear between input events, so its zero
-crossing is computed exactly rather than sampled.
+The comparator's preamp turns the difference d = v_A - v_B - OFFSET into
+a current that charges node x, which moves between its rails (0 and 1)
+as::
+
+    dx/dt = GAIN * d
+
+and cmp is high while x is above THRESHOLD. A rise from the bottom rail on
+a step of d then takes THRESHOLD / (GAIN * d), and a fall from the top rail
+on a ramp that crosses the trip point at SLOPE takes::
+
+    t_fall = sqrt(2 (1 - THRESHOLD) / (GAIN * SLOPE))
+
+The two measured delays give both constants::
+
+    THRESHOLD / (1 - THRESHOLD) = 2 DELAY_RISE RISE_STEP / (SLOPE DELAY_FALL^2)
+    GAIN = THRESHOLD / (DELAY_RISE RISE_STEP)
+
+A small overdrive on the pedestal therefore rises late, and a comparator
+that leaves the pedestal with x short of its top rail falls early on the
+ramp, as the transistors do. d is linear between input events, so x is
+quadratic and its crossings of THRESHOLD and of the rails are computed
+exactly rather than sampled.
 
 A conversion counts from the ramp's rising edge to the fall of cmp. The zero
 conversion holds V1 on both capacitors, so the unrounded reading,
@@ -136,6 +154,9 @@ The table gives the source of each parameter.
      - ``comp.sp``: inp rests 1 mV below the trip point and steps up by
        PEDESTAL with a 1 ns edge, time from the trip crossing to cmp at
        half of vddd
+   * - RISE_STEP
+     - overdrive of the step that DELAY_RISE is taken on (V)
+     - PEDESTAL less 1 mV, the step of ``comp.sp``
 
 The values at the three corners are given below. They come from the block
 runs of the sweep bench in one run of ``make sweep`` on commit 8683ec8,
