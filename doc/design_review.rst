@@ -38,9 +38,9 @@ this project that covers it.
      - serious
      - The pedestal state waits for the synchronised comparator, now for a
        fixed 64 cycles in both conversions (see case 12), and sets clip if
-       it is not high. The comparator must turn high on 5 mV within 600 ns.
-     - row logic (comparator model rising at 600 ns reads right, at
-       620 ns clips); logic tests ``slow_comparator`` and ``clip``;
+       it has not risen within about 290 ns of the ped edge (see case 24).
+     - row logic (comparator model rising at 270 ns reads right, at
+       310 ns clips); logic tests ``slow_comparator`` and ``clip``;
        ``residual`` bench
    * - 3
      - A fixed current in a poly resistor gives 14.3 mV at bcs and 85 C,
@@ -120,10 +120,10 @@ this project that covers it.
        delay no longer cancels.
      - serious
      - The pedestal state lasts exactly 64 cycles in both conversions and
-       checks the comparator at its end.
-     - row logic (offsets of 13 mV of either sign); logic tests
-       ``vectors`` and ``slow_comparator``; row offset_reading (project
-       row, 9 mV of either sign, every corner)
+       checks the comparator through its last 34 cycles (case 24).
+     - row logic (offsets of 3, 9, 14 and -13 mV); logic tests ``vectors``
+       and ``slow_comparator``; row offset_reading (project row, 9, 12 and
+       14 mV of either sign, every corner)
    * - 13
      - With a 25 MHz ripple and whole-cycle states, the bench puts both
        crossings at one pair of ripple phases, where subtraction may
@@ -236,3 +236,120 @@ columns as the first.
        are printed in every case.
      - listed case residual_clipped
 
+
+3 Review of the channel with its core drawn
+===========================================
+
+The channel that met every row with its core drawn was read again, and
+cases outside its rows were run on its netlists. The cases below were
+found. The table has the same columns as the first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 23
+     - The comparator's delay followed vddd by about 1.2 counts per 50 mV,
+       because node x slewed from near vddd to an inverter threshold at
+       half of vddd. A 60 mV step of vddd between the two conversions read
+       +1.9 LSB at tt with no flag.
+     - serious
+     - The cap of node x goes to vddd, and the threshold is taken by an
+       sg13_lv PMOS with its source on vddd against a 1 uA sink, so both
+       ends of the slew are referred to vddd. What is left comes mostly
+       from the sink's steering node, whose dump level follows vddd and
+       whose charge reaches node A at the start of each ramp.
+     - rows vddd_ripple and vddd_step (own rows, every corner)
+   * - 24
+     - Offsets of 11 to 14 mV opposing the pedestal, which offset_raw
+       accepts, left node x short of its rail at the start of the zero
+       ramp, and readings came out 2 to 12 LSB wrong with no flag.
+     - serious
+     - clip is also set when the synchronised comparator is not high
+       through the last 34 cycles of the pedestal state, that is when it
+       rises later than about 290 ns after the ped edge, in either
+       conversion.
+     - row offset_reading (9, 12 and 14 mV of either sign, every corner);
+       row logic (suites of slow comparators and of offsets); logic test
+       ``slow_comparator``; rows offset_residual (no sample flagged);
+       row offset_reading_unflagged (9 mV, every corner)
+   * - 25
+     - Node A's wiring ran about 78 um over the driver row and the sink,
+       carried 69.7 fF against 63.7 fF on node B, and coupled to twelve
+       nets that node B never sees.
+     - moderate
+     - The steering switch sits in A's switch group, beside the tracking
+       gate, with a dummy in B's group, and the sink lies on the array's
+       centre line. Nothing is routed over a matched device.
+     - pex of gadroop_core (node A and node B wiring in the README); row
+       core_gain and every channel row on the extracted core
+   * - 26
+     - Every via had one cut, each 8 pF capacitor hung on one TopVia1, and
+       vddd reached each switch group through one Via1.
+     - moderate
+     - Every via is an array, 2 by 2 on the held nodes, the plates and the
+       supplies, and the straps are at least 1 um wide.
+     - ``tests/test_layout_vias.py`` (no cut without a second cut of its
+       layer within 1.2 um, on the built core)
+   * - 27
+     - The bottom-plate switches shared 51 Ohm of ground metal with their
+       drivers, the sink 43 Ohm with the steering inverters, and no ring
+       guarded either.
+     - moderate
+     - The switches and the sink each sit in a substrate ring on their
+       own Metal2 to their own vss bus, and the drivers use a second bus.
+       The two buses meet only at the vss port.
+     - DRC and LVS of gadroop_core. The separation of the buses was seen
+       once in a metal-only connectivity run that is not part of the
+       project, and no test keeps it.
+   * - 28
+     - The two sink halves sat together at the centroid, node A's wiring
+       covered one of them, and Metal3 crossed some reference units.
+     - moderate
+     - The row is dummy, RRRSRR, RRSRRR, dummy, and every line runs in the
+       channels across the whole row.
+     - LVS of gadroop_core (device count and nets). The pattern itself
+       rests on the layout script's placement and is checked by no test.
+   * - 29
+     - The gain ran from 3.62 (ff_hot) to 4.50 counts/mV (ss_cold), which
+       left 37 % of the half-window at ss_cold.
+     - minor
+     - The hold units are trimmed from 36.5 to 36.2 um, so node A with its
+       parasitics is about 8.0 pF.
+     - row gain and row core_gain at every corner
+   * - 30
+     - The noise estimate took 159 cycles between the two crossings of a
+       reading, while the sequence gives about 290 with the 64-cycle
+       pedestal, the zero ramp and the comparator's delay, so the
+       comparator's slow noise was understated.
+     - minor
+     - The interval is taken from the sequencer's state lengths and from
+       the comparator's fall delay, measured in the noise bench.
+     - row noise (interval_cycles printed); ``tests/test_noise_estimate.py``
+   * - 31
+     - At ss_cold with the supplies and iref ramped in 10 us, the sink
+       needed 169 us to come within 1 % and 244 us within 0.1 %, because
+       of its gate filter.
+     - serious
+     - Not fixed in this revision. The power-down mode with its filter
+       bypass and wake counter (Gadroop architecture, section 8.1) carries
+       it, and it is listed open as power_down.
+     - none yet; the datasheet states the settling
+   * - 32
+     - A 200 mV droop at ss_cold read 895 counts with no flag, 2 % above
+       the gain at 20 mV.
+     - minor
+     - The datasheet states what droops beyond 36 mV read.
+     - ``function`` bench runs at 100 and 200 mV (datasheet, section 4)
+   * - 33
+     - CI took 41 minutes on a slower 8-core machine.
+     - moderate
+     - The channel benches stop once the last result has been read, the
+       bench clock has 1 ns edges, and the listed clipped case runs the
+       2 us window.
+     - CI time in the README
