@@ -11,25 +11,31 @@ Gadroop function: 20 mV droop at V1 = 0.6 V, sequencer acting
 .include lib/channel_tb.inc
 
 .options method=gear reltol=1e-4
-.param tstop={tstart+twindow+7.5u}
+* Room for a full 1023-count ramp, since the run ends at done.
+.param tstop={tstart+twindow+16u}
 .tran 1n {tstop}
 
 .control
 set num_threads=1
 save v(vsense) v(bot_a) v(bot_b) v(window_done) v(ramp) v(cmp) v(done) v(droop_code) v(energy_code) v(flag_code) i(vdda)
-* The run stops as the last result's done falls, about 2 us before tstop.
-let results = 1
+* The run stops as the last result's done falls instead of at tstop. It
+* resumes only from a stop at a rise of done, because a resume after the
+* end would start the run again.
 stop when v(done) > 0.6
 run
-repeat $&results
-  delete all
-  stop when v(done) < 0.6
-  resume
-  let results = results - 1
-  if results > 0
+let pending = 1
+repeat 1
+  let done_now = v(done)
+  if done_now[length(done_now) - 1] > 0.6
     delete all
-    stop when v(done) > 0.6
+    stop when v(done) < 0.6
     resume
+    let pending = pending - 1
+    if pending > 0
+      delete all
+      stop when v(done) > 0.6
+      resume
+    end
   end
 end
 delete all
