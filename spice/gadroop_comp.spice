@@ -56,6 +56,18 @@ XM8    x     m     vddd  vddd  sg13_lv_pmos w=8u  l=2u    ng=1 as=2.72p ad=2.72p
 XCx    x     vddd  cap_cmim w=11u l=11u                                                               $ 0.18 pF, ramp delay about 22 counts at tt
 
 * ----------------------------------------------------------------------------
+* Bottom clamp at x
+* ----------------------------------------------------------------------------
+* Two diodes from vddd keep x within about 0.8 to 1 V of vddd while the
+* offset holds the preamp down before the pedestal, so x rises about the
+* same distance to the trip of XM9 at every corner. With x free to fall to
+* near 0 V, the rise time at which a zero conversion read early grew with
+* vddd from ss_cold to ff_hot. Near the trip each diode has about 0.23 V
+* across it and leaks about 1 nA at tt.
+XMC1   c     c     vddd  vddd  sg13_lv_pmos w=1u  l=2u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ gm/ID 11 at 0.5 uA, L 2u, sizing/tables/gmid_lv_pmos_tt.csv
+XMC2   x     x     c     c     sg13_lv_pmos w=1u  l=2u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ matched to XMC1, own n-well on c
+
+* ----------------------------------------------------------------------------
 * Threshold from vddd and output inverter
 * ----------------------------------------------------------------------------
 XM9    y     x     vddd  vddd  sg13_lv_pmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ trips at 0.45 V below vddd, gm/ID 15 at 1 uA, L 0.5u, sizing/tables/gmid_lv_pmos_tt.csv
@@ -71,6 +83,7 @@ XWinn  inn   vss   cparasitic c=3f
 XWn1   n1    vss   cparasitic c=2f
 XWn2   n2    vss   cparasitic c=2f
 XWx    x     vss   cparasitic c=2f
+XWc    c     vss   cparasitic c=1f
 XWy    y     vss   cparasitic c=1f
 
 .ends gadroop_comp
