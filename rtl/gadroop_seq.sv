@@ -71,10 +71,10 @@ module gadroop_seq (
     // about 290 ns of the ped edge. A later rise leaves node x short of its
     // rail when the ramp starts, and the zero ramp then trips early. In
     // offset_reading runs on the channel without the deadline (extracted
-    // core, offsets of 9 to 14 mV), a zero-conversion rise at 274 ns moved
-    // the reading 0.11 LSB and one at 334 ns 1.39 LSB at ss_cold, the
-    // earliest corner to read wrong, while tt and ff_hot stayed within
-    // 0.4 LSB up to 402 and 444 ns.
+    // core, offsets of 9 to 14 mV), the reading moved 0.4 LSB at a rise of
+    // about 280 ns at ss_cold, 327 ns at tt and 322 ns at ff_hot, and
+    // 1.35 LSB at 324 ns at ss_cold, while a 9 mV offset rose within
+    // 158 to 209 ns.
     localparam logic [11:0] PEDESTAL_HIGH = 12'd34;
     localparam logic [11:0] PEDESTAL_LATE = PEDESTAL_LAST - PEDESTAL_HIGH + 12'd1;
 
