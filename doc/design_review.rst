@@ -273,7 +273,10 @@ found. The table has the same columns as the first.
      - clip is also set when the synchronised comparator is not high
        through the last 34 cycles of the pedestal state, that is when it
        rises later than about 290 ns after the ped edge, in either
-       conversion.
+       conversion. Two diodes from vddd clamp node x below its trip, so
+       the rise at which a reading goes wrong (280 to 327 ns) and the rise
+       of a 9 mV offset (158 to 209 ns) lie on the same sides of the
+       deadline at every corner.
      - row offset_reading (9, 12 and 14 mV of either sign, every corner);
        row logic (suites of slow comparators and of offsets); logic test
        ``slow_comparator``; rows offset_residual (no sample flagged);

@@ -8,12 +8,14 @@ Gadroop design failures
 
 Each failure below was met in simulation while the channel was built. The
 note gives the cause and the fix that the design now carries. The figures
-of sections 1, 3 and 4 come from runs of the block benches (comp_offset,
-comp_speed, ramp) and of the sizing scripts on the schematic while each
-block was designed, with mismatch enabled by hand for the offset sigma.
-Those of section 5 come from `signoff run` and `signoff sim`, and those
-of section 6 from an operating point of the core with node A held by a
-source and from `signoff sim` runs of the residual and hold benches.
+of sections 1.1 to 1.3, 3 and 4 come from runs of the block benches
+(comp_offset, comp_speed, ramp) and of the sizing scripts on the schematic
+while each block was designed, with mismatch enabled by hand for the offset
+sigma. Those of sections 1.4, 1.5, 2.4 and 5 come from `signoff run` and
+`signoff sim` runs of the channel benches (extracted core, schematic
+comparator and bias), and those of section 6 from an operating point of the
+core with node A held by a source and from `signoff sim` runs of the
+residual and hold benches.
 
 1 Comparator
 ============
@@ -59,6 +61,22 @@ vddd does. The crossing now moves 0.64 to 0.89 ns for 60 mV over the three
 corners, and vddd_step reads -0.51 LSB at tt (``signoff sim`` of each bench
 on the comparator schematic with the core extracted before its redraw).
 
+1.5 Late rise on a small overdrive differed by corner
+-----------------------------------------------------
+
+With the threshold referred to vddd, a comparator whose offset opposed the
+pedestal held node x near 0 V before the pedestal, and x then travelled
+0.55 V to its trip at ss_cold but about 0.9 V at ff_hot. The rise at which
+a reading went wrong was about 320 ns at ss_cold, 430 ns at tt and 545 ns
+at ff_hot, while a 9 mV offset rose at 380 ns at ff_hot, so no single
+pedestal deadline could void every wrong reading and keep the 9 mV die
+(offset_reading runs without the deadline). Two sg13_lv diodes from vddd
+now clamp x about 0.8 to 1 V below vddd. The reading moves 0.4 LSB at a
+rise of about 280 ns at ss_cold, 327 ns at tt and 322 ns at ff_hot, and a
+9 mV offset rises within 158 to 209 ns, inside the 290 ns deadline. The
+clamp is off near the trip, and noise at tt fell from 0.264 to 0.256 LSB
+rms.
+
 2 Logic
 =======
 
@@ -84,6 +102,18 @@ from 1 ns after that.
 A stand-in conversion latch built as a unity-gain loop had no unique
 operating point, and the source-stepping fallback failed too. The stand-in
 now holds its state against a threshold.
+
+2.4 Clip let offsets of 11 to 14 mV read wrong
+----------------------------------------------
+
+clip was set only when the comparator was not high in the last two cycles
+of the pedestal. With an offset of 11 to 14 mV opposing the pedestal the
+comparator rose late, node x was short of its rail when the zero ramp
+started, and the reading came out 2.2, 5.8 and 12.5 LSB wrong at ff_hot
+(12 mV), tt (14 mV) and ff_hot (14 mV) with no flag (offset_reading runs
+on the comparator with its threshold at half of vddd). clip is now set
+when the synchronised comparator is low in any of the last 34 cycles of
+the pedestal state, that is when it rises later than about 290 ns.
 
 3 Ramp sink
 ===========
@@ -182,6 +212,25 @@ came 25 to 35 ns before the measurement ramp ended, and the bench's check
 that both steps fall inside the re-track printed no figure. The step now
 comes 5.65 us after the start. Over the corners the ramp ends 4.79 to
 5.26 us after the start and the zero hold follows 1.29 us later.
+
+5.7 Negative offset reading cut off at tstop
+--------------------------------------------
+
+At ss_cold the reading under a 14 mV offset aiding the pedestal ran past
+tstop, because its zero ramp ends at about 31.7 us against 31.6 us. Its
+measures failed and signoff voided the run. The offset reading bench has
+1 us more.
+
+5.8 A resume after the end restarted the run
+--------------------------------------------
+
+The first version of the benches' early stop resumed the run once for
+every result. A 100 mV droop overran the function bench's tstop, so its
+done never came, the run ended at tstop, and the resume started the run
+again with the co-simulation already spent ("This VVP simulation has
+already run"). Every measure then failed. The benches now resume only from
+a stop at a rise of done, and the function bench has room for a
+1023-count ramp.
 
 6 Sampler
 =========
@@ -385,3 +434,12 @@ showed about 310 ns. The delay cancels in every reading, so row model did
 not move (0.60 LSB either way), but the model's raw counts were 40 counts
 long. The input now falls on to one pedestal below the trip point, as node
 A does, and the bench reads 290 ns.
+
+9.3 Node x frozen at exact balance
+----------------------------------
+
+With OFFSET at 0 the model's node x stays wherever the last ramp left it
+while both nodes track, so a slow-comparator suite at zero offset rose
+early and did not clip. Those suites use a 6 mV offset, which takes x to
+its bottom rail before the pedestal. A leak of x towards a balance point
+would remove the limitation, which is not built.
