@@ -44,7 +44,8 @@ The channel has four analog blocks on the 3.3 V analog rail (vdda) and the
    * - core
      - spice/gadroop_core.spice, layout/gadroop_core.py
      - two bottom-plate samplers (sg13_lv transmission gates, 2 um by
-       0.5 um) onto four 2 pF units each, and the ramp sink; drawn as a
+       0.5 um) onto four 1.97 pF units each, trimmed so that node A with
+       its parasitics is about 8.0 pF, and the ramp sink; drawn as a
        common-centroid array and simulated extracted
    * - ramp sink
      - spice/gadroop_ramp.spice
@@ -53,7 +54,9 @@ The channel has four analog blocks on the 3.3 V analog rail (vdda) and the
    * - comparator
      - spice/gadroop_comp.spice
      - sg13_hv PMOS-input preamp with diode loads on vdda, turnaround into
-       vddd, 0.18 pF at node x, two inverters, no hysteresis
+       vddd, 0.18 pF from node x to vddd, a two-diode clamp below vddd, a
+       threshold PMOS on vddd against a 1 uA sink, one inverter, no
+       hysteresis
    * - logic
      - rtl/gadroop_logic.sv and below
      - two-flop synchronisers, sequencer, 10-bit counter, subtractor and
@@ -92,7 +95,7 @@ given in the table, with the switches that are on.
      - 1 cycle each
    * - pedestal
      - reg_en ped bot_b
-     - 64 cycles; cmp must be high in the last two, else clip
+     - 64 cycles; cmp must be high through the last 34, else clip
    * - ramp
      - reg_en ped bot_b ramp
      - until cmp falls, at most 1023 counts, else overrange
@@ -109,16 +112,23 @@ given in the table, with the switches that are on.
 
 droop is the measurement count less the zero count, and energy is v1_code
 times droop, both signed. overrange is set when a count reaches 1023, clip
-when the comparator is not high at the end of either pedestal state, and
-timeout when window_done does not come within 4096 cycles. Any flag voids
+when the synchronised comparator is low in any of the last 34 cycles of
+either pedestal state, and timeout when window_done does not come within
+4096 cycles. The 34 cycles mean that the comparator must rise within about
+290 ns of the ped edge. A comparator whose offset opposes the pedestal by
+more than about 11 mV rises later, and node x would then start the zero
+ramp short of its rail, so the zero ramp would trip early and the reading
+would come out wrong. Any flag voids
 the reading, so droop and energy read 0. A measurement with a 2 us window
 takes under 10 us.
 
-The sink's gate filter (about 4 MOhm on 4 pF at tt) settles with a time
-constant near 16 us, an estimate from its values that no start-up run has
-checked. Every bench starts from the operating point, so the first
-measurement after power-up should wait seven time constants (about
-110 us) for the sink current to settle within 0.1 %.
+The sink's gate filter (about 4 MOhm on 4 pF at tt) is slow to settle
+after power-up. A start-up case run while the drawn channel was reviewed,
+outside the project's benches, ramped the supplies and iref in 10 us at
+ss_cold and found the sink within 1 % after 169 us and within 0.1 % after
+244 us. Every bench starts from the operating point, so the first
+measurement after power-up should wait 250 us. Held nodes float while
+rst_n is low.
 
 3 Ports and supplies
 ====================
@@ -253,10 +263,9 @@ are tt (27 C, 3.3 V, 1.2 V), ss_cold (ss devices, worst-case passives,
 =========
 
 Every figure below comes from ``.ci/run`` on a clean clone of commit
-8683ec8, which ended with SIGNOFF PASS for the channel and for the drawn
-core, unless its paragraph names another run. A second run on commit
-498db73 gave the same figures to the last digit. In those runs the core
-(hold capacitors, switches and ramp sink) is its extracted layout with
+7612e0a, which ended with SIGNOFF PASS for the channel and for the drawn
+core, unless its paragraph names another run. In that run the core (hold
+capacitors, switches and ramp sink) is its extracted layout with
 capacitance only, and the bias block and the comparator are schematics with
 junction areas and estimated wire loads. The logic runs in Icarus inside
 ngspice wherever the sequencer acts. The rows of the specification are
@@ -274,33 +283,33 @@ given in the table at each corner.
      - netlist
    * - end-point INL, V1 0.45 / 0.8 V (LSB)
      - at most 2
-     - 0.002 / 0.002
-     - 0.009 / 0.003
-     - 0.019 / 0.001
+     - 0.003 / 0.004
+     - 0.004 / 0.007
+     - 0.009 / 0.002
      - extracted core
    * - gain, V1 0.45 / 0.8 V (counts/mV)
      - 3.2 to 4.8
-     - 4.086 / 4.062
-     - 4.499 / 4.482
-     - 3.647 / 3.617
+     - 4.018 / 3.993
+     - 4.424 / 4.406
+     - 3.582 / 3.556
      - extracted core
    * - raw comparator offset, 30 samples (mV)
      - within 14
-     - -4.95 to 1.85
-     - -4.25 to 2.45
-     - -5.65 to 1.34
+     - -3.85 to 2.85
+     - -3.95 to 2.75
+     - -3.95 to 2.99
      - schematic comparator
    * - residual offset, 30 samples (LSB)
      - within 1
      - -1 to 0
-     - 0 to 1
+     - 0
      - 0
      - extracted core
    * - shift of a 20 mV reading, 25 MHz ripple (LSB)
      - within 1
-     - 0.009
-     - 0.008
-     - -0.023
+     - -0.015
+     - -0.013
+     - -0.026
      - extracted core
    * - vdda current while converting (uA)
      - at most 120
@@ -316,7 +325,7 @@ given in the table at each corner.
      - extracted core
    * - model against transistors, ten readings (LSB)
      - within 1
-     - 0.602
+     - 0.708
      -
      -
      - extracted core, model
@@ -328,26 +337,27 @@ given in the table at each corner.
      - extracted core
    * - energy code, 20 mV at V1 = 0.6 V
      - 43200 to 52800 at tt, 38400 to 57600
-     - 48000
-     - 52800
-     - 43200
+     - 47400
+     - 52200
+     - 42000
      - extracted core
    * - INL, stretch (LSB)
      - at most 1
-     - 0.002
+     - 0.004
+     - 0.007
      - 0.009
-     - 0.019
      - extracted core
    * - shift of a 20 mV reading, 100 MHz ripple, stretch (LSB)
      - within 1
-     - 0.010
-     - 0.008
-     - -0.020
+     - 0.005
+     - 0.007
+     - -0.024
      - extracted core
 
-The rows of the project are given in the next table. The longest window
-rows run at ff_hot alone, where node A leaks most, and the noise rows are
-described in section 7.
+The gain keeps 44 % of the half-window of the row at ff_hot and 47 % at
+ss_cold. The rows of the project are given in the next table. The longest
+window rows run at ff_hot alone, where node A leaks most, and the noise
+rows are described in section 7.
 
 .. list-table::
    :header-rows: 1
@@ -363,25 +373,45 @@ described in section 7.
      - within 1 / within 0.25
      -
      -
-     - 0 / 0.157
+     - 0 / 0.152
      - extracted core
    * - drift of node A over 4095 cycles (LSB)
      - within 0.25
      - 0.008
-     - -0.001
-     - 0.054
+     - -0.005
+     - 0.055
      - extracted core
-   * - shift of a 20 mV reading under a 9 mV comparator offset (LSB)
+   * - shift of an unflagged 20 mV reading under 9, 12 and 14 mV comparator
+       offsets of either sign (LSB)
      - within 1
-     - 0.011
-     - 0.022
-     - 0.017
+     - 0.004
+     - 0.025
+     - 0.014
+     - extracted core
+   * - readings voided under a 9 mV comparator offset of either sign
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+   * - shift of a 20 mV reading, 50 mV of 25 MHz ripple on vddd (LSB)
+     - within 1
+     - -0.117
+     - -0.246
+     - 0.230
+     - extracted core
+   * - shift of a 20 mV reading, 60 mV step of vddd between the
+       conversions (LSB)
+     - within 1
+     - -0.646
+     - -0.168
+     - -0.604
      - extracted core
    * - reading noise, estimate (LSB rms)
      - at most 0.3
-     - 0.261
-     - 0.257
-     - 0.255
+     - 0.256
+     - 0.251
+     - 0.258
      - extracted core
    * - devices without thermal noise in .noise
      - 0
@@ -391,10 +421,29 @@ described in section 7.
      - schematic blocks
    * - gain of the drawn core alone, V1 0.45 / 0.8 V (counts/mV)
      - 3.2 to 4.8
-     - 4.084 / 4.061
-     - 4.492 / 4.480
-     - 3.656 / 3.628
+     - 4.017 / 3.992
+     - 4.419 / 4.405
+     - 3.596 / 3.568
      - extracted core
+
+The vddd ripple and step are added to the corner's rail, so vddd reaches
+1.37 and 1.38 V at ff_hot while they last. The step rises by 60 mV in the
+re-track of one measurement and falls back in the re-track of the next,
+and the row takes the worse of the two shifts. Of the 0.65 LSB at tt,
+about 0.4 LSB comes from the sink rather than the comparator. The sink's
+steering node is held by a dump diode from vddd outside the ramp, so its
+level follows vddd, and the charge it carries reaches node A as each ramp
+starts (runs of the bench with vddd stepped at the core and at the
+comparator alone, on the comparator before its clamp and the core before
+its redraw).
+
+Droops beyond the 36 mV of the specification read on the same gain. In
+``signoff sim`` runs of the function bench at 100 and 200 mV on commit
+ed5367b (extracted core), a 196 mV droop read 786 counts at tt, 864 at
+ss_cold and 701 at ff_hot, within 0.1 % of the gain that each corner shows
+at 20 mV. A count of 1023 sets overrange, which at the zero counts of that
+run voids droops above about 234 mV at tt, 209 mV at ss_cold and 266 mV at
+ff_hot. Below a V2 of 0.4 V the sink leaves its compliance range.
 
 The raw counts of the five droops are plotted against the droop measured on
 the domain at each corner in the figure, with the end-point line of each
@@ -407,7 +456,8 @@ The shift of a 20 mV reading under 100 mV of 25 MHz square ripple on vdda is
 plotted against the phase of the measurement's crossing within the ripple
 period. It comes from one run of ``make curves`` on commit 8683ec8 at tt,
 which moves the ripple's start by 0, 5, 10 and 15 ns, and stays between
--0.0004 and 0.0156 LSB.
+-0.0004 and 0.0156 LSB. That run predates the comparator's present output
+stage and the core's redraw, and it has not been repeated.
 
 .. image:: ripple_phase.png
    :width: 600px
@@ -430,39 +480,40 @@ of the two ramp times in clock periods.
      - ss_cold
      - ff_hot
    * - raw offset, mean (mV)
-     - -1.28
-     - -0.60
-     - -1.92
+     - -0.25
+     - -0.29
+     - -0.24
    * - raw offset, sigma (mV)
-     - 1.79
-     - 1.76
-     - 1.82
+     - 1.78
+     - 1.77
+     - 1.83
    * - raw offset, range (mV)
-     - -4.95 to 1.85
-     - -4.25 to 2.45
-     - -5.65 to 1.34
+     - -3.85 to 2.85
+     - -3.95 to 2.75
+     - -3.95 to 2.99
    * - residual, rounded, range (LSB)
-     - -1 to 0 (one sample at -1)
-     - 0 to 1 (one sample at 1)
+     - -1 to 0 (three samples at -1)
+     - 0
      - 0
    * - residual, unrounded, mean (LSB)
-     - -0.058
-     - 0.013
-     - 0.023
+     - -0.054
+     - 0.016
+     - 0.020
    * - residual, unrounded, sigma (LSB)
      - 0.004
      - 0.003
-     - 0.020
+     - 0.021
    * - residual, unrounded, range (LSB)
-     - -0.065 to -0.049
-     - 0.007 to 0.018
-     - -0.006 to 0.063
+     - -0.066 to -0.048
+     - 0.011 to 0.022
+     - -0.019 to 0.059
 
 The offset's sigma of 1.8 mV is under the 3 mV that the pedestal allows for
 a 3-sigma die. The unrounded residual stays within 0.07 LSB on every sample,
 and the rounded reading moves by one count only where the two floored
-counts fall on opposite sides of a clock edge. The residual over the 30
-samples is plotted in the figure.
+counts fall on opposite sides of a clock edge. No sample sets a flag, so
+the pedestal deadline voids no die of the mismatch runs. The residual over
+the 30 samples is plotted in the figure.
 
 .. image:: residual.png
    :width: 600px
@@ -473,8 +524,8 @@ samples is plotted in the figure.
 The sequencer accepts a window of up to 4095 cycles (40.95 us at 100 MHz)
 and sets timeout at 4096. Node A holds V1 through the whole window, so the
 leakage of the held node is checked at that length. At ff_hot, where it is
-largest, a zero droop after a 40.9 us window reads 0 LSB (0.157 LSB
-unrounded), and node A drifts by at most 0.054 LSB over 4095 cycles at any
+largest, a zero droop after a 40.9 us window reads 0 LSB (0.152 LSB
+unrounded), and node A drifts by at most 0.055 LSB over 4095 cycles at any
 corner, V1 of 0.45 or 0.8 V and droop of 0 or 36 mV.
 
 7 Noise
@@ -490,8 +541,11 @@ comparator at its trip point with capacitor A on the pedestal tap, taken at
 both crossings so that the subtraction cancels its slow noise, and the
 sink's current noise integrated on node A over both ramps. Every MOS and
 resistor of the bias block, the comparator and the sink shows thermal noise
-in the .noise listings, poly resistors included. The estimate is given in
-the table.
+in the .noise listings, poly resistors included. The time between the two
+crossings comes from the sequencer's state lengths and from the
+comparator's fall delay on the ramp, which the bench measures on a third
+comparator (232 ns at tt, 285 cycles between the crossings). The estimate
+is given in the table.
 
 .. list-table::
    :header-rows: 1
@@ -502,28 +556,30 @@ the table.
      - ss_cold
      - ff_hot
    * - kT/C, four samples
-     - 45.1
-     - 38.0
-     - 51.9
+     - 45.5
+     - 38.3
+     - 52.3
    * - comparator and pedestal tap, two crossings
-     - 29.0
-     - 26.2
-     - 31.3
+     - 27.4
+     - 24.1
+     - 34.8
    * - sink, both ramps
-     - 35.9
-     - 34.5
-     - 36.7
+     - 36.4
+     - 34.9
+     - 37.3
    * - total
-     - 64.5
-     - 57.6
-     - 70.9
+     - 64.4
+     - 57.2
+     - 73.1
    * - total (LSB rms)
-     - 0.261
-     - 0.257
-     - 0.255
+     - 0.256
+     - 0.251
+     - 0.258
 
 The estimate stays under the 0.3 LSB rms of the noise budget at every
-corner, and at the four corner crossings (0.230 to 0.284 LSB rms).
+corner. The corner crossings gave 0.230 to 0.284 LSB rms in an earlier run
+(Gadroop corner crossings), before the comparator's present output stage, and have
+not been repeated.
 
 8 Model and tracking sweep
 ==========================
@@ -532,15 +588,20 @@ The real-number model (model/gadroop_channel.sv) stands in for the analog
 blocks in runs too long for ngspice. Its parameters come from block runs at
 the corner of the run (Gadroop channel model, section 3). Row model holds
 its reading to the transistors' at tt: over the five droops at V1 of 0.45
-and 0.8 V the largest difference is 0.602 LSB, at 36 mV and 0.8 V, because
-the transistors' gain is 4.086 counts/mV at 0.45 V and 4.062 at 0.8 V while
-the model takes 4.079 from the slope near 0.6 V.
+and 0.8 V the largest difference is 0.708 LSB, at 36 mV and 0.8 V, because
+the transistors' gain is 4.018 counts/mV at 0.45 V and 3.993 at 0.8 V while
+the model takes 4.012 from the slope near 0.6 V. The model's comparator
+charges a node x between its rails, so a small overdrive on the pedestal
+rises late and leaves x short of its rail as the transistors do (Gadroop
+channel model, section 1).
 
 The 50 mV tracking loop runs on the model around a bench model of a
 sub-threshold load whose energy per operation has its minimum at 0.612 V.
-In one run of ``make sweep`` on commit 8683ec8 it started at 0.8 V, read
+In one run of ``make sweep`` on commit 8683ec8, before the comparator's
+present output stage and the model's node x, it started at 0.8 V, read
 six supplies and settled at 0.600 V at every corner, 0.24 of a step from
-the minimum, with no flagged reading. The trajectories are plotted in the
+the minimum, with no flagged reading. The sweep has not been repeated
+since. The trajectories are plotted in the
 figure with the load's true energy per operation.
 
 .. image:: sweep.png
@@ -552,8 +613,10 @@ figure with the load's true energy per operation.
 The logic's figures are given in the table. The self-checking bench drives
 the model with known droops at V1 codes of 450, 600 and 800, positive, zero
 and negative, and with the flagged cases (clip, overrange, timeout, start
-while busy), a comparator that rises only after 600 ns, offsets of 13 mV of
-either sign, and resets during the window, the pedestal and both ramps. It checks each state's whole switch
+while busy), comparators that rise 270 ns and 310 ns after the ped edge
+(either side of the deadline), offsets of 3, 9 and 14 mV opposing the
+pedestal and 13 mV aiding it, and resets during the window, the pedestal
+and both ramps. It checks each state's whole switch
 vector and length as well as the readings.
 
 .. list-table::
@@ -574,16 +637,16 @@ vector and length as well as the readings.
      - 0
    * - worst setup slack, slow Liberty, 5 % derate (ns)
      - at least 0
-     - 3.886
+     - 3.425
    * - worst hold slack, fast Liberty, 5 % derate (ns)
      - at least 0
-     - 0.111
+     - 0.126
    * - cells, fill left out
      -
-     - 1,564
+     - 1,577
    * - cell area (um2)
      -
-     - 20,314
+     - 20,900
 
 The flow is the kit's stock OpenROAD flow (platform ihp-sg13g2) at 100 MHz
 with the slow and fast Liberty corners. Its slack comes from the flow's own
@@ -592,14 +655,20 @@ extraction of the routed logic.
 10 Layout
 =========
 
-The drawn core takes 40,101 um2. Each hold capacitor is four 2 pF units in a
-common-centroid array (BAAB over ABBA), with the switches of A and B
-mirrored on the array's centre line. The sink is interdigitated with its
-reference units and has dummies at both ends. The sink's 4 pF gate filter
-and the cascode's 0.5 pF filter sit above it. The extraction gives 476 fF of
-wiring, 70 fF of it on node A and 64 fF on node B, inside the 0.15 pF that
-the gain budget allows on node A. KLayout's DRC gives no error and netgen's
-LVS matches.
+The drawn core takes 43,512 um2. Each hold capacitor is four 1.97 pF units
+(36.2 um) in a common-centroid array (BAAB over ABBA). The switch group of
+A, with the tracking gate, the bottom-plate switches and the sink's
+steering switch, sits beside A's top-plate strap, and B's group is its
+mirror image with the steering switch as a dummy. The sink lies on the
+array's centre line, interleaved with its reference units as dummy,
+RRRSRR, RRSRRR, dummy, with every line in the channels across the whole
+row. The bottom-plate switches and the sink sit in substrate rings on their
+own ground bus, apart from the drivers' bus, and the two meet only at the
+vss port. Every via has at least two cuts, 2 by 2 on the held nodes, the
+plates and the supplies. The extraction gives 58.9 fF of wiring on node A
+and 59.3 fF on node B (``signoff extract`` on commit e20d1d2, the layout of
+the CI run), inside the 0.15 pF that the gain budget allows on node A.
+KLayout's DRC gives no error and netgen's LVS matches.
 
 .. image:: gadroop_core.png
    :width: 450px
@@ -637,7 +706,9 @@ with their reasons.
        Both cancel, with the synchroniser latency, because the zero
        conversion sees the same offset, pedestal and ramp. The pedestal
        keeps node A above node B at the start of both ramps for any offset
-       within 14 mV.
+       within 14 mV, but an offset that opposes it by more than about
+       11 mV leaves too little overdrive for the comparator to settle
+       before the zero ramp, and clip voids such a reading.
    * - a continuous-time comparator with an sg13_hv PMOS-input preamp on
        the 3.3 V rail and an output stage on the 1.2 V rail, without
        hysteresis

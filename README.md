@@ -36,53 +36,62 @@ on the schematic", because two of the three cells are not drawn.
 
 | row | limit | figure at tt | worst over corners | status |
 |---|---|---|---|---|
-| inl (end-point INL, V1 0.45 and 0.8 V) | at most 2 LSB | 0.002 LSB | 0.019 LSB (ff_hot, 0.45 V) | met, extracted core |
-| gain | 3.2 to 4.8 counts/mV | 4.06 to 4.09 | 3.62 (ff_hot) to 4.50 (ss_cold) | met, extracted core |
-| offset_raw (30 samples) | within 14 mV | -4.9 to 1.9 mV | -5.6 mV (ff_hot, sample 16) | met, comparator schematic |
-| offset_residual (30 samples) | within 1 LSB | -1 to 0 LSB (-0.065 to -0.049 unrounded) | -1 LSB (tt, sample 17), +1 LSB (ss_cold, sample 29) | met, extracted core |
-| psrr (25 MHz, two ripple phases) | within 1 LSB | 0.009 LSB | -0.023 LSB (ff_hot) | met, extracted core |
+| inl (end-point INL, V1 0.45 and 0.8 V) | at most 2 LSB | 0.004 LSB | 0.009 LSB (ff_hot, 0.45 V) | met, extracted core |
+| gain | 3.2 to 4.8 counts/mV | 3.99 to 4.02 | 3.56 (ff_hot) to 4.42 (ss_cold) | met, extracted core |
+| offset_raw (30 samples) | within 14 mV | -3.85 to 2.85 mV | -3.95 mV (ss_cold, ff_hot), 2.99 mV (ff_hot) | met, comparator schematic |
+| offset_residual (30 samples) | within 1 LSB | -1 to 0 LSB (-0.066 to -0.048 unrounded) | 0 LSB at ss_cold and ff_hot (at most 0.059 unrounded) | met, extracted core |
+| psrr (25 MHz, two ripple phases) | within 1 LSB | -0.015 LSB | -0.026 LSB (ff_hot) | met, extracted core |
 | supply (vdda current while converting) | at most 120 uA | 36.0 uA | tt only | met, extracted core |
 | order (20 mV less 18 mV) | at least 5 counts | 8 counts | 7 counts (ff_hot) | met, extracted core |
 | ramp_sink (0.82 to 0.40 V, through the core) | at most 1 % | ss_cold only | 0.16 % (ss_cold) | met, extracted core |
-| function_tt | 43200 to 52800 | 48000 | tt only | met, extracted core |
-| function | 38400 to 57600 | 48000 | 52800 (ss_cold), 43200 (ff_hot) | met, extracted core |
-| model (ten readings, V1 0.45 and 0.8 V) | within 1 LSB | 0.60 LSB | tt only | met, extracted core against the model |
+| function_tt | 43200 to 52800 | 47400 | tt only | met, extracted core |
+| function | 38400 to 57600 | 47400 | 52200 (ss_cold), 42000 (ff_hot) | met, extracted core |
+| model (ten readings, V1 0.45 and 0.8 V) | within 1 LSB | 0.71 LSB | tt only | met, extracted core against the model |
 | logic (bench around the model) | 0 failed checks | 0 | RTL, no corner | met, RTL and model in Icarus |
 | reset (around the model) | 0 outputs X or Z | 0 | RTL, no corner | met, RTL and model in Icarus |
-| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 | 0 violations, setup 3.886 ns (slow Liberty), hold 0.111 ns (fast Liberty) | tt only | met, routed logic |
-| inl_stretch (stretch) | at most 1 LSB | 0.002 LSB | 0.019 LSB | met, extracted core |
-| psrr_100m (stretch) | within 1 LSB | 0.010 LSB | -0.020 LSB (ff_hot) | met, extracted core |
-| core_gain (drawn core alone) | 3.2 to 4.8 counts/mV | 4.06 to 4.08 | 3.63 (ff_hot) to 4.49 (ss_cold) | met, extracted core |
+| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 | 0 violations, setup 3.425 ns (slow Liberty), hold 0.126 ns (fast Liberty) | tt only | met, routed logic |
+| inl_stretch (stretch) | at most 1 LSB | 0.004 LSB | 0.009 LSB | met, extracted core |
+| psrr_100m (stretch) | within 1 LSB | 0.005 LSB | -0.024 LSB (ff_hot) | met, extracted core |
+| core_gain (drawn core alone) | 3.2 to 4.8 counts/mV | 3.99 to 4.02 | 3.57 (ff_hot) to 4.42 (ss_cold) | met, extracted core |
 | offset_residual_long_window (own row, 40.9 us window) | within 1 LSB | ff_hot only | 0 LSB | met, extracted core |
-| offset_residual_long_window_analog (own row, unrounded) | within 0.25 LSB | ff_hot only | 0.157 LSB | met, extracted core |
-| hold_drift_long_window (own row, 4095 cycles) | within 0.25 LSB | 0.008 LSB | 0.054 LSB (ff_hot, V1 0.45 V) | met, extracted core |
-| offset_reading (own row, 9 mV comparator offset) | within 1 LSB | 0.011 LSB | 0.022 LSB (ss_cold) | met, extracted core |
-| noise (own row, estimate from .noise and kT/C) | at most 0.3 LSB rms | 0.261 LSB rms | 0.261 LSB rms (tt) | met, extracted core |
+| offset_residual_long_window_analog (own row, unrounded) | within 0.25 LSB | ff_hot only | 0.152 LSB | met, extracted core |
+| hold_drift_long_window (own row, 4095 cycles) | within 0.25 LSB | 0.008 LSB | 0.055 LSB (ff_hot, V1 0.45 V) | met, extracted core |
+| offset_reading (own row, 9, 12 and 14 mV of either sign, unflagged readings) | within 1 LSB | 0.004 LSB | 0.025 LSB (ss_cold, 12 mV) | met, extracted core |
+| offset_reading_unflagged (own row, 9 mV of either sign) | 0 flagged readings | 0 | 0 | met, extracted core |
+| vddd_ripple (own row, 50 mV of 25 MHz on vddd) | within 1 LSB | -0.117 LSB | -0.246 LSB (ss_cold) | met, extracted core |
+| vddd_step (own row, 60 mV between the conversions) | within 1 LSB | -0.646 LSB | -0.646 LSB (tt) | met, extracted core |
+| noise (own row, estimate from .noise and kT/C) | at most 0.3 LSB rms | 0.256 LSB rms | 0.258 LSB rms (ff_hot) | met, extracted core |
 | noise_sources (own row) | 0 silent devices | 0 | 0 | met, schematic bias, comparator and sink |
 
-The figures come from `.ci/run` on a clean clone of commit 8683ec8 (section
+The figures come from `.ci/run` on a clean clone of commit 7612e0a (section
 4), which ended with SIGNOFF PASS for both `signoff/gadroop.toml` and
 `signoff/gadroop_core.toml`. The figures of core_gain come from the second,
 with the comparator as schematic load. The three flow rows judge the logic
 routed by the stock OpenROAD flow, with parasitics from the flow's own
 extraction, and the slack is taken with one Liberty corner loaded at a time
-and the 5 % derate of `flow/constraint.sdc`. The routed logic has 1,564
-cells (fill left out) in 20,314 um2, and the flow took 230 s on 2 threads
+and the 5 % derate of `flow/constraint.sdc`. The routed logic has 1,577
+cells (fill left out) in 20,900 um2, and the flow took 577 s on 2 threads
 in that run. All four planted faults were caught: the comparator mirror
-slip by offset_raw (20.8 to 34.2 mV), the pedestal-length slip by the logic
-bench (134 failed checks), the sink cascode slip by row model (4.55 LSB),
+slip by offset_raw (21.1 to 35.7 mV), the pedestal-length slip by the logic
+bench (168 failed checks), the sink cascode slip by row model (4.37 LSB),
 and the plate swap of the layout by LVS. The datasheet is
 `doc/datasheet.rst`.
+
+A comparator offset that opposes the pedestal by more than about 11 mV
+leaves the comparator too little overdrive to settle before the zero ramp.
+Such a conversion sets clip, which voids the reading. In the run above the
++12 mV reading was voided at tt and ff_hot and the +14 mV reading at every
+corner, while every 9 mV reading and the 30 mismatch samples of each corner
+were read.
 
 The longest window that the sequencer accepts is 4095 cycles (40.95 us at
 100 MHz). The window time-out voids the reading at 4096 cycles. The three
 project rows on the longest window hold the reading there.
 
-The drawn core takes 40,101 um2. Its extraction gives 476 fF of wiring, of
-which 70 fF is on node A (va) and 64 fF on node B (vb). The drain junctions
-on node A add about 2 fF more, an estimate from their extracted areas at the
-models' zero-bias junction capacitance. Both together stay well inside the
-0.15 pF that the gain budget allows.
+The drawn core takes 43,512 um2. Its extraction gives 58.9 fF of wiring on
+node A (va) and 59.3 fF on node B (vb), against the 0.15 pF that the gain
+budget allows on node A (`signoff extract` of gadroop_core on commit
+e20d1d2, whose layout is the one of section 4's run).
 
 ## 2 Use
 
@@ -163,17 +172,25 @@ The table lists where each part of the design is kept.
 
 ## 4 CI
 
-`.ci/run` on a clean clone of commit 498db73, with an empty HOME, took
-1426 s (24 minutes) on this 8-core machine and ended with SIGNOFF PASS for
-the channel and for the drawn core, with 221 Python tests and 8 directed
-logic tests passed. Its values.csv of both configurations is the same to
-the last digit as that of the run on 8683ec8 (1538 s), which gave the
-figures of section 1 and of the datasheet. The tests run beside the sign-off, whose last minutes
-leave cores idle. The 90 mismatch runs of the residual bench take most of
-the time. Earlier runs counted about 168 CPU minutes before the model, the
-noise bench and the flow were added, and these add about 12 more, so a
-2-core machine should take about 90 minutes (an estimate, not a run),
-inside the 120 minutes that CI allows.
+`.ci/run` on a clean clone of commit 7612e0a, with an empty HOME, took
+2386 s (40 minutes) on this 8-core machine and ended with SIGNOFF PASS for
+the channel and for the drawn core, with 262 Python tests and 8 directed
+logic tests passed. It misses the 30 minutes aimed at. The channel's
+ngspice runs took about 260 CPU minutes (residual 113, psrr 44,
+offset_reading 40, vddd_ripple and vddd_step 27, order 12, inl 11, the rest
+12), and the flow 577 s on 2 threads. A 2-core machine would need about
+140 minutes (an estimate from those times, not a run), past the 120 minutes
+that CI allows, so the CI time is listed in `signoff/pending`.
+
+Three changes cut the time of what was there before. The channel benches
+stop once the last result's done has fallen instead of running to a fixed
+stop time, the bench clock has 1 ns edges instead of 100 ps (each clock
+edge is a breakpoint, and the solver restarts from a small step after it),
+and the listed clipped residual case runs the 2 us window instead of the
+40.9 us one. On one residual run at tt the first two cut the time points
+from 34,792 to 24,670, and the listed case fell from about 500 s to 63 s of
+CPU. The runs added since (offset_reading at 12 and 14 mV, vddd_ripple and
+vddd_step, about 55 CPU minutes) outweigh the saving.
 
 The package registry serves pytest, NumPy and gdstk under those names, and
 `.ci/run` installs them with pip. ngspice, Icarus Verilog, KLayout, OpenROAD, Yosys,
