@@ -161,8 +161,11 @@ The table gives the source of each parameter.
 The values at the three corners are given below. They come from the block
 runs of the sweep bench in one run of ``make sweep`` on commit 8683ec8,
 with the extracted core (capacitance only) and the bias block and the
-comparator as schematics. The model bench measures the same values at tt in
-its own run (section 4).
+comparator as schematics. That run predates the comparator's present output
+stage and the core's redraw, and has not been repeated. The model bench of
+commit 7612e0a's CI run measured at tt a SLOPE of 24.92 mV/us, a PEDESTAL
+of 15.90 mV, an INJECT_B of 0.261 mV, an OFFSET of 0.354 mV, a DELAY_FALL
+of 233.4 ns and a DELAY_RISE of 81.1 ns (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +227,7 @@ cmp in both conversions, and the logic's droop code is recorded with it.
 The figure max_error_lsb is the largest difference of the two readings.
 
 The results are listed in the table. They come from row model of
-``.ci/run`` on a clean clone of commit 8683ec8, with the extracted core
+``.ci/run`` on a clean clone of commit 7612e0a, with the extracted core
 (capacitance only) and the bias block and the comparator as schematics. A
 run of the bench alone with ``signoff sim`` on commit 1e2db99 took 68 s of
 wall time and 117 s of CPU time on this machine.
@@ -242,78 +245,78 @@ wall time and 117 s of CPU time on this machine.
      - limit
    * - 0.45
      - 4.000
-     - 16.345
-     - 16.317
-     - -0.029
+     - 16.072
+     - 16.050
+     - -0.022
      - 16
      - 1
    * - 0.45
      - 12.000
-     - 49.036
-     - 48.950
-     - -0.086
-     - 49
+     - 48.217
+     - 48.149
+     - -0.068
+     - 48
      - 1
    * - 0.45
      - 20.000
-     - 81.728
-     - 81.583
-     - -0.145
-     - 82
+     - 80.359
+     - 80.249
+     - -0.110
+     - 80
      - 1
    * - 0.45
      - 28.000
-     - 114.420
-     - 114.216
-     - -0.204
-     - 114
+     - 112.509
+     - 112.349
+     - -0.161
+     - 113
      - 1
    * - 0.45
      - 36.000
-     - 147.113
-     - 146.849
-     - -0.264
-     - 147
+     - 144.652
+     - 144.448
+     - -0.204
+     - 145
      - 1
    * - 0.80
      - 4.000
-     - 16.255
-     - 16.317
-     - +0.062
+     - 15.973
+     - 16.050
+     - +0.077
      - 16
      - 1
    * - 0.80
      - 12.000
-     - 48.755
-     - 48.950
-     - +0.195
-     - 49
+     - 47.918
+     - 48.149
+     - +0.232
+     - 48
      - 1
    * - 0.80
      - 20.000
-     - 81.253
-     - 81.583
-     - +0.330
-     - 82
+     - 79.862
+     - 80.249
+     - +0.387
+     - 80
      - 1
    * - 0.80
      - 28.000
-     - 113.750
-     - 114.216
-     - +0.466
-     - 114
+     - 111.798
+     - 112.349
+     - +0.551
+     - 113
      - 1
    * - 0.80
      - 36.000
-     - 146.247
-     - 146.849
-     - +0.602
-     - 147
+     - 143.741
+     - 144.448
+     - +0.708
+     - 145
      - 1
 
-max_error_lsb is 0.602 LSB, at V1 = 0.8 V and 36 mV. The transistors give
-4.086 counts/mV at V1 = 0.45 V and 4.061 counts/mV at 0.8 V, while the model
-takes 4.079 counts/mV from the slope near 0.6 V. The error therefore grows
+max_error_lsb is 0.708 LSB, at V1 = 0.8 V and 36 mV. The transistors give
+4.018 counts/mV at V1 = 0.45 V and 3.993 counts/mV at 0.8 V, while the model
+takes 4.012 counts/mV from the slope near 0.6 V. The error therefore grows
 with the droop and has opposite signs at the two supplies.
 
 5 Tracking sweep
@@ -479,7 +482,9 @@ its deck rerun to list the current over node A. On that patched copy
 ``signoff run signoff/gadroop_core.toml --only drc,lvs`` passed both checks.
 The errors come from ``.ci/run`` on a clean clone of commit 8683ec8: the
 design's from row model, the patched copy's from the faults check, which
-applies the patch, remakes the layout and reruns row model.
+applies the patch, remakes the layout and reruns row model. In the CI run
+of commit 7612e0a, on the redrawn core and the present comparator, the
+design read 0.708 LSB and the patched copy 4.373 LSB.
 
 .. list-table::
    :header-rows: 1
