@@ -111,9 +111,10 @@ limits where one applies.
 =========
 
 The figures below come from one run of ``make crossings`` on commit
-6431a02, with the extracted core. Each cell gives the worst
-value, or the two ends of the range over V1 (0.45 and 0.8 V) and, for the
-hold bench, droop (0 and 36 mV).
+08dea84, whose circuits and layout are those of the CI run of 7612e0a, with
+the extracted core. Each cell gives the worst value, or the two ends of the
+range over V1 (0.45 and 0.8 V) and, for the hold bench, droop (0 and
+36 mV).
 
 .. list-table::
    :header-rows: 1
@@ -125,20 +126,20 @@ hold bench, droop (0 and 36 mV).
      - ss_bcs_cold
      - ff_wcs_hot
    * - comparator offset (mV)
-     - -0.05
-     - -0.95
-     - -0.05
-     - -1.35
+     - 0.25
+     - 0.35
+     - 0.25
+     - 0.35
    * - pedestal on node A, 16.2 mV source (mV)
-     - 15.98 to 16.24
-     - 15.93 to 16.37
-     - 15.95 to 16.27
-     - 15.86 to 16.25
+     - 15.99 to 16.26
+     - 15.94 to 16.39
+     - 15.97 to 16.29
+     - 15.87 to 16.26
    * - pedestal on node A, rppd tap (mV)
-     - 17.46 to 17.72
-     - 14.58 to 15.01
-     - 14.40 to 14.73
-     - 17.60 to 17.99
+     - 17.45 to 17.72
+     - 14.57 to 15.02
+     - 14.40 to 14.72
+     - 17.59 to 17.99
    * - vped of the bias block (mV)
      - 17.70
      - 14.87
@@ -160,7 +161,7 @@ hold bench, droop (0 and 36 mV).
      - 16.03
      - 16.05
    * - sink current at 0.82 V (nA)
-     - 199.9
+     - 200.0
      - 202.9
      - 200.1
      - 203.5
@@ -170,46 +171,46 @@ hold bench, droop (0 and 36 mV).
      - 0.16
      - 0.76
    * - gain of node A (counts/mV)
-     - 4.480 to 4.492
-     - 3.635 to 3.666
-     - 3.678 to 3.690
-     - 4.416 to 4.450
+     - 4.405 to 4.419
+     - 3.577 to 3.606
+     - 3.616 to 3.630
+     - 4.344 to 4.377
    * - tracking gate R_on, highest (kOhm)
      - 9.08 at 0.65 V
      - 5.15 at 0.80 V
      - 9.08 at 0.65 V
      - 2.52 at 0.80 V
    * - leakage into node A (pA)
+     - -0.24 to 0.04
+     - -3.66 to 1.23
      - -0.06 to 0.04
-     - -3.57 to 1.21
-     - 0.05 to 0.08
-     - -1.88 to 2.23
+     - -1.95 to 2.25
    * - drift over 4095 cycles (LSB)
-     - -0.0013 to 0.0009
-     - -0.072 to 0.024
-     - 0.0009 to 0.0015
-     - -0.038 to 0.045
+     - -0.0047 to 0.0008
+     - -0.074 to 0.025
+     - -0.0012 to 0.0009
+     - -0.039 to 0.045
    * - reading noise, estimate (LSB rms)
-     - 0.257
-     - 0.264
-     - 0.230
-     - 0.284
+     - 0.251
+     - 0.265
+     - 0.224
+     - 0.291
 
 Every block works at every crossing, and every figure meets the limit in
-section 2. The gain spans 3.64 to 4.49 counts/mV against 3.2 to 4.8. The
+section 2. The gain spans 3.58 to 4.42 counts/mV against 3.2 to 4.8. The
 lowest pedestal from the rppd tap is 14.4 mV (ss_bcs_cold, V1 = 0.45 V),
 where the tap runs 10 uA of an ideal source into a low resistor corner.
 The hold bench feeds a fixed 16.2 mV instead, so its pedestal shows only
-the charge that the switches leave. The largest drift is -0.072 LSB at
+the charge that the switches leave. The largest drift is -0.074 LSB at
 fast_hot_low with V1 at 0.8 V and a 36 mV droop. At the slow crossings the
 leakage is below the resolution of the transient (about 0.05 pA), and the
 figures there only show that it is small. The noise estimate is highest
-at ff_wcs_hot (0.284 LSB rms), where the worst-case capacitors raise the
-gain, so that a count is a smaller voltage, and the devices run hot. The offset comes from the nominal
-comparator. Its spread under mismatch (within 14 mV, sigma about
-2 mV) is judged by the locked row offset_raw at the locked corners only, so
-the pedestal stays at least 13 mV clear of the nominal offset at every
-crossing, but no mismatch run was made here.
+at ff_wcs_hot (0.291 LSB rms, 0.009 LSB under the budget), where the
+worst-case capacitors raise the gain, so that a count is a smaller voltage,
+the devices run hot, and the comparator's share is the largest. The offset
+comes from the nominal comparator. Its spread under mismatch (within 14 mV,
+sigma about 1.8 mV) is judged by the locked row offset_raw at the locked
+corners only, and no mismatch run was made here.
 
 4 Command
 =========
@@ -221,5 +222,4 @@ The crossings are run from the project's root with::
 It builds the logic and the core's layout, calls ``signoff sim
 crossings/gadroop_crossings.toml BENCH -j 2`` for each bench and ``python3
 -m sizing.ron --corners-of crossings/gadroop_crossings.toml`` for the
-tracking gate, and leaves the logs in ``build/crossings/``. The run above
-took 84 s of wall time.
+tracking gate, and leaves the logs in ``build/crossings/``.
