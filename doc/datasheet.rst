@@ -577,9 +577,8 @@ is given in the table.
      - 0.258
 
 The estimate stays under the 0.3 LSB rms of the noise budget at every
-corner. The corner crossings gave 0.230 to 0.284 LSB rms in an earlier run
-(Gadroop corner crossings), before the comparator's present output stage, and have
-not been repeated.
+corner, and at the four corner crossings it reads 0.224 to 0.291 LSB rms
+(Gadroop corner crossings, section 3).
 
 8 Model and tracking sweep
 ==========================
