@@ -48,7 +48,7 @@ XM7    m     m     vddd  vddd  sg13_lv_pmos w=8u  l=2u    ng=1 as=2.72p ad=2.72p
 XM8    x     m     vddd  vddd  sg13_lv_pmos w=8u  l=2u    ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ matched to XM7
 
 * The cap at x narrows the comparator's bandwidth. The noise bench gives
-* 26 uV at the two crossings of a reading at tt, against 56 uV without the
+* 27 uV at the two crossings of a reading at tt, against 56 uV without the
 * cap and with the earlier inverter stage.
 * The cap goes to vddd, and XM9 takes the threshold from vddd, so x slews
 * the same distance whatever vddd does. With the cap on vss and an
