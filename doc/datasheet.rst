@@ -596,11 +596,9 @@ channel model, section 1).
 
 The 50 mV tracking loop runs on the model around a bench model of a
 sub-threshold load whose energy per operation has its minimum at 0.612 V.
-In one run of ``make sweep`` on commit 8683ec8, before the comparator's
-present output stage and the model's node x, it started at 0.8 V, read
+In one run of ``make sweep`` on commit f0848fa it started at 0.8 V, read
 six supplies and settled at 0.600 V at every corner, 0.24 of a step from
-the minimum, with no flagged reading. The sweep has not been repeated
-since. The trajectories are plotted in the
+the minimum, with no flagged reading. The trajectories are plotted in the
 figure with the load's true energy per operation.
 
 .. image:: sweep.png

@@ -159,13 +159,11 @@ The table gives the source of each parameter.
      - PEDESTAL less 1 mV, the step of ``comp.sp``
 
 The values at the three corners are given below. They come from the block
-runs of the sweep bench in one run of ``make sweep`` on commit 8683ec8,
+runs of the sweep bench in one run of ``make sweep`` on commit f0848fa,
 with the extracted core (capacitance only) and the bias block and the
-comparator as schematics. That run predates the comparator's present output
-stage and the core's redraw, and has not been repeated. The model bench of
-commit 7612e0a's CI run measured at tt a SLOPE of 24.92 mV/us, a PEDESTAL
-of 15.90 mV, an INJECT_B of 0.261 mV, an OFFSET of 0.354 mV, a DELAY_FALL
-of 233.4 ns and a DELAY_RISE of 81.1 ns (section 4).
+comparator as schematics. The model bench measures the same values at tt in
+its own run (section 4), and in the CI run of 7612e0a they agreed with the
+tt column to the last digit.
 
 .. list-table::
    :header-rows: 1
@@ -176,33 +174,33 @@ of 233.4 ns and a DELAY_RISE of 81.1 ns (section 4).
      - ss_cold
      - ff_hot
    * - SLOPE (mV/us)
-     - 24.52
-     - 22.27
-     - 27.54
+     - 24.92
+     - 22.65
+     - 28.00
    * - gain, 1 / (SLOPE T_clk) (counts/mV)
-     - 4.079
-     - 4.491
-     - 3.631
+     - 4.013
+     - 4.416
+     - 3.571
    * - PEDESTAL (mV)
-     - 15.88
-     - 17.34
-     - 14.45
+     - 15.90
+     - 17.36
+     - 14.47
    * - INJECT_B (mV)
-     - 0.260
+     - 0.261
      - 0.280
      - 0.190
    * - OFFSET (mV)
-     - -0.668
-     - -0.111
-     - -1.303
+     - 0.354
+     - 0.211
+     - 0.403
    * - DELAY_FALL (ns)
-     - 290.0
-     - 263.1
-     - 300.4
+     - 233.4
+     - 254.8
+     - 192.2
    * - DELAY_RISE (ns)
-     - 75.4
-     - 67.9
-     - 86.3
+     - 81.1
+     - 77.2
+     - 73.2
 
 4 Model bench
 =============
@@ -387,7 +385,7 @@ which must stay within one step, and writes the trajectory to
 -----------
 
 The results at the three corners are given in the table. They come from one
-run of ``make sweep`` on commit 8683ec8, which runs ``signoff sim
+run of ``make sweep`` on commit f0848fa, which runs ``signoff sim
 signoff/gadroop.toml sweep --corner C --out build/sweep/C`` for each corner
 and copies the trajectories to ``build/sweep/sweep_C.csv``. The block runs
 used the extracted core (capacitance only) and the bias block and the
