@@ -454,10 +454,9 @@ V1. The counts come from the inl bench of the same run.
 
 The shift of a 20 mV reading under 100 mV of 25 MHz square ripple on vdda is
 plotted against the phase of the measurement's crossing within the ripple
-period. It comes from one run of ``make curves`` on commit 8683ec8 at tt,
+period. It comes from one run of ``make curves`` on commit f0848fa at tt,
 which moves the ripple's start by 0, 5, 10 and 15 ns, and stays between
--0.0004 and 0.0156 LSB. That run predates the comparator's present output
-stage and the core's redraw, and it has not been repeated.
+-0.0038 and 0.0042 LSB.
 
 .. image:: ripple_phase.png
    :width: 600px
