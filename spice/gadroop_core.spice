@@ -15,7 +15,7 @@ XR     vddd vss va iramp ramp gadroop_ramp
 XB     vddd vss vsense vb vss  trk_b bot_b ped gadroop_sampler
 
 * dummy of the steering switch beside B's tracking gate, so vb carries the
-* same junction and gate overlap as va; both ends on vb, so it never leaks
+* same junction and gate overlap as va; both ends on vb, so no channel current flows
 XMOB   vb     vss    vb     vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; the steering switch XR.XMO's size
 
 .ends gadroop_core
