@@ -119,12 +119,17 @@ echo "ripple_mv = $&ripple_mv"
 echo "droop_change_uv = $&droop_change_uv"
 echo "shift_counts = $&shift_counts"
 echo "flags_any = $&flags_any"
-if flags_any < 0.5
-  echo "shift_lsb = $&shift_lsb"
-  echo "reading_shift_1_lsb = $&reading_shift_1_lsb"
-  echo "reading_shift_2_lsb = $&reading_shift_2_lsb"
-else
+* A ripple that did not reach the rail at its size gives no figure.
+if flags_any > 0.5
   echo "vddd_ripple: reading void, flags set"
+else
+  if abs(ripple_mv - 50) > 5
+    echo "vddd_ripple: the ripple on the rail is not 50 mV"
+  else
+    echo "shift_lsb = $&shift_lsb"
+    echo "reading_shift_1_lsb = $&reading_shift_1_lsb"
+    echo "reading_shift_2_lsb = $&reading_shift_2_lsb"
+  end
 end
 .endc
 

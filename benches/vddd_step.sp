@@ -135,9 +135,13 @@ else
   if margin_ns < 0
     echo "vddd_step: a step fell outside the re-track"
   else
-    echo "shift_up_lsb = $&shift_up_lsb"
-    echo "shift_down_lsb = $&shift_down_lsb"
-    echo "shift_lsb = $&shift_lsb"
+    if abs(step_mv - 60) > 6
+      echo "vddd_step: the step on the rail is not 60 mV"
+    else
+      echo "shift_up_lsb = $&shift_up_lsb"
+      echo "shift_down_lsb = $&shift_down_lsb"
+      echo "shift_lsb = $&shift_lsb"
+    end
   end
 end
 .endc

@@ -19,8 +19,12 @@ def parameter_lines(bench):
     return [line for line in text.splitlines() if re.match(r"\.(cs)?param\b", line)]
 
 
-def simulate_on_vddd(bench, nodes, folder, stop=STOP):
-    netlist = parameter_lines(bench) + ["Vddd vddd 0 {vddd}", "Rddd vddd 0 1k"]
+def simulate_on_vddd(bench, nodes, folder, stop=STOP, divided=False):
+    """With divided, the rail sees half of what the bench sets on Vddd."""
+    if divided:
+        netlist = parameter_lines(bench) + ["Vddd vddd_set 0 {vddd}", "Rset vddd_set vddd 1k", "Rddd vddd 0 1k"]
+    else:
+        netlist = parameter_lines(bench) + ["Vddd vddd 0 {vddd}", "Rddd vddd 0 1k"]
     netlist += [f"V{name} {name} 0 {text}" for name, text in nodes.items()]
     return run_readout(bench, netlist + [f".tran 1n {stop:.6g}"], folder)
 
@@ -57,6 +61,13 @@ def test_ripple_reaches_the_rail(tmp_path):
     figures = simulate_on_vddd("vddd_ripple", psrr_nodes(ripple_counts((0, 0), (0, 0))), tmp_path)
     assert figures["ripple_mv"] == pytest.approx(50.0, abs=0.01)
     assert figures["droop_change_uv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_ripple_short_of_its_size_gives_no_shift(tmp_path):
+    nodes = psrr_nodes(ripple_counts((0.3, 0), (0, 0)))
+    figures = simulate_on_vddd("vddd_ripple", nodes, tmp_path, divided=True)
+    assert figures["ripple_mv"] == pytest.approx(25.0, abs=0.01)
+    assert "shift_lsb" not in figures
 
 
 @pytest.mark.parametrize("flags", [(2, 0, 0), (0, 1, 0), (0, 0, 4)])
@@ -124,6 +135,12 @@ def test_step_reaches_the_rail_inside_the_re_track(tmp_path):
     assert figures["step_mv"] == pytest.approx(60.0, abs=0.01)
     assert figures["margin_ns"] == pytest.approx(649.0, abs=1.0)
     assert figures["droop_change_uv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_step_short_of_its_size_gives_no_shift(tmp_path):
+    figures = simulate_on_vddd("vddd_step", step_nodes([150, 70] * 3), tmp_path, divided=True)
+    assert figures["step_mv"] == pytest.approx(30.0, abs=0.01)
+    assert "shift_lsb" not in figures
 
 
 def test_step_before_the_ramp_ends_gives_no_shift(tmp_path):
