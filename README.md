@@ -187,9 +187,10 @@ stop once the last result's done has fallen instead of running to a fixed
 stop time, the bench clock has 1 ns edges instead of 100 ps (each clock
 edge is a breakpoint, and the solver restarts from a small step after it),
 and the listed clipped residual case runs the 2 us window instead of the
-40.9 us one. On one residual run at tt the first two cut the time points
-from 34,792 to 24,670, and the listed case fell from about 500 s to 63 s of
-CPU. The runs added since (offset_reading at 12 and 14 mV, vddd_ripple and
+40.9 us one. On a copy of one residual run folder at tt (commit 7b1e664,
+2 us window), run with ngspice outside signoff, the first two cut the time
+points from 34,792 to 24,670, and the listed case fell from about 500 s to
+63 s of CPU. The runs added since (offset_reading at 12 and 14 mV, vddd_ripple and
 vddd_step, about 55 CPU minutes) outweigh the saving.
 
 The package registry serves pytest, NumPy and gdstk under those names, and
