@@ -6,7 +6,7 @@
 .include gadroop_core.spice
 .include gadroop_comp.spice
 
-.subckt gadroop vdda vddd vss iref vsense trk_a bot_a trk_b bot_b ped ramp cmp
+.subckt gadroop vdda vddd vss iref vsense trk_a bot_a trk_b bot_b ped ramp cmp en bypass
 
 XBIAS  vdda vss iref iramp icomp vped gadroop_bias
 XCORE  vddd vss vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp gadroop_core

@@ -20,6 +20,12 @@ Vddd     vddd 0         {vddd}
 Iref     vdda iref      5u
 Rref     vdda iref      1g
 
+* Enable and filter bypass
+Ven      en_src 0      {vddd}
+Ren      en_src en     1k
+Vbypass  bypass_src 0  0
+Rbypass  bypass_src bypass 1k
+
 * ----------------------------------------------------------------------------
 * Sensed domain
 * ----------------------------------------------------------------------------

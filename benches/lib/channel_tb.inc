@@ -9,4 +9,4 @@
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-XDUT     vdda vddd 0 iref vsense trk_a bot_a trk_b bot_b ped ramp cmp gadroop
+XDUT     vdda vddd 0 iref vsense trk_a bot_a trk_b bot_b ped ramp cmp en bypass gadroop

@@ -53,7 +53,13 @@ Rbotb    botb_s bot_b 1k
 Rped     ped_s  ped   1k
 Rramp    ramp_s ramp  1k
 
-XDUT     vdda vddd 0 iref vsense trk_a bot_a trk_b bot_b ped ramp cmp gadroop
+* enable and filter bypass
+Ven      en_src 0      {vddd}
+Ren      en_src en     1k
+Vbypass  bypass_src 0  0
+Rbypass  bypass_src bypass 1k
+
+XDUT     vdda vddd 0 iref vsense trk_a bot_a trk_b bot_b ped ramp cmp en bypass gadroop
 
 * next stage of the comparator, a synchroniser input
 XMln     cmp_b cmp 0 0       sg13_lv_nmos w=0.42u l=0.13u as=0.14p ad=0.14p ps=1.52u pd=1.52u
