@@ -78,9 +78,16 @@ test-python:
 test-logic:
 	bash tests/logic/run.sh
 
+# The configurations run side by side, the channel's first because its
+# flow bench takes longest. Each log is printed once both are done.
 signoff: rtl layout
-	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	  signoff run $$config || status=1; \
+	@status=0; mkdir -p build/logs; pids=""; \
+	for config in $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff_$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; cat build/logs/signoff_$${entry#*:}.log; \
 	done; exit $$status
 
 pending:

@@ -18,28 +18,12 @@ Gadroop function: 20 mV droop at V1 = 0.6 V, sequencer acting
 .control
 set num_threads=1
 save v(vsense) v(bot_a) v(bot_b) v(window_done) v(ramp) v(cmp) v(done) v(droop_code) v(energy_code) v(flag_code) i(vdda)
-* The run stops as the last result's done falls instead of at tstop. It
-* resumes only from a stop at a rise of done, because a resume after the
-* end would start the run again.
-stop when v(done) > 0.6
-run
 let pending = 1
-repeat 1
-  let done_now = v(done)
-  if done_now[length(done_now) - 1] > 0.6
-    delete all
-    stop when v(done) < 0.6
-    resume
-    let pending = pending - 1
-    if pending > 0
-      delete all
-      stop when v(done) > 0.6
-      resume
-    end
-  end
-end
-delete all
+.endc
 
+.include lib/run_to_done.inc
+
+.control
 * droop on the domain at the two sampling instants
 meas tran v_first find v(vsense) when v(bot_a)=0.6 fall=1
 meas tran v_second find v(vsense) when v(bot_b)=0.6 fall=1

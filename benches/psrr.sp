@@ -21,28 +21,12 @@ Gadroop psrr: 20 mV reading without and with vdda ripple
 .control
 set num_threads=1
 save v(vsense) v(bot_a) v(bot_b) v(ramp) v(cmp) v(done) v(droop_code) v(flag_code)
-* The run stops as the last result's done falls instead of at tstop. It
-* resumes only from a stop at a rise of done, because a resume after the
-* end would start the run again.
-stop when v(done) > 0.6
-run
 let pending = 3
-repeat 3
-  let done_now = v(done)
-  if done_now[length(done_now) - 1] > 0.6
-    delete all
-    stop when v(done) < 0.6
-    resume
-    let pending = pending - 1
-    if pending > 0
-      delete all
-      stop when v(done) > 0.6
-      resume
-    end
-  end
-end
-delete all
+.endc
 
+.include lib/run_to_done.inc
+
+.control
 * unrounded counts of the six conversions
 let conversion = 1
 let counts = vector(6)

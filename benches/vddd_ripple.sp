@@ -7,6 +7,9 @@ Gadroop vddd_ripple: 20 mV reading without and with vddd ripple
 * cycles apart, which is 257.5 periods of 25 MHz ripple, so the second and
 * third meet the ripple half a period apart.
 
+* The logic's output bridges keep the nominal vddd levels while the rail
+* moves, so the core's switch drivers see their inputs at the nominal rail.
+
 .param vdd=3.3 vddd=1.2
 .param v1=0.6 v1code=600 droop=20m droop2=20m
 .param tstart=1.5u tperiod=10.3u twindow=2u
@@ -30,28 +33,12 @@ Gadroop vddd_ripple: 20 mV reading without and with vddd ripple
 set num_threads=1
 alter @vddd[pulse] = [ $&rail $&crest $&onset 1n 1n $&flat $&cycle ]
 save v(vsense) v(vddd) v(bot_a) v(bot_b) v(ramp) v(cmp) v(done) v(droop_code) v(flag_code)
-* The run stops as the last result's done falls instead of at tstop. It
-* resumes only from a stop at a rise of done, because a resume after the
-* end would start the run again.
-stop when v(done) > 0.6
-run
 let pending = 3
-repeat 3
-  let done_now = v(done)
-  if done_now[length(done_now) - 1] > 0.6
-    delete all
-    stop when v(done) < 0.6
-    resume
-    let pending = pending - 1
-    if pending > 0
-      delete all
-      stop when v(done) > 0.6
-      resume
-    end
-  end
-end
-delete all
+.endc
 
+.include lib/run_to_done.inc
+
+.control
 * ripple that reached the rail
 meas tran rail_low min v(vddd) from=$&settled
 meas tran rail_high max v(vddd) from=$&settled

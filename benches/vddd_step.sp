@@ -17,6 +17,9 @@ Gadroop vddd_step: 20 mV reading with a vddd step between its conversions
 * its start. The read-out checks that both steps fall inside the re-track.
 .param tstep=5.65u
 
+* The logic's output bridges keep the nominal vddd levels while the rail
+* moves, so the core's switch drivers see their inputs at the nominal rail.
+
 .include lib/channel_tb.inc
 
 .options method=gear reltol=1e-4
@@ -37,28 +40,12 @@ Gadroop vddd_step: 20 mV reading with a vddd step between its conversions
 set num_threads=1
 alter @vddd[pwl] = [ 0 $&rail $&up_at $&rail $&up_done $&lifted $&down_at $&lifted $&down_done $&rail ]
 save v(vsense) v(vddd) v(bot_a) v(ramp) v(bot_b) v(cmp) v(done) v(droop_code) v(flag_code)
-* The run stops as the last result's done falls instead of at tstop. It
-* resumes only from a stop at a rise of done, because a resume after the
-* end would start the run again.
-stop when v(done) > 0.6
-run
 let pending = 3
-repeat 3
-  let done_now = v(done)
-  if done_now[length(done_now) - 1] > 0.6
-    delete all
-    stop when v(done) < 0.6
-    resume
-    let pending = pending - 1
-    if pending > 0
-      delete all
-      stop when v(done) > 0.6
-      resume
-    end
-  end
-end
-delete all
+.endc
 
+.include lib/run_to_done.inc
+
+.control
 * step that reached the rail
 meas tran rail_before find v(vddd) at=$&before_up
 meas tran rail_during find v(vddd) at=$&while_up

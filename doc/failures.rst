@@ -300,8 +300,8 @@ The first extraction gave 24 fF between va and vb, nearly all from TopMetal1
 of one capacitor running 2 um from the top plates of the other (the row
 channel bars and the trunks). The row gap was widened from 6 to 10 um and
 each trunk moved 4 um from the plates, which brought it to 15 fF. Node A
-now carries about 70 fF of extracted wiring, inside the 0.15 pF budget of the
-node (Gadroop architecture, section 4).
+now carries about 70 fF of extracted wiring, inside the 0.15 pF that the
+gain allows on the node.
 
 7.6 A planted fault that LVS could not see
 ------------------------------------------
@@ -376,7 +376,7 @@ split itself was made because the full-width drain line had carried
 The first estimate of the reading noise (benches/noise.sp with
 benches/noise_estimate.py through ``signoff sim`` on the design of commit
 1477d45, schematic comparator and bias, extracted core) came to 0.35 to 0.36 LSB rms at the three corners, over the budget of
-0.3 LSB rms (Gadroop architecture, section 4). At tt the shares were
+0.3 LSB rms of the noise row. At tt the shares were
 45 uV from kT/C of the four samples, 56 uV from the comparator at the two
 crossings and 53 uV from the sink over both ramps. At 10 kHz, 91 % of the
 sink's current noise came from the channel of XRB, the 4 MOhm gate filter

@@ -15,8 +15,11 @@ EDGE = 0.1e-9
 
 
 def control_of(bench):
+    """The bench's control sections, with the run blocks that it includes from benches/lib."""
     text = (casedeck.ROOT / "benches" / f"{bench}.sp").read_text()
-    return text[text.index(".control"):text.index(".endc") + len(".endc")]
+    control = text[text.index(".control"):text.rindex(".endc") + len(".endc")]
+    return re.sub(r"(?m)^\.include (lib/\S+)$",
+                  lambda match: (casedeck.ROOT / "benches" / match[1]).read_text(), control)
 
 
 def echoed(text):
