@@ -25,6 +25,7 @@ module gadroop_channel #(
     input  logic bot_b,
     input  logic ped,
     input  logic ramp,
+    input  logic en,
     output logic cmp
 );
 
@@ -61,7 +62,7 @@ module gadroop_channel #(
     // Update on every input event
     // ------------------------------------------------------------------------
 
-    always @(vsense or trk_a or bot_a or trk_b or bot_b or ped or ramp or driven_a or driven_b) begin
+    always @(vsense or trk_a or bot_a or trk_b or bot_b or ped or ramp or driven_a or driven_b or en) begin
         real elapsed;
 
         // Ramp and drift up to this instant
@@ -110,7 +111,8 @@ module gadroop_channel #(
     // SLOPE takes sqrt(2 (1 - THRESHOLD) / (GAIN * SLOPE)). The two delays
     // measured on the transistors give GAIN and THRESHOLD. A comparator
     // that leaves the pedestal with x short of its top rail falls early on
-    // the ramp.
+    // the ramp. With en low the preamp has no tail current, x is held on
+    // its bottom rail and cmp is low.
     localparam real RATIO     = 2.0 * DELAY_RISE * RISE_STEP / (SLOPE * DELAY_FALL * DELAY_FALL);
     localparam real THRESHOLD = RATIO / (1.0 + RATIO);
     localparam real GAIN      = THRESHOLD / (DELAY_RISE * RISE_STEP);
@@ -126,6 +128,7 @@ module gadroop_channel #(
     real    difference = 0.0;
     real    trend      = 0.0;
     integer generation = 0;
+    logic   powered    = 1'b0;   // en over the last interval
 
     // x sits on a rail while d pushes it there
     function automatic logic pinned();
@@ -182,7 +185,7 @@ module gadroop_channel #(
 
         now     = $realtime * 1.0e-9;
         elapsed = now - x_updated;
-        if (!pinned())
+        if (powered && !pinned())
             node_x = node_x + GAIN * (difference * elapsed + 0.5 * trend * elapsed * elapsed);
         x_updated  = now;
         difference = difference + trend * elapsed;
@@ -195,10 +198,15 @@ module gadroop_channel #(
             node_x = (node_x > 0.5) ? 1.0 : 0.0;
         if (kind == TRIP)
             node_x = THRESHOLD;
+        powered = en;
+        if (!en)
+            node_x = 0.0;
         node_x = (node_x > 1.0) ? 1.0 : (node_x < 0.0) ? 0.0 : node_x;
 
         // At a trip the direction of x decides the output.
-        if (kind == TRIP)
+        if (!en)
+            cmp = 1'b0;
+        else if (kind == TRIP)
             cmp = (difference > 0.0 || (difference == 0.0 && trend > 0.0));
         else if (node_x != THRESHOLD)
             cmp = (node_x > THRESHOLD);
@@ -206,12 +214,12 @@ module gadroop_channel #(
         generation = generation + 1;
         wait_s     = -1.0;
         next_kind  = INPUT;
-        if (pinned()) begin
+        if (en && pinned()) begin
             if (trend != 0.0 && difference * trend < 0.0) begin
                 wait_s    = -difference / trend;
                 next_kind = RELEASE;
             end
-        end else begin
+        end else if (en) begin
             candidate = reach(THRESHOLD);
             if (candidate > 0.0) begin
                 wait_s    = candidate;

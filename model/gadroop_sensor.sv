@@ -22,6 +22,7 @@ module gadroop_sensor #(
     input  logic               start,
     input  logic               window_done,
     input  logic [9:0]         v1_code,
+    input  logic               en,
     input  real                vsense,
 
     output logic               cmp,
@@ -35,11 +36,15 @@ module gadroop_sensor #(
     output logic               run,
     output logic               busy,
     output logic               done,
+    output logic               analog_en,
+    output logic               bypass,
+    output logic               ready,
     output logic signed [10:0] droop,
     output logic signed [20:0] energy,
     output logic               overrange,
     output logic               clip,
-    output logic               timeout
+    output logic               timeout,
+    output logic               abort
 );
 
     gadroop_logic logic_top (.*);
@@ -55,6 +60,6 @@ module gadroop_sensor #(
         .DELAY_FALL (DELAY_FALL),
         .DELAY_RISE (DELAY_RISE),
         .RISE_STEP  (RISE_STEP)
-    ) channel (.*);
+    ) channel (.*, .en(analog_en));
 
 endmodule

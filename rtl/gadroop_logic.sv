@@ -5,13 +5,19 @@
 
 `timescale 1ns/1ps
 
-module gadroop_logic (
+module gadroop_logic #(
+    // Wake-up lengths in clock cycles, set from the wake-up run on the
+    // transistors
+    parameter int WAKE_CYCLES   = 600,
+    parameter int BYPASS_CYCLES = 300
+) (
     input  logic               clk,
     input  logic               rst_n,
     input  logic               start,
     input  logic               window_done,
     input  logic [9:0]         v1_code,
     input  logic               cmp,
+    input  logic               en,
 
     output logic               reg_en,
     output logic               trk_a,
@@ -23,17 +29,23 @@ module gadroop_logic (
     output logic               run,
     output logic               busy,
     output logic               done,
+    output logic               analog_en,
+    output logic               bypass,
+    output logic               ready,
     output logic signed [10:0] droop,
     output logic signed [20:0] energy,
     output logic               overrange,
     output logic               clip,
-    output logic               timeout
+    output logic               timeout,
+    output logic               abort
 );
 
     logic               reset_n;
     logic               start_sync;
     logic               window_sync;
     logic               cmp_sync;
+    logic               en_sync;
+    logic               void_result;
     logic               accept;
     logic               count_clear;
     logic               count_enable;
@@ -80,16 +92,27 @@ module gadroop_logic (
         .out   (cmp_sync)
     );
 
+    gadroop_sync en_sync_stage (
+        .clk   (clk),
+        .rst_n (reset_n),
+        .in    (en),
+        .out   (en_sync)
+    );
+
     // ------------------------------------------------------------------------
     // Sequencer and counter
     // ------------------------------------------------------------------------
 
-    gadroop_seq sequencer (
+    gadroop_seq #(
+        .WAKE_CYCLES   (WAKE_CYCLES),
+        .BYPASS_CYCLES (BYPASS_CYCLES)
+    ) sequencer (
         .clk           (clk),
         .rst_n         (reset_n),
         .start_sync    (start_sync),
         .window_sync   (window_sync),
         .cmp_sync      (cmp_sync),
+        .en_sync       (en_sync),
         .count_full    (count_full),
         .reg_en        (reg_en),
         .trk_a         (trk_a),
@@ -101,9 +124,14 @@ module gadroop_logic (
         .run           (run),
         .busy          (busy),
         .done          (done),
+        .analog_en     (analog_en),
+        .bypass        (bypass),
+        .ready         (ready),
         .clip          (clip),
         .overrange     (overrange),
         .timeout       (timeout),
+        .abort         (abort),
+        .void_result   (void_result),
         .accept        (accept),
         .count_clear   (count_clear),
         .count_enable  (count_enable),
@@ -152,8 +180,8 @@ module gadroop_logic (
             droop  <= '0;
             energy <= '0;
         end else if (publish) begin
-            droop  <= (clip || overrange || timeout) ? 11'sd0 : difference;
-            energy <= (clip || overrange || timeout) ? 21'sd0 : product[20:0];
+            droop  <= void_result ? 11'sd0 : difference;
+            energy <= void_result ? 21'sd0 : product[20:0];
         end
     end
 

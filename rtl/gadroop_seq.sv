@@ -1,16 +1,20 @@
 // ============================================================================
 // gadroop_seq.sv
-// Conversion sequencer, switch vector and flags
+// Conversion sequencer, switch vector, flags and wake-up
 // ============================================================================
 
 `timescale 1ns/1ps
 
-module gadroop_seq (
+module gadroop_seq #(
+    parameter int WAKE_CYCLES   = 600,
+    parameter int BYPASS_CYCLES = 300
+) (
     input  logic clk,
     input  logic rst_n,
     input  logic start_sync,
     input  logic window_sync,
     input  logic cmp_sync,
+    input  logic en_sync,
     input  logic count_full,
 
     output logic reg_en,
@@ -23,9 +27,14 @@ module gadroop_seq (
     output logic run,
     output logic busy,
     output logic done,
+    output logic analog_en,
+    output logic bypass,
+    output logic ready,
     output logic clip,
     output logic overrange,
     output logic timeout,
+    output logic abort,
+    output logic void_result,
 
     output logic accept,
     output logic count_clear,
@@ -78,6 +87,8 @@ module gadroop_seq (
     localparam logic [11:0] PEDESTAL_HIGH = 12'd34;
     localparam logic [11:0] PEDESTAL_LATE = PEDESTAL_LAST - PEDESTAL_HIGH + 12'd1;
 
+    localparam int WAKE_WIDTH = $clog2(WAKE_CYCLES + 1);
+
     logic [4:0]  state;
     logic [4:0]  state_next;
     logic [11:0] timer;
@@ -91,12 +102,27 @@ module gadroop_seq (
     logic        set_clip;
     logic        set_overrange;
     logic        set_timeout;
+    logic        set_abort;
+    logic        measuring;
+    logic        at_tracking;
+    logic        en_previous;
+    logic        waking;
+    logic        awake;
     logic [9:0]  vector_next;
+    logic [WAKE_WIDTH-1:0] wake_timer;
 
     assign track_ready = (timer == TRACK_LAST);
     assign start_rise  = start_sync && !start_previous;
     assign cmp_settled = cmp_sync && !cmp_late;
-    assign flagged     = clip || overrange || timeout;
+    assign flagged     = clip || overrange || timeout || abort;
+
+    // The result cycle already carries the reading, so en falling there
+    // leaves it standing.
+    assign measuring   = !(state == TRACK || state == RESULT || state == RESET_GAP);
+    assign at_tracking = (state == TRACK || state == RETRACK || state == RESULT);
+    assign set_abort   = measuring && !en_sync && !abort;
+    assign void_result = flagged || set_abort;
+    assign ready       = awake && en_sync;
 
     // ------------------------------------------------------------------------
     // Next state
@@ -111,9 +137,13 @@ module gadroop_seq (
         set_overrange = 1'b0;
         set_timeout   = 1'b0;
 
-        case (state)
+        // An abort takes every state to the dead cycle, apart from those
+        // that lead back to tracking anyway.
+        if (set_abort && !(state == DEAD || state == RETRACK || state == ZERO_DEAD))
+            state_next = DEAD;
+        else case (state)
             TRACK:
-                if (track_ready && (start_pending || start_rise)) begin
+                if (track_ready && ready && (start_pending || start_rise)) begin
                     state_next = HOLD1_BOTTOM;
                     accept     = 1'b1;
                 end
@@ -160,7 +190,7 @@ module gadroop_seq (
 
             RETRACK:
                 if (timer == RETRACK_LAST)
-                    state_next = flagged ? RESULT : ZERO_BOTTOM;
+                    state_next = void_result ? RESULT : ZERO_BOTTOM;
 
             ZERO_BOTTOM: state_next = ZERO_TOP;
             ZERO_TOP:    state_next = ZERO_GAP;
@@ -243,14 +273,15 @@ module gadroop_seq (
     end
 
     // start is taken on its rising edge in TRACK. An edge that comes before
-    // the 128 track cycles waits for them; one that comes while busy is lost.
+    // the 128 track cycles or during the wake-up waits for them; one that
+    // comes while busy or powered down is lost.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             start_previous <= 1'b0;
             start_pending  <= 1'b0;
         end else begin
             start_previous <= start_sync;
-            if (accept || state != TRACK)
+            if (accept || state != TRACK || !en_sync)
                 start_pending <= 1'b0;
             else if (start_rise)
                 start_pending <= 1'b1;
@@ -273,14 +304,58 @@ module gadroop_seq (
             clip      <= 1'b0;
             overrange <= 1'b0;
             timeout   <= 1'b0;
+            abort     <= 1'b0;
         end else if (accept) begin
             clip      <= 1'b0;
             overrange <= 1'b0;
             timeout   <= 1'b0;
+            abort     <= 1'b0;
         end else begin
             clip      <= clip      || set_clip;
             overrange <= overrange || set_overrange;
             timeout   <= timeout   || set_timeout;
+            abort     <= abort     || set_abort;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Power-down and wake-up
+    // ------------------------------------------------------------------------
+
+    // analog_en falls only a cycle after the switch vector is back at
+    // tracking, so no block powers down while a bottom plate sits on the
+    // pedestal tap.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en_previous <= 1'b0;
+            analog_en   <= 1'b0;
+            bypass      <= 1'b0;
+            waking      <= 1'b0;
+            awake       <= 1'b0;
+            wake_timer  <= '0;
+        end else begin
+            en_previous <= en_sync;
+            if (!en_sync) begin
+                bypass <= 1'b0;
+                waking <= 1'b0;
+                awake  <= 1'b0;
+                if (at_tracking)
+                    analog_en <= 1'b0;
+            end else if (!en_previous) begin
+                analog_en  <= 1'b1;
+                bypass     <= (BYPASS_CYCLES > 0);
+                waking     <= 1'b1;
+                awake      <= 1'b0;
+                wake_timer <= '0;
+            end else if (waking) begin
+                wake_timer <= wake_timer + 1'b1;
+                if (wake_timer == WAKE_WIDTH'(BYPASS_CYCLES - 1))
+                    bypass <= 1'b0;
+                if (wake_timer == WAKE_WIDTH'(WAKE_CYCLES - 1)) begin
+                    waking <= 1'b0;
+                    awake  <= 1'b1;
+                end
+            end
         end
     end
 

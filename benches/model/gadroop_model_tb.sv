@@ -25,6 +25,7 @@ module gadroop_model_tb #(
     logic               clk         = 1'b0;
     logic               rst_n       = 1'b0;
     logic               start       = 1'b0;
+    logic               en          = 1'b1;
     logic               window_done = 1'b0;
     logic [9:0]         v1_code     = 10'($rtoi(V1 * 1.0e3 + 0.5));
     real                vsense      = V1;
@@ -40,11 +41,15 @@ module gadroop_model_tb #(
     wire                run;
     wire                busy;
     wire                done;
+    wire                analog_en;
+    wire                bypass;
+    wire                ready;
     wire signed [10:0]  droop;
     wire signed [20:0]  energy;
     wire                overrange;
     wire                clip;
     wire                timeout;
+    wire                abort;
 
     always #5 clk = ~clk;
 

@@ -26,6 +26,7 @@ module gadroop_sweep_tb #(
     logic               clk         = 1'b0;
     logic               rst_n       = 1'b0;
     logic               start       = 1'b0;
+    logic               en          = 1'b1;
     logic [9:0]         v1_code     = 10'(START_MV);
     real                target      = START_MV * 1.0e-3;
 
@@ -42,11 +43,15 @@ module gadroop_sweep_tb #(
     wire                run;
     wire                busy;
     wire                done;
+    wire                analog_en;
+    wire                bypass;
+    wire                ready;
     wire signed [10:0]  droop;
     wire signed [20:0]  energy;
     wire                overrange;
     wire                clip;
     wire                timeout;
+    wire                abort;
 
     always #5 clk = ~clk;
 

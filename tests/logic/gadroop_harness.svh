@@ -13,6 +13,7 @@ logic               start       = 1'b0;
 logic               window_done = 1'b0;
 logic [9:0]         v1_code     = 10'd600;
 logic               cmp         = 1'b0;
+logic               en          = 1'b1;
 
 wire                reg_en;
 wire                trk_a;
@@ -24,11 +25,15 @@ wire                ramp;
 wire                run;
 wire                busy;
 wire                done;
+wire                analog_en;
+wire                bypass;
+wire                ready;
 wire signed [10:0]  droop;
 wire signed [20:0]  energy;
 wire                overrange;
 wire                clip;
 wire                timeout;
+wire                abort;
 
 always #5 clk = ~clk;
 
@@ -39,6 +44,7 @@ gadroop_logic dut (
     .window_done (window_done),
     .v1_code     (v1_code),
     .cmp         (cmp),
+    .en          (en),
     .reg_en      (reg_en),
     .trk_a       (trk_a),
     .bot_a       (bot_a),
@@ -49,11 +55,15 @@ gadroop_logic dut (
     .run         (run),
     .busy        (busy),
     .done        (done),
+    .analog_en   (analog_en),
+    .bypass      (bypass),
+    .ready       (ready),
     .droop       (droop),
     .energy      (energy),
     .overrange   (overrange),
     .clip        (clip),
-    .timeout     (timeout)
+    .timeout     (timeout),
+    .abort       (abort)
 );
 
 // Order: reg_en trk_a bot_a trk_b bot_b ped ramp run busy done

@@ -75,8 +75,10 @@ initial begin
 
     // Release sample, two cycles of reset synchroniser, one reset gap cycle
     expect_segment("reset", ON_REG_EN, 3);
+    // en is high from reset, so the wake-up outlasts the 128 track cycles.
+    // Two cycles of en's synchroniser and one to see its edge come first.
     count_segment(ALL_TRACKING, 1000, track_length);
-    check_equal("track length after reset", track_length, 128);
+    check_equal("track length after reset", track_length, dut.WAKE_CYCLES + 3);
     expect_conversion();
     check_equal("droop",  droop,  49);
     check_equal("energy", energy, 49 * 700);
