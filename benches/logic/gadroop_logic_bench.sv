@@ -28,10 +28,11 @@ module gadroop_logic_bench #(
     localparam int  RAMP_LAST   = 1024;    // ramp cycles up to the count of 1023
     localparam int  CMP_HIGH    = 34;      // synchronised cycles cmp must end the pedestal with
 
-    localparam logic [2:0] CLEAN     = 3'b000;  // clip overrange timeout
-    localparam logic [2:0] CLIP      = 3'b100;
-    localparam logic [2:0] OVERRANGE = 3'b010;
-    localparam logic [2:0] TIMEOUT   = 3'b001;
+    localparam logic [3:0] CLEAN     = 4'b0000;  // clip overrange timeout abort
+    localparam logic [3:0] CLIP      = 4'b1000;
+    localparam logic [3:0] OVERRANGE = 4'b0100;
+    localparam logic [3:0] TIMEOUT   = 4'b0010;
+    localparam logic [3:0] ABORT     = 4'b0001;
 
     // ------------------------------------------------------------------------
     // Logic, channel model and sensed domain
@@ -40,6 +41,7 @@ module gadroop_logic_bench #(
     logic               clk         = 1'b0;
     logic               rst_n;
     logic               start       = 1'b0;
+    logic               en          = 1'b1;
     logic               window_done = 1'b0;
     logic [9:0]         v1_code     = 10'd600;
     real                reference   = 0.6;
@@ -49,13 +51,14 @@ module gadroop_logic_bench #(
     wire                cmp;
     wire                reg_en, trk_a, bot_a, trk_b, bot_b, ped, ramp;
     wire                run, busy, done, overrange, clip, timeout;
+    wire                analog_en, bypass, ready, abort;
     wire signed [10:0]  droop;
     wire signed [20:0]  energy;
     real                vsense;
 
     // Order: reg_en trk_a bot_a trk_b bot_b ped ramp run busy done
     wire [9:0] vector = {reg_en, trk_a, bot_a, trk_b, bot_b, ped, ramp, run, busy, done};
-    wire [2:0] flags  = {clip, overrange, timeout};
+    wire [3:0] flags  = {clip, overrange, timeout, abort};
 
     // The clock stops with the suite, so a finished instance costs nothing.
     initial
@@ -144,7 +147,7 @@ module gadroop_logic_bench #(
     // Watching starts 1 ns after the first reset is asserted, and every
     // change of any output is checked from then on.
 
-    logic [14:0] unknown_seen = '0;
+    logic [18:0] unknown_seen = '0;
     logic        armed        = 1'b0;
 
     initial begin
@@ -154,15 +157,18 @@ module gadroop_logic_bench #(
     end
 
     always @(armed or reg_en or trk_a or bot_a or trk_b or bot_b or ped or ramp or run or busy
-             or done or droop or energy or overrange or clip or timeout) begin
-        logic [14:0] unknown_now;
+             or done or analog_en or bypass or ready or droop or energy or overrange or clip
+             or timeout or abort) begin
+        logic [18:0] unknown_now;
 
         if (armed) begin
             unknown_now = {$isunknown(reg_en), $isunknown(trk_a), $isunknown(bot_a),
                            $isunknown(trk_b), $isunknown(bot_b), $isunknown(ped),
                            $isunknown(ramp), $isunknown(run), $isunknown(busy),
-                           $isunknown(done), $isunknown(droop), $isunknown(energy),
-                           $isunknown(overrange), $isunknown(clip), $isunknown(timeout)};
+                           $isunknown(done), $isunknown(analog_en), $isunknown(bypass),
+                           $isunknown(ready), $isunknown(droop), $isunknown(energy),
+                           $isunknown(overrange), $isunknown(clip), $isunknown(timeout),
+                           $isunknown(abort)};
             if ((unknown_now & ~unknown_seen) != 0)
                 fail($sformatf("outputs %b unknown", unknown_now & ~unknown_seen));
             unknown_seen    = unknown_seen | unknown_now;
@@ -174,10 +180,11 @@ module gadroop_logic_bench #(
     // Sequence monitor
     // ------------------------------------------------------------------------
     // The switch vector is sampled in the middle of every cycle and followed
-    // through the phases of the sequence table (Gadroop architecture, section
-    // 3). Each phase has one whole vector and a length. The next phase is
-    // fixed by the path taken, and a voided path (clip, overrange, timeout)
-    // must end with a flag set.
+    // through the phases of a measurement. Each phase has one whole vector
+    // and a length. The next phase is fixed by the path taken, and a voided
+    // path (clip, overrange, timeout) must end with a flag set. en falling
+    // in a measurement takes any phase to the dead cycle and then to
+    // re-track and the result, with abort set.
 
     localparam int RESET         = 0;
     localparam int TRACK         = 1;
@@ -278,6 +285,26 @@ module gadroop_logic_bench #(
         endcase
     endfunction
 
+    // en through two flops, released from reset like the logic's own
+    // synchroniser, so en_synced is what the sequencer sees
+    logic       reset_first    = 1'b0;
+    logic       reset_released = 1'b0;
+    logic [1:0] en_stages      = 2'b00;
+    wire        en_synced      = en_stages[1];
+    logic       en_before      = 1'b0;
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            {reset_released, reset_first} <= 2'b00;
+        else
+            {reset_released, reset_first} <= {reset_first, 1'b1};
+
+    always @(posedge clk or negedge reset_released)
+        if (!reset_released)
+            en_stages <= 2'b00;
+        else
+            en_stages <= {en_stages[0], en};
+
     int   phase        = RESET;
     int   length       = 0;
     int   done_late    = 0;    // samples with window_done high
@@ -286,8 +313,24 @@ module gadroop_logic_bench #(
     int   cmp_low      = 0;    // samples with cmp low
     logic voided       = 1'b0;
     logic lost         = 1'b0;
+    logic aborting     = 1'b0;
+    int   abort_age    = 0;    // samples since the sequencer saw en low
+    int   fall_phase   = RESET;
+    int   fall_length  = 0;
 
+    function automatic logic measuring(input int from);
+        return !(from == RESET || from == TRACK || from == RESULT);
+    endfunction
+
+    // An abort reaches re-track only through a cycle with the dead cycle's
+    // vector, which a few phases share.
     function automatic int successor(input int from, input logic [9:0] observed);
+        if (aborting && from != RETRACK && from != ZERO_DEAD && measuring(from)) begin
+            if (observed === phase_vector(DEAD))
+                return DEAD;
+            if (phase_vector(from) === phase_vector(DEAD))
+                return RETRACK;
+        end
         case (from)
             RESET:         return TRACK;
             TRACK:         return HOLD1_BOTTOM;
@@ -301,7 +344,7 @@ module gadroop_logic_bench #(
             PEDESTAL_ON:   return (observed === phase_vector(DEAD)) ? DEAD : RAMP_ON;
             RAMP_ON:       return DEAD;
             DEAD:          return RETRACK;
-            RETRACK:       return voided ? RESULT : ZERO_BOTTOM;
+            RETRACK:       return (voided || aborting) ? RESULT : ZERO_BOTTOM;
             ZERO_BOTTOM:   return ZERO_OPEN;
             ZERO_OPEN:     return ZERO_PEDESTAL;
             ZERO_PEDESTAL: return (observed === phase_vector(DEAD)) ? DEAD : ZERO_RAMP;
@@ -313,6 +356,8 @@ module gadroop_logic_bench #(
 
     // Checks on leaving a phase, against the inputs seen in it
     task automatic leave(input int from, input int to);
+        if (aborting)
+            return;
         case (from)
             WINDOW_OPEN:
                 if (to == DEAD) begin
@@ -335,7 +380,7 @@ module gadroop_logic_bench #(
                     if (cmp_high_end >= CMP_HIGH + 2)
                         fail($sformatf("%s clipped with cmp high for its last %0d cycles",
                                        phase_name(from), cmp_high_end));
-                end else if (cmp_high_end < CMP_HIGH)
+                end else if (cmp_high_end < CMP_HIGH + 1)
                     fail($sformatf("%s went on to the ramp with cmp high for its last %0d cycles",
                                    phase_name(from), cmp_high_end));
 
@@ -358,11 +403,17 @@ module gadroop_logic_bench #(
         cmp_high     = 0;
         cmp_high_end = 0;
         cmp_low      = 0;
-        if (to == HOLD1_BOTTOM)
-            voided = 1'b0;
-        if (to == RESULT && (flags != 0) !== voided)
+        if (to == HOLD1_BOTTOM) begin
+            voided   = 1'b0;
+            aborting = 1'b0;
+            if (flags !== CLEAN)
+                fail($sformatf("flags %b at an accepted start", flags));
+        end
+        if (to == RESULT && ((flags != 0) !== (voided || aborting) || abort !== aborting))
             fail($sformatf("result with flags %b after a %s conversion", flags,
-                           voided ? "voided" : "clean"));
+                           aborting ? "aborted" : voided ? "voided" : "clean"));
+        if (to == TRACK)
+            aborting = 1'b0;
     endtask
 
     task automatic observe();
@@ -398,7 +449,7 @@ module gadroop_logic_bench #(
             observe();
         end else begin
             next = successor(phase, vector);
-            if (length < shortest(phase))
+            if (length < shortest(phase) && !aborting)
                 fail($sformatf("%s lasted %0d cycles, at least %0d expected",
                                phase_name(phase), length, shortest(phase)));
             if (vector !== phase_vector(next)) begin
@@ -412,6 +463,83 @@ module gadroop_logic_bench #(
                 observe();
             end
         end
+
+        // The phase now shown is the one in which the sequencer first sees
+        // the synchronised en low.
+        if (rst_n === 1'b1 && en_synced === 1'b0 && en_before === 1'b1) begin
+            fall_phase  = phase;
+            fall_length = length;
+            if (measuring(phase) && !lost && !aborting) begin
+                aborting  = 1'b1;
+                abort_age = 0;
+            end
+        end
+        if (aborting) begin
+            abort_age = abort_age + 1;
+            if (abort_age == 3 && reg_en !== 1'b1)
+                fail($sformatf("reg_en low two cycles after en fell in the %s", phase_name(fall_phase)));
+        end
+        en_before = en_synced;
+    end
+
+    // ------------------------------------------------------------------------
+    // Power-down and wake-up monitor
+    // ------------------------------------------------------------------------
+    // The wake-up starts a cycle after the synchronised en rises. bypass is
+    // high for its first BYPASS_CYCLES cycles, and ready rises after
+    // WAKE_CYCLES.
+
+    int WAKE_CYCLES;
+    int BYPASS_CYCLES;
+
+    initial begin
+        WAKE_CYCLES   = sensor.logic_top.WAKE_CYCLES;
+        BYPASS_CYCLES = sensor.logic_top.BYPASS_CYCLES;
+    end
+
+    logic       en_was      = 1'b0;
+    logic       analog_was  = 1'b0;
+    logic [9:0] vector_was  = '0;
+    int         wake_age    = 0;
+
+    always @(negedge clk) begin
+        if (rst_n !== 1'b1) begin
+            wake_age = 0;
+            if ({analog_en, bypass, ready, abort} !== 4'b0000)
+                fail($sformatf("analog_en %b, bypass %b, ready %b, abort %b in reset",
+                               analog_en, bypass, ready, abort));
+        end else begin
+            // ready falls with the synchronised en.
+            if (en_synced === 1'b0 && ready !== 1'b0)
+                fail($sformatf("ready %b with en low", ready));
+
+            // Analog blocks off only with the tracking vector
+            if (analog_en !== 1'b1 && phase != RESET && vector[9:3] !== 7'b11111_00)
+                fail($sformatf("analog_en %b with the vector %b", analog_en, vector));
+            if (analog_was && analog_en !== 1'b1 && vector_was[9:3] !== 7'b11111_00)
+                fail($sformatf("analog_en fell a cycle after the vector %b", vector_was));
+
+            // Wake-up, from the cycle after the synchronised en rises
+            if (en_synced !== 1'b1)
+                wake_age = 0;
+            else if (en_was !== 1'b1 || wake_age > 0)
+                wake_age = wake_age + 1;
+            if (wake_age > 1 && analog_en !== 1'b1)
+                fail($sformatf("analog_en low %0d cycles after en rose", wake_age - 1));
+            if (analog_en === 1'b1 && !analog_was && wake_age != 2)
+                fail("analog_en rose outside a wake-up");
+            if (wake_age > 1 && wake_age <= WAKE_CYCLES + 2) begin
+                if (bypass !== (wake_age <= BYPASS_CYCLES + 1))
+                    fail($sformatf("bypass %b %0d cycles into the wake-up", bypass, wake_age - 1));
+                if (ready !== (wake_age > WAKE_CYCLES + 1))
+                    fail($sformatf("ready %b %0d cycles into the wake-up", ready, wake_age - 1));
+            end
+            if (bypass === 1'b1 && wake_age < 2 && !(en_synced === 1'b0 && en_was === 1'b1))
+                fail("bypass high outside a wake-up");
+        end
+        en_was     = en_synced;
+        analog_was = (analog_en === 1'b1);
+        vector_was = vector;
     end
 
     // Bottom-plate separation: a cycle with both off between bot_a and ped
@@ -463,7 +591,7 @@ module gadroop_logic_bench #(
             fail($sformatf("no result within %0d cycles", waited));
     endtask
 
-    task automatic check_reading(input int code, input real droop_mv, input logic [2:0] expected_flags);
+    task automatic check_reading(input int code, input real droop_mv, input logic [3:0] expected_flags);
         real   sampled_mv;
         real   expected;
         string label;
@@ -500,7 +628,7 @@ module gadroop_logic_bench #(
     endtask
 
     task automatic convert(input int code, input real droop_mv, input int length,
-                           input logic [2:0] expected_flags);
+                           input logic [3:0] expected_flags);
         set_up(code, droop_mv, length);
         pulse_start();
         wait_result();
@@ -574,13 +702,169 @@ module gadroop_logic_bench #(
             repeat (20) @(posedge clk);
         end
 
+        pulse_reset(where);
+    endtask
+
+    task automatic pulse_reset(input string where);
         #3.3 rst_n = 1'b0;
         #0.1;
-        if (vector !== phase_vector(RESET) || droop !== 0 || energy !== 0 || flags !== CLEAN)
-            fail($sformatf("reset in the %s: vector %b, droop %0d, energy %0d, flags %b",
-                           where, vector, droop, energy, flags));
+        if (vector !== phase_vector(RESET) || droop !== 0 || energy !== 0 || flags !== CLEAN
+            || {analog_en, bypass, ready} !== 3'b000)
+            fail($sformatf("reset in the %s: vector %b, droop %0d, energy %0d, flags %b, analog_en %b, bypass %b, ready %b",
+                           where, vector, droop, energy, flags, analog_en, bypass, ready));
         repeat (4) @(posedge clk);
         #2.5 rst_n = 1'b1;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Power-down, wake-up and abort
+    // ------------------------------------------------------------------------
+
+    // en changes just after a clock edge, so the sequencer sees it two
+    // edges later.
+    task automatic set_en(input logic value);
+        @(posedge clk);
+        #2 en = value;
+    endtask
+
+    task automatic power_down();
+        set_en(1'b0);
+        wait (analog_en === 1'b0 && busy === 1'b0 && done === 1'b0);
+        repeat (20) @(posedge clk);
+    endtask
+
+    task automatic power_up();
+        set_en(1'b1);
+        wait (ready === 1'b1);
+        repeat (200) @(posedge clk);
+    endtask
+
+    // For the sequencer to see en low first in a state that starts at edge
+    // P, en falls just after edge P - 2. Here cycles counts edges from the
+    // one that started the state whose first sample is awaited.
+    task automatic drop_en_after(input int cycles);
+        repeat (cycles) @(posedge clk);
+        #2 en = 1'b0;
+    endtask
+
+    task automatic drop_en_in(input int target, input int target_length);
+        case (target)
+            // start rises at a sample, so the accepted start is three edges on.
+            HOLD1_BOTTOM: begin @(negedge clk); drop_en_after(1); end
+            HOLD1_TOP:    begin @(negedge clk); drop_en_after(2); end
+            WINDOW_OPEN:  begin wait (run === 1'b1); drop_en_after(20); end
+            SETTLE:       begin wait (phase == SETTLE); drop_en_after(10); end
+            HOLD2_TOP:    begin wait (phase == SETTLE); drop_en_after(62); end
+            HOLD2_OPEN:   begin wait (phase == SETTLE); drop_en_after(63); end
+            HOLD2_GAP:    begin wait (phase == SETTLE); drop_en_after(64); end
+            PEDESTAL_ON:  begin wait (phase == PEDESTAL_ON); drop_en_after(10); end
+            RAMP_ON:      begin wait (phase == RAMP_ON); drop_en_after(10); end
+            RETRACK:      begin wait (phase == RETRACK); drop_en_after(20); end
+            ZERO_BOTTOM:  begin wait (phase == RETRACK); drop_en_after(126); end
+            ZERO_OPEN:    begin wait (phase == RETRACK); drop_en_after(126 + target_length); end
+            ZERO_PEDESTAL: begin wait (phase == ZERO_PEDESTAL); drop_en_after(10); end
+            ZERO_RAMP:    begin wait (phase == ZERO_RAMP); drop_en_after(5); end
+
+            // cmp falls in the ramp, its synchronised fall ends the ramp
+            // two edges later, and the dead cycle starts on the third.
+            DEAD:         begin wait (phase == RAMP_ON); @(negedge cmp); drop_en_after(1); end
+            ZERO_DEAD:    begin wait (phase == ZERO_RAMP); @(negedge cmp); drop_en_after(1); end
+            RESULT:       begin wait (phase == ZERO_RAMP); @(negedge cmp); drop_en_after(2); end
+            default:      fail("no way to drop en in that phase");
+        endcase
+    endtask
+
+    // en falls in the target phase. Every phase of a measurement voids the
+    // reading with abort. The result cycle already carries the reading, so
+    // there it stands.
+    task automatic abort_in(input int target, input int target_length);
+        string       label;
+        logic [3:0]  expected;
+
+        label = phase_name(target);
+        if (target_length > 0)
+            label = $sformatf("%s, cycle %0d", label, target_length);
+        expected = (target == RESULT) ? CLEAN : ABORT;
+        set_up(600, 20.0, WINDOW);
+        repeat (200) @(posedge clk);
+        fork
+            pulse_start();
+            drop_en_in(target, target_length);
+        join
+        wait_result();
+        $display("%-14s en falls in the %s", SUITE, label);
+        check_reading(600, 20.0, expected);
+
+        // In the result cycle en is seen low only at the next sample.
+        repeat (3) @(posedge clk);
+        #1;
+        if (fall_phase != target || (target_length > 0 && fall_length != target_length))
+            fail($sformatf("en fell in cycle %0d of the %s, the %s aimed at",
+                           fall_length, phase_name(fall_phase), label));
+        if ({analog_en, ready, busy} !== 3'b000)
+            fail($sformatf("%s: analog_en %b, ready %b, busy %b after the result with en low",
+                           label, analog_en, ready, busy));
+
+        // Flags hold until the next accepted start.
+        power_up();
+        if (flags !== expected)
+            fail($sformatf("%s: flags %b after the wake-up", label, flags));
+    endtask
+
+    // A start while the channel wakes waits for ready.
+    task automatic start_while_waking();
+        int started;
+
+        power_down();
+        set_up(600, 20.0, WINDOW);
+        set_en(1'b1);
+        wait (analog_en === 1'b1);
+        repeat (100) @(posedge clk);
+        started = conversions;
+        pulse_start();
+        while (ready !== 1'b1) begin
+            @(negedge clk);
+            if (busy !== 1'b0) begin
+                fail("start while waking: busy before ready");
+                break;
+            end
+        end
+        @(negedge clk);
+        if (busy !== 1'b1)
+            fail("start while waking: busy not a cycle after ready");
+        wait_result();
+        check_reading(600, 20.0, CLEAN);
+        if (conversions != started + 1)
+            fail($sformatf("start while waking: %0d conversions", conversions - started));
+    endtask
+
+    // A start while en is low is not kept.
+    task automatic start_while_down();
+        int started;
+
+        power_down();
+        started = conversions;
+        pulse_start();
+        repeat (300) @(posedge clk);
+        power_up();
+        repeat (300) @(posedge clk);
+        if (conversions != started)
+            fail($sformatf("start while en low: %0d conversions", conversions - started));
+    endtask
+
+    // en falling during the wake-up leaves ready low, and the next rise
+    // starts the wake-up again.
+    task automatic fall_while_waking();
+        power_down();
+        set_en(1'b1);
+        wait (analog_en === 1'b1);
+        repeat (100) @(posedge clk);
+        set_en(1'b0);
+        repeat (20) @(posedge clk);
+        if ({analog_en, bypass, ready} !== 3'b000)
+            fail($sformatf("en low in the wake-up: analog_en %b, bypass %b, ready %b",
+                           analog_en, bypass, ready));
+        power_up();
     endtask
 
     // ------------------------------------------------------------------------
@@ -655,6 +939,34 @@ module gadroop_logic_bench #(
             convert(600, 30.0, WINDOW, CLIP);
         end else if (suite == "offset_far") begin
             convert(600, -30.0, WINDOW, OVERRANGE);
+        end else if (suite == "power") begin
+            convert(600, 20.0, WINDOW, CLEAN);
+            abort_in(HOLD1_BOTTOM, 0);
+            convert(600, 20.0, WINDOW, CLEAN);
+            abort_in(HOLD1_TOP, 0);
+            abort_in(WINDOW_OPEN, 0);
+            abort_in(SETTLE, 0);
+            abort_in(HOLD2_TOP, 0);
+            abort_in(HOLD2_OPEN, 0);
+            abort_in(HOLD2_GAP, 0);
+            abort_in(PEDESTAL_ON, 0);
+            abort_in(RAMP_ON, 0);
+            abort_in(DEAD, 0);
+            abort_in(RETRACK, 0);
+            abort_in(ZERO_BOTTOM, 0);
+            abort_in(ZERO_OPEN, 1);
+            abort_in(ZERO_OPEN, 2);
+            abort_in(ZERO_PEDESTAL, 0);
+            abort_in(ZERO_RAMP, 0);
+            abort_in(ZERO_DEAD, 0);
+            abort_in(RESULT, 0);
+            convert(600, 20.0, WINDOW, CLEAN);
+            start_while_waking();
+            convert(450, 36.0, WINDOW, CLEAN);
+            start_while_down();
+            convert(800, 4.0, WINDOW, CLEAN);
+            fall_while_waking();
+            convert(600, 20.0, WINDOW, CLEAN);
         end else if (suite == "reset") begin
             convert(600, 20.0, WINDOW, CLEAN);
             reset_during("window");
@@ -664,6 +976,18 @@ module gadroop_logic_bench #(
             reset_during("ramp");
             convert(600, 20.0, WINDOW, CLEAN);
             reset_during("zero ramp");
+            convert(600, 20.0, WINDOW, CLEAN);
+
+            // Reset with en low, then in the wake-up
+            power_down();
+            @(posedge clk);
+            pulse_reset("power-down");
+            repeat (300) @(posedge clk);
+            set_en(1'b1);
+            wait (analog_en === 1'b1);
+            repeat (100) @(posedge clk);
+            pulse_reset("wake-up");
+            wait (ready === 1'b1);
             convert(600, 20.0, WINDOW, CLEAN);
         end else
             fail("unknown suite");

@@ -7,7 +7,7 @@
 
 module gadroop_logic_tb;
 
-    localparam int SETS = 11;
+    localparam int SETS = 12;
 
     wire [SETS-1:0] finished;
     int             failures [SETS];
@@ -54,6 +54,11 @@ module gadroop_logic_tb;
 
     gadroop_logic_bench #(.SUITE("reset"))
         reset (.failures(failures[10]), .unknown_outputs(unknown[10]), .finished(finished[10]));
+
+    // en falling in every phase of a measurement, starts while waking and
+    // while powered down
+    gadroop_logic_bench #(.SUITE("power"))
+        power (.failures(failures[11]), .unknown_outputs(unknown[11]), .finished(finished[11]));
 
     // ------------------------------------------------------------------------
     // Total
