@@ -218,6 +218,7 @@ task automatic convert(input int expected_droop, input int expected_energy,
     check_equal("clip",      clip,      expected_clip);
     check_equal("overrange", overrange, expected_overrange);
     check_equal("timeout",   timeout,   expected_timeout);
+    check_equal("abort",     abort,     0);
     @(posedge clk);
     #1;
     check_equal("busy after result", busy, 0);
