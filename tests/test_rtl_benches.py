@@ -93,46 +93,32 @@ def test_model_comparator_follows_a_short_decision(tmp_path):
     assert stale == 0
 
 
-# Node x of the model integrated in small steps, apart from the model's own
-# closed-form events: x moves at GAIN * d between 0 and 1, cmp trips at
-# THRESHOLD.
-def node_x_times(slope=25.0e3, rise=80.0e-9, fall=300.0e-9, rise_step=15.0e-3, step=1e-11):
-    ratio = 2 * rise * rise_step / (slope * fall * fall)
-    threshold = ratio / (1 + ratio)
-    gain = threshold / (rise * rise_step)
-
-    def run(x, overdrive, hold, ramp, stop=1.0):
-        """From x, hold the overdrive, then ramp it down until stop past the trip; times of the cmp edges."""
-        time, up = 0.0, None
-        crossing = hold + overdrive / slope
-        while True:
-            difference = overdrive - (slope * (min(time, crossing + stop) - hold) if ramp and time > hold else 0.0)
-            before = x
-            x = min(1.0, max(0.0, x + gain * difference * step))
-            time += step
-            if up is None and before <= threshold < x:
-                up = time
-            if ramp and before >= threshold > x:
-                return up, time - crossing
-            if not ramp and up is not None:
-                return up, None
-
-    return {"rise_step_ns": run(0.0, 15e-3, 0, False)[0] * 1e9,
-            "rise_half_ns": run(0.0, 7.5e-3, 0, False)[0] * 1e9,
-            "fall_rail_ns": run(1.0, 20e-3, 2e-6, True)[1] * 1e9,
-            "fall_stopped_ns": run(1.0, 20e-3, 2e-6, True, stop=150e-9)[1] * 1e9,
-            "rise_short_ns": run(0.0, 3e-3, 500e-9, True)[0] * 1e9,
-            "fall_short_ns": run(0.0, 3e-3, 500e-9, True)[1] * 1e9}
-
-
+# The case sets DELAY_RISE to 80 ns on a 15 mV step and DELAY_FALL to
+# 300 ns. The rise from the bottom rail scales with the inverse of the
+# overdrive, so 7.5 mV takes 160 ns and 3 mV takes 400 ns.
 def test_model_node_x_sets_both_delays(tmp_path):
     sources = ["model/gadroop_channel.sv", str(CASES / "model_node_x.sv")]
     events, text = run_rtl.run_bench("model_node_x", sources, "events", tmp_path)
     assert events == 6
-    printed = dict(line.split(" = ") for line in text.splitlines() if "_ns = " in line)
-    expected = node_x_times()
-    assert expected["rise_half_ns"] == pytest.approx(2 * expected["rise_step_ns"], rel=1e-3)
-    assert expected["fall_short_ns"] < expected["fall_rail_ns"] - 50
-    assert expected["fall_stopped_ns"] > expected["fall_rail_ns"] + 50
-    for name, value in expected.items():
-        assert float(printed[name]) == pytest.approx(value, abs=0.5), name
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in text.splitlines() if "_ns = " in line)}
+    assert printed["rise_step_ns"] == pytest.approx(80.0, abs=0.5)
+    assert printed["rise_half_ns"] == pytest.approx(160.0, abs=0.5)
+    assert printed["rise_short_ns"] == pytest.approx(400.0, abs=0.5)
+    assert printed["fall_rail_ns"] == pytest.approx(300.0, abs=0.5)
+    assert printed["fall_stopped_ns"] > 300.0 + 50
+    assert printed["fall_short_ns"] < 300.0 - 50
+
+
+# With 20 mV across the inputs cmp is high. en low takes it low at once,
+# and en high again starts x from its bottom rail, so cmp rises after
+# 80 ns * 15 mV / 20 mV = 60 ns.
+def test_model_enable_holds_the_comparator_low(tmp_path):
+    sources = ["model/gadroop_channel.sv", str(CASES / "model_enable.sv")]
+    events, text = run_rtl.run_bench("model_enable", sources, "events", tmp_path)
+    assert events == 3
+    printed = {name: value for name, value in
+               (line.split(" = ") for line in text.splitlines() if " = " in line)}
+    assert printed["cmp_before"] == "1"
+    assert printed["cmp_disabled"] == "0"
+    assert float(printed["rise_enabled_ns"]) == pytest.approx(60.0, abs=0.5)

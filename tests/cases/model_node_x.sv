@@ -22,6 +22,7 @@ module model_node_x;
     logic bot_b  = 1'b1;
     logic ped    = 1'b0;
     logic ramp   = 1'b0;
+    logic en     = 1'b1;
     wire  cmp;
     real  edge_at;
     int   events = 0;

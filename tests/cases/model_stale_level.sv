@@ -18,6 +18,7 @@ module model_stale_level;
     logic bot_b  = 1'b1;
     logic ped    = 1'b0;
     logic ramp   = 1'b0;
+    logic en     = 1'b1;
     wire  cmp;
 
     gadroop_channel channel (
@@ -28,6 +29,7 @@ module model_stale_level;
         .bot_b  (bot_b),
         .ped    (ped),
         .ramp   (ramp),
+        .en     (en),
         .cmp    (cmp)
     );
 
