@@ -13,6 +13,7 @@ module gadroop_cosim (
     input  wire        start,
     input  wire        window_done,
     input  wire        cmp,
+    input  wire        en,
     input  wire [9:0]  v1_code,
 
     output wire        reg_en,
@@ -25,11 +26,15 @@ module gadroop_cosim (
     output wire        run,
     output wire        busy,
     output wire        done,
+    output wire        analog_en,
+    output wire        bypass,
+    output wire        ready,
     output wire [10:0] droop,
     output wire [20:0] energy,
     output wire        overrange,
     output wire        clip,
-    output wire        timeout
+    output wire        timeout,
+    output wire        abort
 );
 
     gadroop_logic logic_top (
@@ -39,6 +44,7 @@ module gadroop_cosim (
         .window_done (window_done),
         .v1_code     (v1_code),
         .cmp         (cmp),
+        .en          (en),
         .reg_en      (reg_en),
         .trk_a       (trk_a),
         .bot_a       (bot_a),
@@ -49,11 +55,15 @@ module gadroop_cosim (
         .run         (run),
         .busy        (busy),
         .done        (done),
+        .analog_en   (analog_en),
+        .bypass      (bypass),
+        .ready       (ready),
         .droop       (droop),
         .energy      (energy),
         .overrange   (overrange),
         .clip        (clip),
-        .timeout     (timeout)
+        .timeout     (timeout),
+        .abort       (abort)
     );
 
 endmodule

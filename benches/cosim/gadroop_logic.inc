@@ -3,13 +3,14 @@
 * Gadroop logic in Icarus behind bridges
 * ============================================================================
 
-.subckt gadroop_logic_cosim vddd vss clk rst_n start window_done cmp v1_code0
-+ v1_code1 v1_code2 v1_code3 v1_code4 v1_code5 v1_code6 v1_code7 v1_code8
-+ v1_code9 reg_en trk_a bot_a trk_b bot_b ped ramp run busy done droop0 droop1
-+ droop2 droop3 droop4 droop5 droop6 droop7 droop8 droop9 droop10 energy0
-+ energy1 energy2 energy3 energy4 energy5 energy6 energy7 energy8 energy9
-+ energy10 energy11 energy12 energy13 energy14 energy15 energy16 energy17
-+ energy18 energy19 energy20 overrange clip timeout
+.subckt gadroop_logic_cosim vddd vss clk rst_n start window_done cmp en
++ v1_code0 v1_code1 v1_code2 v1_code3 v1_code4 v1_code5 v1_code6 v1_code7
++ v1_code8 v1_code9 reg_en trk_a bot_a trk_b bot_b ped ramp run busy done
++ analog_en bypass ready droop0 droop1 droop2 droop3 droop4 droop5 droop6
++ droop7 droop8 droop9 droop10 energy0 energy1 energy2 energy3 energy4 energy5
++ energy6 energy7 energy8 energy9 energy10 energy11 energy12 energy13 energy14
++ energy15 energy16 energy17 energy18 energy19 energy20 overrange clip timeout
++ abort
 
 * ----------------------------------------------------------------------------
 * Input bridges
@@ -18,11 +19,12 @@
 * One threshold at half the rail, so an input is never unknown. Inputs
 * and outputs are taken against vss.
 ain [%vd(clk vss) %vd(rst_n vss) %vd(start vss) %vd(window_done vss)
-+ %vd(cmp vss) %vd(v1_code9 vss) %vd(v1_code8 vss) %vd(v1_code7 vss)
-+ %vd(v1_code6 vss) %vd(v1_code5 vss) %vd(v1_code4 vss) %vd(v1_code3 vss)
-+ %vd(v1_code2 vss) %vd(v1_code1 vss) %vd(v1_code0 vss)]
-+ [clk_d rst_n_d start_d window_done_d cmp_d v1_code9_d v1_code8_d v1_code7_d
-+ v1_code6_d v1_code5_d v1_code4_d v1_code3_d v1_code2_d v1_code1_d v1_code0_d]
++ %vd(cmp vss) %vd(en vss) %vd(v1_code9 vss) %vd(v1_code8 vss)
++ %vd(v1_code7 vss) %vd(v1_code6 vss) %vd(v1_code5 vss) %vd(v1_code4 vss)
++ %vd(v1_code3 vss) %vd(v1_code2 vss) %vd(v1_code1 vss) %vd(v1_code0 vss)]
++ [clk_d rst_n_d start_d window_done_d cmp_d en_d v1_code9_d v1_code8_d
++ v1_code7_d v1_code6_d v1_code5_d v1_code4_d v1_code3_d v1_code2_d v1_code1_d
++ v1_code0_d]
 + gadroop_in
 .model gadroop_in adc_bridge in_low={vddd/2} in_high={vddd/2}
 + rise_delay=20p fall_delay=20p
@@ -33,15 +35,16 @@ ain [%vd(clk vss) %vd(rst_n vss) %vd(start vss) %vd(window_done vss)
 
 * Vectors reach d_cosim most significant bit first, inputs ahead of
 * outputs, in the port order of gadroop_cosim.sv.
-alogic [clk_d rst_n_d start_d window_done_d cmp_d v1_code9_d v1_code8_d
+alogic [clk_d rst_n_d start_d window_done_d cmp_d en_d v1_code9_d v1_code8_d
 + v1_code7_d v1_code6_d v1_code5_d v1_code4_d v1_code3_d v1_code2_d v1_code1_d
 + v1_code0_d]
 + [reg_en_d trk_a_d bot_a_d trk_b_d bot_b_d ped_d ramp_d run_d busy_d done_d
-+ droop10_d droop9_d droop8_d droop7_d droop6_d droop5_d droop4_d droop3_d
-+ droop2_d droop1_d droop0_d energy20_d energy19_d energy18_d energy17_d
-+ energy16_d energy15_d energy14_d energy13_d energy12_d energy11_d energy10_d
-+ energy9_d energy8_d energy7_d energy6_d energy5_d energy4_d energy3_d
-+ energy2_d energy1_d energy0_d overrange_d clip_d timeout_d]
++ analog_en_d bypass_d ready_d droop10_d droop9_d droop8_d droop7_d droop6_d
++ droop5_d droop4_d droop3_d droop2_d droop1_d droop0_d energy20_d energy19_d
++ energy18_d energy17_d energy16_d energy15_d energy14_d energy13_d energy12_d
++ energy11_d energy10_d energy9_d energy8_d energy7_d energy6_d energy5_d
++ energy4_d energy3_d energy2_d energy1_d energy0_d overrange_d clip_d
++ timeout_d abort_d]
 + gadroop_rtl
 .model gadroop_rtl d_cosim simulation="ivlng" delay=100p
 + sim_args=["$ROOT/build/rtl/gadroop_logic.vvp"]
@@ -50,25 +53,26 @@ alogic [clk_d rst_n_d start_d window_done_d cmp_d v1_code9_d v1_code8_d
 * Output bridges and cell drive
 * ----------------------------------------------------------------------------
 
-aout [reg_en_d trk_a_d bot_a_d trk_b_d bot_b_d ped_d ramp_d run_d busy_d
-+ done_d droop10_d droop9_d droop8_d droop7_d droop6_d droop5_d droop4_d
-+ droop3_d droop2_d droop1_d droop0_d energy20_d energy19_d energy18_d
-+ energy17_d energy16_d energy15_d energy14_d energy13_d energy12_d energy11_d
-+ energy10_d energy9_d energy8_d energy7_d energy6_d energy5_d energy4_d
-+ energy3_d energy2_d energy1_d energy0_d overrange_d clip_d timeout_d]
+aout [reg_en_d trk_a_d bot_a_d trk_b_d bot_b_d ped_d ramp_d run_d busy_d done_d
++ analog_en_d bypass_d ready_d droop10_d droop9_d droop8_d droop7_d droop6_d
++ droop5_d droop4_d droop3_d droop2_d droop1_d droop0_d energy20_d energy19_d
++ energy18_d energy17_d energy16_d energy15_d energy14_d energy13_d energy12_d
++ energy11_d energy10_d energy9_d energy8_d energy7_d energy6_d energy5_d
++ energy4_d energy3_d energy2_d energy1_d energy0_d overrange_d clip_d
++ timeout_d abort_d]
 + [%vd(reg_en_s vss) %vd(trk_a_s vss) %vd(bot_a_s vss) %vd(trk_b_s vss)
 + %vd(bot_b_s vss) %vd(ped_s vss) %vd(ramp_s vss) %vd(run_s vss)
-+ %vd(busy_s vss) %vd(done_s vss) %vd(droop10_s vss) %vd(droop9_s vss)
-+ %vd(droop8_s vss) %vd(droop7_s vss) %vd(droop6_s vss) %vd(droop5_s vss)
-+ %vd(droop4_s vss) %vd(droop3_s vss) %vd(droop2_s vss) %vd(droop1_s vss)
-+ %vd(droop0_s vss) %vd(energy20_s vss) %vd(energy19_s vss)
-+ %vd(energy18_s vss) %vd(energy17_s vss) %vd(energy16_s vss)
-+ %vd(energy15_s vss) %vd(energy14_s vss) %vd(energy13_s vss)
-+ %vd(energy12_s vss) %vd(energy11_s vss) %vd(energy10_s vss)
-+ %vd(energy9_s vss) %vd(energy8_s vss) %vd(energy7_s vss) %vd(energy6_s vss)
-+ %vd(energy5_s vss) %vd(energy4_s vss) %vd(energy3_s vss) %vd(energy2_s vss)
-+ %vd(energy1_s vss) %vd(energy0_s vss) %vd(overrange_s vss) %vd(clip_s vss)
-+ %vd(timeout_s vss)]
++ %vd(busy_s vss) %vd(done_s vss) %vd(analog_en_s vss) %vd(bypass_s vss)
++ %vd(ready_s vss) %vd(droop10_s vss) %vd(droop9_s vss) %vd(droop8_s vss)
++ %vd(droop7_s vss) %vd(droop6_s vss) %vd(droop5_s vss) %vd(droop4_s vss)
++ %vd(droop3_s vss) %vd(droop2_s vss) %vd(droop1_s vss) %vd(droop0_s vss)
++ %vd(energy20_s vss) %vd(energy19_s vss) %vd(energy18_s vss)
++ %vd(energy17_s vss) %vd(energy16_s vss) %vd(energy15_s vss)
++ %vd(energy14_s vss) %vd(energy13_s vss) %vd(energy12_s vss)
++ %vd(energy11_s vss) %vd(energy10_s vss) %vd(energy9_s vss) %vd(energy8_s vss)
++ %vd(energy7_s vss) %vd(energy6_s vss) %vd(energy5_s vss) %vd(energy4_s vss)
++ %vd(energy3_s vss) %vd(energy2_s vss) %vd(energy1_s vss) %vd(energy0_s vss)
++ %vd(overrange_s vss) %vd(clip_s vss) %vd(timeout_s vss) %vd(abort_s vss)]
 + gadroop_out
 .model gadroop_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
 + t_rise=100p t_fall=100p input_load=1f
@@ -84,6 +88,9 @@ rramp      ramp_s      ramp      1k
 rrun       run_s       run       1k
 rbusy      busy_s      busy      1k
 rdone      done_s      done      1k
+ranalog_en analog_en_s analog_en 1k
+rbypass    bypass_s    bypass    1k
+rready     ready_s     ready     1k
 rdroop10   droop10_s   droop10   1k
 rdroop9    droop9_s    droop9    1k
 rdroop8    droop8_s    droop8    1k
@@ -119,5 +126,6 @@ renergy0   energy0_s   energy0   1k
 roverrange overrange_s overrange 1k
 rclip      clip_s      clip      1k
 rtimeout   timeout_s   timeout   1k
+rabort     abort_s     abort     1k
 
 .ends gadroop_logic_cosim

@@ -1,7 +1,7 @@
 * gadroop logic check in ngspice with d_cosim
 * ============================================================================
 * logic_check.sp
-* One whole measurement with a stand-in comparator
+* A measurement and an abort with a stand-in comparator
 * ============================================================================
 
 .param vdd=3.3 vddd=1.2
@@ -22,11 +22,17 @@ rclk     clk_source   clk 50
 vrst     rst_source   0   pulse(0 {vddd} 50n 100p 100p 1 2)
 rrst     rst_source   rst_n 1k
 
-vstart   start_source 0   pulse(0 {vddd} 200n 100p 100p 100n 20u)
+* The first start waits for ready near 6.1 us. The second one comes after
+* the first result, and en falls in its window.
+vstart   start_source 0   pwl(0 0 200n 0 200.1n {vddd} 300n {vddd} 300.1n 0
++                             13.5u 0 13.5001u {vddd} 13.6u {vddd} 13.6001u 0)
 rstart   start_source start 1k
 
-* The window opens near 1.37 us; this pulse closes it about 1 us later.
-vwindow  window_source 0  pulse(0 {vddd} 2.4u 100p 100p 50n 20u)
+ven      en_source    0   pwl(0 {vddd} 14.5u {vddd} 14.5001u 0)
+ren      en_source    en  1k
+
+* The first window opens near 6.2 us; this pulse closes it about 1 us later.
+vwindow  window_source 0  pulse(0 {vddd} 7.2u 100p 100p 50n 40u)
 rwindow  window_source window_done 1k
 
 * ----------------------------------------------------------------------------
@@ -75,15 +81,16 @@ ccmp         cmp 0 100f
 * Logic
 * ----------------------------------------------------------------------------
 
-xlogic vddd vss clk rst_n start window_done cmp
+xlogic vddd vss clk rst_n start window_done cmp en
 + v1_code0 v1_code1 v1_code2 v1_code3 v1_code4 v1_code5 v1_code6 v1_code7
 + v1_code8 v1_code9
 + reg_en trk_a bot_a trk_b bot_b ped ramp run busy done
++ analog_en bypass ready
 + droop0 droop1 droop2 droop3 droop4 droop5 droop6 droop7 droop8 droop9 droop10
 + energy0 energy1 energy2 energy3 energy4 energy5 energy6 energy7 energy8
 + energy9 energy10 energy11 energy12 energy13 energy14 energy15 energy16
 + energy17 energy18 energy19 energy20
-+ overrange clip timeout
++ overrange clip timeout abort
 + gadroop_logic_cosim
 
 * ----------------------------------------------------------------------------
@@ -93,20 +100,32 @@ xlogic vddd vss clk rst_n start window_done cmp
 .control
 set num_threads=1
 option noinit
-save vddd expected_droop expected_energy done clip overrange timeout
+save vddd expected_droop expected_energy done clip overrange timeout abort
++ analog_en bypass ready
 + droop0 droop1 droop2 droop3 droop4 droop5 droop6 droop7 droop8 droop9 droop10
 + energy0 energy1 energy2 energy3 energy4 energy5 energy6 energy7 energy8
 + energy9 energy10 energy11 energy12 energy13 energy14 energy15 energy16
 + energy17 energy18 energy19 energy20
-tran 1n 8u
+tran 1n 17u
 
 let last = length(time) - 1
 let half = v(vddd)[last] / 2
 
+* First reading, after its result and before the second start
+foreach bit 0 1 2 3 4 5 6 7 8 9 10
+  meas tran first_droop$bit find v(droop$bit) at=13u
+end
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  meas tran first_energy$bit find v(energy$bit) at=13u
+end
+foreach name clip overrange timeout abort analog_en ready
+  meas tran first_$name find v($name) at=13u
+end
+
 let droop_value = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5 6 7 8 9 10
-  let droop_value = droop_value + weight * (v(droop$bit)[last] gt half)
+  let droop_value = droop_value + weight * (first_droop$bit gt half)
   let weight = weight * 2
 end
 if droop_value ge 1024
@@ -116,22 +135,40 @@ end
 let energy_value = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-  let energy_value = energy_value + weight * (v(energy$bit)[last] gt half)
+  let energy_value = energy_value + weight * (first_energy$bit gt half)
   let weight = weight * 2
 end
 if energy_value ge 1048576
   let energy_value = energy_value - 2097152
 end
 
-let flags = (v(clip)[last] gt half) + (v(overrange)[last] gt half) + (v(timeout)[last] gt half)
+let flags = (first_clip gt half) + (first_overrange gt half) + (first_timeout gt half) + (first_abort gt half)
+let awake = (first_analog_en gt half) + (first_ready gt half)
 let expected_droop = v(expected_droop)[last]
 let expected_energy = v(expected_energy)[last]
+
+* Aborted reading, at the end
+let abort_bits = 0
+foreach bit 0 1 2 3 4 5 6 7 8 9 10
+  let abort_bits = abort_bits + (v(droop$bit)[last] gt half)
+end
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+  let abort_bits = abort_bits + (v(energy$bit)[last] gt half)
+end
+let abort_flag = v(abort)[last] gt half
+let other_flags = (v(clip)[last] gt half) + (v(overrange)[last] gt half) + (v(timeout)[last] gt half)
+let asleep = (v(analog_en)[last] gt half) + (v(bypass)[last] gt half) + (v(ready)[last] gt half)
 
 echo "check_droop = $&droop_value"
 echo "check_energy = $&energy_value"
 echo "check_flags = $&flags"
+echo "check_awake = $&awake"
 echo "expected_droop = $&expected_droop"
 echo "expected_energy = $&expected_energy"
+echo "abort_reading_bits = $&abort_bits"
+echo "abort_flag = $&abort_flag"
+echo "abort_other_flags = $&other_flags"
+echo "abort_powered = $&asleep"
 rusage time
 .endc
 
