@@ -489,12 +489,12 @@ module gadroop_logic_bench #(
     // high for its first BYPASS_CYCLES cycles, and ready rises after
     // WAKE_CYCLES.
 
-    int WAKE_CYCLES;
-    int BYPASS_CYCLES;
+    int wake_cycles;
+    int bypass_cycles;
 
     initial begin
-        WAKE_CYCLES   = sensor.logic_top.WAKE_CYCLES;
-        BYPASS_CYCLES = sensor.logic_top.BYPASS_CYCLES;
+        wake_cycles   = sensor.logic_top.WAKE_CYCLES;
+        bypass_cycles = sensor.logic_top.BYPASS_CYCLES;
     end
 
     logic       en_was      = 1'b0;
@@ -528,10 +528,10 @@ module gadroop_logic_bench #(
                 fail($sformatf("analog_en low %0d cycles after en rose", wake_age - 1));
             if (analog_en === 1'b1 && !analog_was && wake_age != 2)
                 fail("analog_en rose outside a wake-up");
-            if (wake_age > 1 && wake_age <= WAKE_CYCLES + 2) begin
-                if (bypass !== (wake_age <= BYPASS_CYCLES + 1))
+            if (wake_age > 1 && wake_age <= wake_cycles + 2) begin
+                if (bypass !== (wake_age <= bypass_cycles + 1))
                     fail($sformatf("bypass %b %0d cycles into the wake-up", bypass, wake_age - 1));
-                if (ready !== (wake_age > WAKE_CYCLES + 1))
+                if (ready !== (wake_age > wake_cycles + 1))
                     fail($sformatf("ready %b %0d cycles into the wake-up", ready, wake_age - 1));
             end
             if (bypass === 1'b1 && wake_age < 2 && !(en_synced === 1'b0 && en_was === 1'b1))
@@ -749,28 +749,28 @@ module gadroop_logic_bench #(
 
     task automatic drop_en_in(input int target, input int target_length);
         case (target)
-            // start rises at a sample, so the accepted start is three edges on.
-            HOLD1_BOTTOM: begin @(negedge clk); drop_en_after(1); end
-            HOLD1_TOP:    begin @(negedge clk); drop_en_after(2); end
-            WINDOW_OPEN:  begin wait (run === 1'b1); drop_en_after(20); end
-            SETTLE:       begin wait (phase == SETTLE); drop_en_after(10); end
-            HOLD2_TOP:    begin wait (phase == SETTLE); drop_en_after(62); end
-            HOLD2_OPEN:   begin wait (phase == SETTLE); drop_en_after(63); end
-            HOLD2_GAP:    begin wait (phase == SETTLE); drop_en_after(64); end
-            PEDESTAL_ON:  begin wait (phase == PEDESTAL_ON); drop_en_after(10); end
-            RAMP_ON:      begin wait (phase == RAMP_ON); drop_en_after(10); end
-            RETRACK:      begin wait (phase == RETRACK); drop_en_after(20); end
-            ZERO_BOTTOM:  begin wait (phase == RETRACK); drop_en_after(126); end
-            ZERO_OPEN:    begin wait (phase == RETRACK); drop_en_after(126 + target_length); end
+            // start rises at a sample and is accepted three edges on.
+            HOLD1_BOTTOM:  begin @(negedge clk); drop_en_after(1); end
+            HOLD1_TOP:     begin @(negedge clk); drop_en_after(2); end
+            WINDOW_OPEN:   begin wait (run === 1'b1); drop_en_after(20); end
+            SETTLE:        begin wait (phase == SETTLE); drop_en_after(10); end
+            HOLD2_TOP:     begin wait (phase == SETTLE); drop_en_after(62); end
+            HOLD2_OPEN:    begin wait (phase == SETTLE); drop_en_after(63); end
+            HOLD2_GAP:     begin wait (phase == SETTLE); drop_en_after(64); end
+            PEDESTAL_ON:   begin wait (phase == PEDESTAL_ON); drop_en_after(10); end
+            RAMP_ON:       begin wait (phase == RAMP_ON); drop_en_after(10); end
+            RETRACK:       begin wait (phase == RETRACK); drop_en_after(20); end
+            ZERO_BOTTOM:   begin wait (phase == RETRACK); drop_en_after(126); end
+            ZERO_OPEN:     begin wait (phase == RETRACK); drop_en_after(126 + target_length); end
             ZERO_PEDESTAL: begin wait (phase == ZERO_PEDESTAL); drop_en_after(10); end
-            ZERO_RAMP:    begin wait (phase == ZERO_RAMP); drop_en_after(5); end
+            ZERO_RAMP:     begin wait (phase == ZERO_RAMP); drop_en_after(5); end
 
             // cmp falls in the ramp, its synchronised fall ends the ramp
             // two edges later, and the dead cycle starts on the third.
-            DEAD:         begin wait (phase == RAMP_ON); @(negedge cmp); drop_en_after(1); end
-            ZERO_DEAD:    begin wait (phase == ZERO_RAMP); @(negedge cmp); drop_en_after(1); end
-            RESULT:       begin wait (phase == ZERO_RAMP); @(negedge cmp); drop_en_after(2); end
-            default:      fail("no way to drop en in that phase");
+            DEAD:          begin wait (phase == RAMP_ON); @(negedge cmp); drop_en_after(1); end
+            ZERO_DEAD:     begin wait (phase == ZERO_RAMP); @(negedge cmp); drop_en_after(1); end
+            RESULT:        begin wait (phase == ZERO_RAMP); @(negedge cmp); drop_en_after(2); end
+            default:       fail("no way to drop en in that phase");
         endcase
     endtask
 
