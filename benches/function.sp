@@ -17,7 +17,7 @@ Gadroop function: 20 mV droop at V1 = 0.6 V, sequencer acting
 
 .control
 set num_threads=1
-save v(vsense) v(bot_a) v(bot_b) v(window_done) v(ramp) v(cmp) v(done) v(droop_code) v(energy_code) v(flag_code) i(vdda)
+save v(vsense) v(bot_a) v(bot_b) v(window_done) v(ramp) v(cmp) v(done) v(droop_code) v(energy_code) v(flag_code) i(vdda) i(vddd)
 let pending = 1
 .endc
 
@@ -43,7 +43,9 @@ let zero_analog = (trip_2 - ramp_up_2) / 10n
 meas tran t_done when v(done)=0.6 rise=1
 meas tran t_start when v(bot_a)=0.6 fall=1
 meas tran idd avg i(vdda) from=$&t_start to=$&t_done
+meas tran iddd avg i(vddd) from=$&t_start to=$&t_done
 let idd_ua = -idd * 1e6
+let iddd_ua = -iddd * 1e6
 
 * registered result
 meas tran energy_read find v(energy_code) when v(done)=0.6 fall=1
@@ -56,6 +58,7 @@ echo "count_analog = $&count_analog"
 echo "zero_analog = $&zero_analog"
 echo "flags = $&flags"
 echo "idd_ua = $&idd_ua"
+echo "iddd_ua = $&iddd_ua"
 if flags < 0.5
   echo "droop = $&droop_read"
   echo "energy = $&energy_read"

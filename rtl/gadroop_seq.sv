@@ -324,23 +324,26 @@ module gadroop_seq #(
 
     // analog_en falls only a cycle after the switch vector is back at
     // tracking, so no block powers down while a bottom plate sits on the
-    // pedestal tap.
+    // pedestal tap. bypass stays closed while the channel is off, so the
+    // sink's filtered gate is held at its pulled-down reference rather than
+    // left on the filter capacitor.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             en_previous <= 1'b0;
             analog_en   <= 1'b0;
-            bypass      <= 1'b0;
+            bypass      <= 1'b1;
             waking      <= 1'b0;
             awake       <= 1'b0;
             wake_timer  <= '0;
         end else begin
             en_previous <= en_sync;
             if (!en_sync) begin
-                bypass <= 1'b0;
                 waking <= 1'b0;
                 awake  <= 1'b0;
-                if (at_tracking)
+                if (at_tracking) begin
                     analog_en <= 1'b0;
+                    bypass    <= 1'b1;
+                end
             end else if (!en_previous) begin
                 analog_en  <= 1'b1;
                 bypass     <= (BYPASS_CYCLES > 0);

@@ -3,7 +3,7 @@
 * Gadroop logic in Icarus behind bridges
 * ============================================================================
 
-.subckt gadroop_logic_cosim vddd vss clk rst_n start window_done cmp en
+.subckt gadroop_logic_cosim vddd vss rst_n start window_done cmp en
 + v1_code0 v1_code1 v1_code2 v1_code3 v1_code4 v1_code5 v1_code6 v1_code7
 + v1_code8 v1_code9 reg_en trk_a bot_a trk_b bot_b ped ramp run busy done
 + analog_en bypass ready droop0 droop1 droop2 droop3 droop4 droop5 droop6
@@ -18,16 +18,28 @@
 
 * One threshold at half the rail, so an input is never unknown. Inputs
 * and outputs are taken against vss.
-ain [%vd(clk vss) %vd(rst_n vss) %vd(start vss) %vd(window_done vss)
+ain [%vd(rst_n vss) %vd(start vss) %vd(window_done vss)
 + %vd(cmp vss) %vd(en vss) %vd(v1_code9 vss) %vd(v1_code8 vss)
 + %vd(v1_code7 vss) %vd(v1_code6 vss) %vd(v1_code5 vss) %vd(v1_code4 vss)
 + %vd(v1_code3 vss) %vd(v1_code2 vss) %vd(v1_code1 vss) %vd(v1_code0 vss)]
-+ [clk_d rst_n_d start_d window_done_d cmp_d en_d v1_code9_d v1_code8_d
++ [rst_n_d start_d window_done_d cmp_d en_d v1_code9_d v1_code8_d
 + v1_code7_d v1_code6_d v1_code5_d v1_code4_d v1_code3_d v1_code2_d v1_code1_d
 + v1_code0_d]
 + gadroop_in
 .model gadroop_in adc_bridge in_low={vddd/2} in_high={vddd/2}
 + rise_delay=20p fall_delay=20p
+
+* ----------------------------------------------------------------------------
+* Counting clock, 100 MHz
+* ----------------------------------------------------------------------------
+
+* The clock is a digital source here, because it reaches nothing but the
+* logic. Every corner of an analog source's edge is a breakpoint after which
+* ngspice restarts from a tenth of the step, which more than doubled the
+* time points of a channel run. The first rising edge is at 5 ns.
+aclock vss clk_d clock_source
+.model clock_source d_osc cntl_array=[-1 1] freq_array=[100e6 100e6]
++ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
 
 * ----------------------------------------------------------------------------
 * Logic

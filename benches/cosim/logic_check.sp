@@ -10,14 +10,11 @@
 .include gadroop_logic.inc
 
 * ----------------------------------------------------------------------------
-* Supplies, clock and control
+* Supplies and control
 * ----------------------------------------------------------------------------
 
 vvss     vss          0   0
 vvddd    vddd         0   {vddd}
-
-vclk     clk_source   0   pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
-rclk     clk_source   clk 50
 
 vrst     rst_source   0   pulse(0 {vddd} 50n 100p 100p 1 2)
 rrst     rst_source   rst_n 1k
@@ -81,7 +78,7 @@ ccmp         cmp 0 100f
 * Logic
 * ----------------------------------------------------------------------------
 
-xlogic vddd vss clk rst_n start window_done cmp en
+xlogic vddd vss rst_n start window_done cmp en
 + v1_code0 v1_code1 v1_code2 v1_code3 v1_code4 v1_code5 v1_code6 v1_code7
 + v1_code8 v1_code9
 + reg_en trk_a bot_a trk_b bot_b ped ramp run busy done

@@ -1,5 +1,5 @@
 * ============================================================================
-* channel_harness.inc  Sensed domain, clock and logic around a channel
+* channel_harness.inc  Sensed domain, reference and logic around a channel
 * ============================================================================
 * Needs .param v1 v1code droop droop2 tstart tperiod twindow aripple
 * fripple tripple before the include; vdd and vddd come from the corner.
@@ -8,6 +8,7 @@
 * node names of gadroop.
 
 .include ../cosim/gadroop_logic.inc
+.include reference.inc
 
 * ----------------------------------------------------------------------------
 * Supplies and reference
@@ -17,14 +18,7 @@
 Vdda     vdda_dc 0      {vdd}
 Vripple  vdda vdda_dc   pulse(0 {aripple} {tripple} 1n 1n {0.5/fripple-1n} {1/fripple})
 Vddd     vddd 0         {vddd}
-Iref     vdda iref      5u
-Rref     vdda iref      1g
-
-* Enable and filter bypass
-Ven      en_src 0      {vddd}
-Ren      en_src en     1k
-Vbypass  bypass_src 0  0
-Rbypass  bypass_src bypass 1k
+XREFB    vdda iref en   bench_reference
 
 * ----------------------------------------------------------------------------
 * Sensed domain
@@ -45,15 +39,17 @@ Bload    vsense 0       I = {ileak} + v(load_on) * 0.5 * (1 + tanh((v(run) - {vd
 .param iload2 = {droop2 * 1n / (twindow - 20n)}
 
 * ----------------------------------------------------------------------------
-* Clock, reset and handshake
+* Reset, enable and handshake
 * ----------------------------------------------------------------------------
-* Each clock edge is a breakpoint that restarts the solver from a small
-* step, and 1 ns edges cost 12 % fewer time points than 100 ps ones. Only
-* the logic's input bridge sees the clock.
-Vclk     clk_src 0      pulse(0 {vddd} 4.5n 1n 1n 4n 10n)
-Rclk     clk_src clk    50
+* The 100 MHz counting clock is made inside the co-simulation, because it
+* reaches nothing but the logic. The logic's outputs keep their bridges'
+* 100 ps edges and 1 kOhm drive. The channel is powered down at the
+* operating point, and en rises at 100 ns, so every run starts with a
+* wake-up and its first start waits for ready.
 Vrst     rst_src 0      pwl(0 0 45n 0 45.1n {vddd})
 Rrst     rst_src rst_n  1k
+Vsensor  sensor_src 0   pwl(0 0 100n 0 100.1n {vddd})
+Rsensor  sensor_src sensor_en 1k
 Vstart   start_src 0    pulse(0 {vddd} {tstart} 0.1n 0.1n 30n {tperiod})
 Rstart   start_src start 1k
 Vdone    wdone_src 0    pulse(0 {vddd} {tstart+twindow} 0.1n 0.1n 50n {tperiod})
@@ -74,11 +70,11 @@ Vc9 c9 0 {vddd*(floor(v1code/512) - 2*floor(v1code/1024))}
 * ----------------------------------------------------------------------------
 * Logic
 * ----------------------------------------------------------------------------
-XLOGIC   vddd 0 clk rst_n start window_done cmp c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
-+        reg_en trk_a bot_a trk_b bot_b ped ramp run busy done
+XLOGIC   vddd 0 rst_n start window_done cmp sensor_en c0 c1 c2 c3 c4 c5 c6 c7 c8 c9
++        reg_en trk_a bot_a trk_b bot_b ped ramp run busy done en bypass ready
 +        d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10
 +        e0 e1 e2 e3 e4 e5 e6 e7 e8 e9 e10 e11 e12 e13 e14 e15 e16 e17 e18 e19 e20
-+        overrange clip timeout gadroop_logic_cosim
++        overrange clip timeout abort gadroop_logic_cosim
 
 * ----------------------------------------------------------------------------
 * End of tracking
@@ -105,3 +101,4 @@ Benergy  energy_code 0 V = (v(e0)>0.6)*1 + (v(e1)>0.6)*2 + (v(e2)>0.6)*4 + (v(e3
 +        + (v(e16)>0.6)*65536 + (v(e17)>0.6)*131072 + (v(e18)>0.6)*262144
 +        + (v(e19)>0.6)*524288 - (v(e20)>0.6)*1048576
 Bflags   flag_code 0 V = (v(overrange)>0.6)*1 + (v(clip)>0.6)*2 + (v(timeout)>0.6)*4
++        + (v(abort)>0.6)*8

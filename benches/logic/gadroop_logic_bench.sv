@@ -486,8 +486,8 @@ module gadroop_logic_bench #(
     // Power-down and wake-up monitor
     // ------------------------------------------------------------------------
     // The wake-up starts a cycle after the synchronised en rises. bypass is
-    // high for its first BYPASS_CYCLES cycles, and ready rises after
-    // WAKE_CYCLES.
+    // high while analog_en is low and for the first BYPASS_CYCLES cycles of
+    // the wake-up, and ready rises after WAKE_CYCLES.
 
     int wake_cycles;
     int bypass_cycles;
@@ -505,7 +505,7 @@ module gadroop_logic_bench #(
     always @(negedge clk) begin
         if (rst_n !== 1'b1) begin
             wake_age = 0;
-            if ({analog_en, bypass, ready, abort} !== 4'b0000)
+            if ({analog_en, bypass, ready, abort} !== 4'b0100)
                 fail($sformatf("analog_en %b, bypass %b, ready %b, abort %b in reset",
                                analog_en, bypass, ready, abort));
         end else begin
@@ -534,8 +534,9 @@ module gadroop_logic_bench #(
                 if (ready !== (wake_age > wake_cycles + 1))
                     fail($sformatf("ready %b %0d cycles into the wake-up", ready, wake_age - 1));
             end
-            if (bypass === 1'b1 && wake_age < 2 && !(en_synced === 1'b0 && en_was === 1'b1))
-                fail("bypass high outside a wake-up");
+            if ((wake_age < 2 || wake_age > wake_cycles + 2) && bypass !== (analog_en !== 1'b1)
+                && !(en_synced === 1'b0 && en_was === 1'b1))
+                fail($sformatf("bypass %b with analog_en %b outside a wake-up", bypass, analog_en));
         end
         en_was     = en_synced;
         analog_was = (analog_en === 1'b1);
@@ -709,7 +710,7 @@ module gadroop_logic_bench #(
         #3.3 rst_n = 1'b0;
         #0.1;
         if (vector !== phase_vector(RESET) || droop !== 0 || energy !== 0 || flags !== CLEAN
-            || {analog_en, bypass, ready} !== 3'b000)
+            || {analog_en, bypass, ready} !== 3'b010)
             fail($sformatf("reset in the %s: vector %b, droop %0d, energy %0d, flags %b, analog_en %b, bypass %b, ready %b",
                            where, vector, droop, energy, flags, analog_en, bypass, ready));
         repeat (4) @(posedge clk);
@@ -861,7 +862,7 @@ module gadroop_logic_bench #(
         repeat (100) @(posedge clk);
         set_en(1'b0);
         repeat (20) @(posedge clk);
-        if ({analog_en, bypass, ready} !== 3'b000)
+        if ({analog_en, bypass, ready} !== 3'b010)
             fail($sformatf("en low in the wake-up: analog_en %b, bypass %b, ready %b",
                            analog_en, bypass, ready));
         power_up();

@@ -23,7 +23,7 @@ initial begin
     reset_device();
     wait_cycles(1000);
     check_equal("analog_en with en low", analog_en, 0);
-    check_equal("bypass with en low",    bypass,    0);
+    check_equal("bypass with en low",    bypass,    1);
     check_equal("ready with en low",     ready,     0);
     check_equal("switches with en low",  switches,  ALL_TRACKING);
     pulse_start();
@@ -97,7 +97,7 @@ initial begin
     wait_cycles(SYNC_LATENCY + 1);
     #1;
     check_equal("ready with en falling in the wake-up",     ready,     0);
-    check_equal("bypass with en falling in the wake-up",    bypass,    0);
+    check_equal("bypass with en falling in the wake-up",    bypass,    1);
     check_equal("analog_en with en falling in the wake-up", analog_en, 0);
     @(negedge clk);
     en = 1'b1;
