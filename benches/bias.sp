@@ -45,12 +45,16 @@ Rped     ped_s  ped   1k
 Rramp    ramp_s ramp  1k
 Rtrkb    trkb_s trk_b 1k
 Rbotb    botb_s bot_b 1k
+Ven      en_s   0     {vddd}
+Vbypass  byp_s  0     0
+Ren      en_s   en    1k
+Rbypass  byp_s  bypass 1k
 
 * ----------------------------------------------------------------------------
 * Bias block and its loads
 * ----------------------------------------------------------------------------
 XBIAS    vdda_bias 0 iref iramp icomp vped gadroop_bias
-XCORE    vddd 0 vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp gadroop_core
+XCORE    vddd 0 vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp en bypass gadroop_core
 XCOMP    vdda vddd 0 va vb icomp cmp gadroop_comp
 
 * synchroniser input on the comparator

@@ -48,11 +48,15 @@ Rtrkb   trkb_s   trk_b    1k
 Rbotb   botb_s   bot_b    1k
 Rped    ped_s    ped      1k
 Rramp2  ramp_s   ramp     1k
+Ven     en_s     0        {vddd}
+Ren     en_s     en       1k
+Vbypass bypass_s 0        0
+Rbypass bypass_s bypass   1k
 
 * ----------------------------------------------------------------------------
 * Core and its comparator load
 * ----------------------------------------------------------------------------
-XDUT    vddd 0 vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp gadroop_core
+XDUT    vddd 0 vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp en bypass gadroop_core
 
 Iicomp  icomp    0        5u
 Ricomp  icomp    0        50Meg

@@ -75,11 +75,15 @@ Vbot_b   bot_b_src 0       {vddd}
 Rbot_b   bot_b_src bot_b   1k
 Vramp    ramp_src 0        0
 Rramp    ramp_src ramp     1k
+Ven      en_src   0        {vddd}
+Ren      en_src   en       1k
+Vbypass  bypass_src 0      0
+Rbypass  bypass_src bypass 1k
 
 * ----------------------------------------------------------------------------
 * Core and comparator
 * ----------------------------------------------------------------------------
-XCORE    vddd 0 vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp gadroop_core
+XCORE    vddd 0 vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp en bypass gadroop_core
 XCOMP    vdda vddd 0 va vb icomp cmp gadroop_comp
 * estimated wiring between the core and the comparator
 XWva     va       0        cparasitic c=40f

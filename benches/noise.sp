@@ -21,6 +21,10 @@ Gadroop noise: comparator, pedestal tap and sink noise from .noise
 Vdda     vdda 0       {vdd}
 Vddd     vddd 0       {vddd}
 Vlow     low  0       0
+Ven      en_s 0       {vddd}
+Ren      en_s en      1k
+Vbypass  byp_s 0      0
+Rbypass  byp_s bypass 1k
 
 * ----------------------------------------------------------------------------
 * Comparator at its trip point, with the pedestal tap under capacitor A
@@ -53,7 +57,7 @@ Iref3    vdda iref3   5u
 Rref3    vdda iref3   1g
 XBIAS3   vdda 0 iref3 iramp3 icomp3 vped3 gadroop_bias
 Rcomp3   vdda icomp3  100k                $ unused tail reference, held near 2.8 V in saturation
-XRAMP3   vddd 0 out3 iramp3 vddd gadroop_ramp
+XRAMP3   vddd 0 out3 iramp3 vddd en bypass gadroop_ramp
 Vout3    node3 0      dc {v1} ac 1
 Vsink3   node3 out3   0
 Hsink3   isink3 0     Vsink3 1
@@ -70,7 +74,7 @@ Vdom4    dom4 0       {v1}
 Rdom4    dom4 sense4  10
 Cdom4    sense4 0     1n
 XBIAS4   vdda 0 iref4 iramp4 icomp4 vped4 gadroop_bias
-XCORE4   vddd 0 sense4 va4 vb4 vped4 iramp4 low vddd vddd vddd low low gadroop_core
+XCORE4   vddd 0 sense4 va4 vb4 vped4 iramp4 low vddd vddd vddd low low en bypass gadroop_core
 XCOMP4   vdda vddd 0 va4 vb4 icomp4 cmp4 gadroop_comp
 XWva4    va4 0        cparasitic c=40f
 XWvb4    vb4 0        cparasitic c=40f

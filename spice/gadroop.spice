@@ -9,7 +9,7 @@
 .subckt gadroop vdda vddd vss iref vsense trk_a bot_a trk_b bot_b ped ramp cmp en bypass
 
 XBIAS  vdda vss iref iramp icomp vped gadroop_bias
-XCORE  vddd vss vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp gadroop_core
+XCORE  vddd vss vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp en bypass gadroop_core
 XCOMP  vdda vddd vss va vb icomp cmp gadroop_comp
 
 * estimated wiring between the core and the comparator

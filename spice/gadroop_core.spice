@@ -5,11 +5,11 @@
 .include gadroop_sampler.spice
 .include gadroop_ramp.spice
 
-.subckt gadroop_core vddd vss vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp
+.subckt gadroop_core vddd vss vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp en bypass
 
 * capacitor A, V1 and the ramp
 XA     vddd vss vsense va vped trk_a bot_a ped gadroop_sampler
-XR     vddd vss va iramp ramp gadroop_ramp
+XR     vddd vss va iramp ramp en bypass gadroop_ramp
 
 * capacitor B, V2; its pedestal switch goes to vss to match A's junctions
 XB     vddd vss vsense vb vss  trk_b bot_b ped gadroop_sampler

@@ -42,9 +42,12 @@ Rtrkb    trk_s trk_b   1k
 Rbotb    bot_s bot_b   1k
 Rped     off_s ped     1k
 Rramp    off_s ramp    1k
+Ven      en_s  0       {vddd}
+Ren      en_s  en      1k
+Rbypass  off_s bypass  1k
 
 XBIAS    vdda 0 iref iramp icomp vped gadroop_bias
-XCORE    vddd 0 vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp gadroop_core
+XCORE    vddd 0 vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp en bypass gadroop_core
 XWva     va 0          cparasitic c=40f
 XWvb     vb 0          cparasitic c=40f
 XWped    vped 0        cparasitic c=20f
