@@ -43,6 +43,8 @@ def wire(cell, level, points, width):
     """Manhattan wire on one metal, square ends."""
     half = width / 2
     for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        if snap(xa) != snap(xb) and snap(ya) != snap(yb):
+            raise ValueError(f"Metal{level} segment ({xa}, {ya}) to ({xb}, {yb}) is not Manhattan")
         box(cell, METAL[level], min(xa, xb) - half, min(ya, yb) - half,
             max(xa, xb) + half, max(ya, yb) + half)
 
@@ -143,19 +145,28 @@ class Mos:
         return x, y
 
 
+INPUT_OFFSET = 0.7
+
+
 def inverter(cell, x, nmos, pmos, nmos_y, pmos_y, middle, vss_top, vddd_bottom):
     """NMOS under PMOS on one poly gate; returns the input and output points."""
     lower = Mos(cell, nmos, x, nmos_y)
     upper = Mos(cell, pmos, x, pmos_y)
     box(cell, POLY, lower.gate - lower.length / 2, lower.top, lower.gate + lower.length / 2, upper.bottom)
-    box(cell, POLY, x - 0.7, middle - 0.15, lower.gate + lower.length / 2, middle + 0.15)
-    poly_contact(cell, x - 0.7, middle)
+    box(cell, POLY, x - INPUT_OFFSET, middle - 0.15, lower.gate + lower.length / 2, middle + 0.15)
+    poly_contact(cell, x - INPUT_OFFSET, middle)
     box(cell, METAL[1], lower.right - 0.08, lower.top - 0.01, lower.right + 0.08, upper.bottom + 0.01)
     lower.column("left", vss_top)
     upper.column("left", vddd_bottom)
-    via(cell, x - 0.7, middle, 1, 2, 1, 2)
+    via(cell, x - INPUT_OFFSET, middle, 1, 2, 1, 2)
     via(cell, lower.right, middle, 1, 2, 1, 2)
-    return (x - 0.7, middle), (lower.right, middle)
+    return (x - INPUT_OFFSET, middle), (lower.right, middle)
+
+
+def gate_offset(name):
+    """Distance from a kit transistor's origin to the centre of its gate."""
+    gate = [p.bounding_box() for p in kit[name].polygons if (p.layer, p.datatype) == POLY][0]
+    return (gate[0][0] + gate[1][0]) / 2
 
 
 library = gdstk.Library("gadroop", unit=1e-6, precision=1e-9)
@@ -211,37 +222,63 @@ for level in (5, 6):
 # Local y grows away from the array. The switches sit in a substrate ring of
 # their own (the quiet ground), with the tracking gate's drain, the steering
 # switch and the stub to the trunk packed at the left. The six inverters
-# above them run on their own rails, each switch gate straight below the
-# driver output that feeds it.
+# above them run on their own rails, 5.6 um clear of the ring, and each
+# switch is placed with its gate straight below the driver output that
+# feeds it. The group is placed so that the steering switch's drain column
+# lies on the array's centre line, under the gap in the middle of the sink.
 switches = library.new_cell("gadroop_switches")
-GROUP_X = CENTRE_X - 9.0
+DRAIN_X = -2.5
+GROUP_X = CENTRE_X - DRAIN_X
 GROUP_Y = TRUNK_Y + 2.0 + 5.5
 TRUNK_LOCAL = -5.5
 
 SWITCH_Y, STEER_SWITCH_Y, GATE_Y = 2.0, 3.5, 4.42
 TOP_STRAP_Y, SENSE_Y, DRAIN_EXIT_Y = 1.0, -0.3, 2.6
-RING = (-1.8, -2.0, 20.3, 6.0)
-NMOS_Y, PMOS_Y, MIDDLE_Y = 8.0, 9.7, 9.1
-VSS_RAIL, VDDD_RAIL = (6.6, 7.6), (12.8, 13.8)
+RING = (-2.2, -2.0, 20.3, 6.0)
+LIFT = 5.0
+NMOS_Y, PMOS_Y, MIDDLE_Y = 8.0 + LIFT, 9.7 + LIFT, 9.1 + LIFT
+VSS_RAIL, VDDD_RAIL = (6.6 + LIFT, 7.6 + LIFT), (12.8 + LIFT, 13.8 + LIFT)
 RAIL_X = (0.5, 20.0)
 DRIVER_X, DRIVER_PITCH = 1.53, 3.2
-INPUT_TOP, PED_RUN_Y = 15.5, 14.5
-TOP_X, PLATE_X, VPED_X = 4.2, 14.9, 21.0
+STEER_PAD_X, STEER_GATE_X = -0.3, -1.7
+SENSE_X, TOP_X, PLATE_X, VPED_X = 3.7, 4.2, 14.9, 21.0
+
+# control inputs leave the drivers at these heights for the block's edge
+RUN_Y = {"trk": 21.5, "bot": 23.0, "ped": 24.5, "ramp": 23.0}
+CHANNEL_TOP = 26.0
+
+# drivers: trk, gate_p, bot, bot_n, ped, ped_n in; gate_p, gate_n, bot_n, gate_bot, ped_n, gate_ped out
+drivers = []
+for index in range(6):
+    x = DRIVER_X + index * DRIVER_PITCH
+    drivers.append(inverter(switches, x, "n0p5", "p1", NMOS_Y, PMOS_Y, MIDDLE_Y, VSS_RAIL[1], VDDD_RAIL[0]))
+    place(switches, kit["ptap"], x + 1.05, VSS_RAIL[0])
+    if index % 2 == 0:
+        place(switches, kit["ntap"], x + 1.05, VDDD_RAIL[0])
+box(switches, METAL[1], RAIL_X[0], VSS_RAIL[0], RAIL_X[1], VSS_RAIL[1])
+box(switches, METAL[1], RAIL_X[0], VDDD_RAIL[0], RAIL_X[1], VDDD_RAIL[1])
+box(switches, NWELL, RAIL_X[0] - 0.2, PMOS_Y - 0.4, RAIL_X[1], VDDD_RAIL[1] + 0.3)
+
+
+def under_driver(name, driver):
+    """x at which a switch's gate lies straight below a driver's output."""
+    return drivers[driver][1][0] - gate_offset(name)
+
 
 steer = Mos(switches, "n0p5", 0.0, STEER_SWITCH_Y)
-tracking_p = Mos(switches, "p2_l0p5", 1.6, SWITCH_Y)
-tracking_n = Mos(switches, "n2_l0p5", 4.8, SWITCH_Y)
-bottom = Mos(switches, "n2_l0p13", 11.385, SWITCH_Y)
-pedestal = Mos(switches, "n2_l0p13", 17.785, SWITCH_Y)
+tracking_p = Mos(switches, "p2_l0p5", under_driver("p2_l0p5", 0), SWITCH_Y)
+tracking_n = Mos(switches, "n2_l0p5", under_driver("n2_l0p5", 1), SWITCH_Y)
+bottom = Mos(switches, "n2_l0p13", under_driver("n2_l0p13", 3), SWITCH_Y)
+pedestal = Mos(switches, "n2_l0p13", under_driver("n2_l0p13", 5), SWITCH_Y)
 ptap_ring(switches, *RING)
 
 # tracking PMOS in its own n-well on vsense, tied through the tap between the pair
 place(switches, kit["ntap"], 3.2, 2.5)
 box(switches, NWELL, 1.25, 1.65, 4.45, 4.35)
 box(switches, METAL[1], tracking_p.right, 2.9, tracking_n.left, 3.1)
-box(switches, METAL[1], 3.55, SENSE_Y, 3.85, 2.55)
-via(switches, 3.7, SENSE_Y, 1, 2, 1, 2)
-wire(switches, 2, [(3.7, SENSE_Y), (RING[0] - 0.5, SENSE_Y)], 0.3)
+box(switches, METAL[1], SENSE_X - 0.3, SENSE_Y, SENSE_X + 0.3, 2.55)
+via(switches, SENSE_X, SENSE_Y, 1, 2, 2, 2)
+wire(switches, 2, [(SENSE_X, SENSE_Y), (RING[0] - 0.5, SENSE_Y)], 1.0)
 
 # top plate: steering switch, tracking PMOS and NMOS on one strap, then the stub
 for device, side in ((steer, "right"), (tracking_p, "left"), (tracking_n, "right")):
@@ -254,11 +291,11 @@ box(switches, METAL[6], TOP_X - 1.05, TRUNK_LOCAL - 0.5, TOP_X + 1.05, -3.3)
 
 # steering switch: the far side leaves at the left, the gate on Metal2
 steer.column("left", DRAIN_EXIT_Y)
-box(switches, METAL[1], -0.3, DRAIN_EXIT_Y - 0.4, steer.left + 0.08, DRAIN_EXIT_Y + 0.4)
-via(switches, -0.3, DRAIN_EXIT_Y, 1, 2, 1, 2)
+box(switches, METAL[1], STEER_PAD_X, DRAIN_EXIT_Y - 0.4, steer.left + 0.08, DRAIN_EXIT_Y + 0.4)
+via(switches, STEER_PAD_X, DRAIN_EXIT_Y, 1, 2, 2, 2)
 x, y = steer.gate_contact(height=GATE_Y - STEER_SWITCH_Y - 0.5)
 via(switches, x, y, 1, 2)
-wire(switches, 2, [(x, y), (-1.2, y)], 0.3)
+wire(switches, 2, [(x, y), (STEER_GATE_X, y)], 0.3)
 
 # bottom plate: both switches on one Metal1 strap, down to the Metal5 trunk
 bottom.column("right", TOP_STRAP_Y)
@@ -274,23 +311,13 @@ pedestal.column("right", SENSE_Y)
 via(switches, pedestal.right, SENSE_Y, 1, 2, 2, 2)
 wire(switches, 2, [(pedestal.right, SENSE_Y), (VPED_X, SENSE_Y)], 0.3)
 
-# drivers: trk, gate_p, bot, bot_n, ped, ped_n in; gate_p, gate_n, bot_n, gate_bot, ped_n, gate_ped out
-drivers = []
-for index in range(6):
-    x = DRIVER_X + index * DRIVER_PITCH
-    drivers.append(inverter(switches, x, "n0p5", "p1", NMOS_Y, PMOS_Y, MIDDLE_Y, VSS_RAIL[1], VDDD_RAIL[0]))
-    place(switches, kit["ptap"], x + 1.05, VSS_RAIL[0])
-    if index % 2 == 0:
-        place(switches, kit["ntap"], x + 1.05, VDDD_RAIL[0])
-box(switches, METAL[1], RAIL_X[0], VSS_RAIL[0], RAIL_X[1], VSS_RAIL[1])
-box(switches, METAL[1], RAIL_X[0], VDDD_RAIL[0], RAIL_X[1], VDDD_RAIL[1])
-box(switches, NWELL, RAIL_X[0] - 0.2, PMOS_Y - 0.4, RAIL_X[1], VDDD_RAIL[1] + 0.3)
-
-for first in (0, 2, 4):
+# driver pairs chained on Metal2; each pair's input rises to its run
+for first, net in ((0, "trk"), (2, "bot"), (4, "ped")):
     wire(switches, 2, [drivers[first][1], drivers[first + 1][0]], 0.3)
     x, y = drivers[first][0]
     via(switches, x, y, 2, 3, 1, 2)
-    wire(switches, 3, [(x, y), (x, INPUT_TOP)], 0.3)
+    wire(switches, 3, [(x, y), (x, RUN_Y[net])], 0.3)
+    via(switches, x, RUN_Y[net], 2, 3)
 
 for device, driver in ((tracking_p, 0), (tracking_n, 1), (bottom, 3), (pedestal, 5)):
     x, y = device.gate_contact(height=GATE_Y - SWITCH_Y - 2.0)
@@ -323,8 +350,8 @@ def group_via(x, y, low, high, side, columns=2, rows=1):
 
 
 # B's steering switch is a dummy on vb with its gate on the quiet ground
-group_wire(2, [(-0.3, DRAIN_EXIT_Y), (-0.3, TOP_STRAP_Y), (steer.right, TOP_STRAP_Y)], 0.3, "b")
-group_via(-1.2, GATE_Y, 1, 2, "b", 1, 2)
+group_wire(2, [(STEER_PAD_X, DRAIN_EXIT_Y), (STEER_PAD_X, TOP_STRAP_Y), (steer.right, TOP_STRAP_Y)], 0.3, "b")
+group_via(STEER_GATE_X, GATE_Y, 1, 2, "b", 1, 2)
 
 # B's pedestal switch returns to the ring
 group_box(METAL[1], pedestal.right - 0.15, SENSE_Y, pedestal.right + 0.15, RING[1] + 0.5, "b")
@@ -332,13 +359,14 @@ group_box(METAL[1], pedestal.right - 0.15, SENSE_Y, pedestal.right + 0.15, RING[
 # ----------------------------------------------------------------------------
 # Steering inverters, dump switch and dump diode, beside A's drivers
 # ----------------------------------------------------------------------------
-# They share A's driver rails, which are carried out to the left. The dump
-# diode lies above the vddd rail, the dump switch in the driver NMOS row.
-STEER_LEFT = -17.0
-DRAIN_X = -2.5
+# They have rails of their own, carried out to the left. The gap between
+# their rails and the drivers' lets the sink's drain come down to the
+# steering switch without crossing a rail. The dump diode lies above the
+# vddd rail, the dump switch in the NMOS row.
+STEER_LEFT, STEER_RIGHT = -17.0, -3.6
 for rail in (VSS_RAIL, VDDD_RAIL):
-    group_box(METAL[1], STEER_LEFT, rail[0], RAIL_X[0] + 0.1, rail[1], "a")
-group_box(NWELL, -12.5, PMOS_Y - 0.4, RAIL_X[0], VDDD_RAIL[1] + 0.3, "a")
+    group_box(METAL[1], STEER_LEFT, rail[0], STEER_RIGHT, rail[1], "a")
+group_box(NWELL, -12.5, PMOS_Y - 0.4, STEER_RIGHT, VDDD_RAIL[1] + 0.3, "a")
 
 steering = library.new_cell("gadroop_steering")
 ramp_in, off = inverter(steering, -11.0, "n0p3", "p0p6", NMOS_Y, PMOS_Y, MIDDLE_Y, VSS_RAIL[1], VDDD_RAIL[0])
@@ -347,10 +375,13 @@ place(steering, kit["ptap"], -14.5, VSS_RAIL[0])
 place(steering, kit["ntap"], -10.0, VDDD_RAIL[0])
 wire(steering, 2, [off, off_in], 0.3)
 via(steering, *ramp_in, 2, 3, 1, 2)
-wire(steering, 3, [ramp_in, (ramp_in[0], INPUT_TOP + 1.0)], 0.3)
+wire(steering, 3, [ramp_in, (ramp_in[0], RUN_Y["ramp"])], 0.3)
+via(steering, ramp_in[0], RUN_Y["ramp"], 2, 3)
 
+DUMP_ROW = NMOS_Y + 0.25
+DUMP_X = -6.0
 dump_switch = Mos(steering, "n0p5", -5.2, NMOS_Y)
-dump_diode = Mos(steering, "n0p15_l10", -16.59, 15.6)
+dump_diode = Mos(steering, "n0p15_l10", -16.59, VDDD_RAIL[1] + 1.8)
 
 # off to the dump switch's gate on Metal4, over the second inverter
 x, y = dump_switch.gate_contact()
@@ -362,18 +393,18 @@ via(steering, x, y, 1, 4)
 via(steering, *on, 2, 3, 1, 2)
 wire(steering, 3, [on, (on[0], GATE_Y)], 0.3)
 via(steering, on[0], GATE_Y, 2, 3)
-wire(steering, 2, [(on[0], GATE_Y), (-1.2, GATE_Y)], 0.3)
+wire(steering, 2, [(on[0], GATE_Y), (STEER_GATE_X, GATE_Y)], 0.3)
 
-# drain: the dump switch taps the drop from the sink to the steering switch
-box(steering, METAL[1], dump_switch.right - 0.08, 8.1, DRAIN_X, 8.4)
-via(steering, DRAIN_X, 8.25, 1, 3, 1, 2)
-wire(steering, 2, [(-0.3, DRAIN_EXIT_Y), (DRAIN_X, DRAIN_EXIT_Y)], 0.3)
-via(steering, DRAIN_X, DRAIN_EXIT_Y, 2, 3, 1, 2)
+# drain: the dump switch taps the sink's drain on its way to the steering switch
+box(steering, METAL[1], dump_switch.right - 0.08, DUMP_ROW - 0.15, DRAIN_X, DUMP_ROW + 0.15)
+via(steering, DRAIN_X, DUMP_ROW, 1, 3, 1, 2)
+wire(steering, 2, [(STEER_PAD_X, DRAIN_EXIT_Y), (DRAIN_X, DRAIN_EXIT_Y)], 0.8)
+via(steering, DRAIN_X, DRAIN_EXIT_Y, 2, 3, 2, 2)
 
 # dump node up to the diode, whose gate and drain sit on vddd
-box(steering, METAL[1], -6.0, 8.1, dump_switch.left + 0.08, 8.4)
-via(steering, -6.0, 8.25, 1, 3, 1, 2)
-wire(steering, 3, [(-6.0, 8.25), (-6.0, dump_diode.bottom + 0.15)], 0.3)
+box(steering, METAL[1], DUMP_X, DUMP_ROW - 0.15, dump_switch.left + 0.08, DUMP_ROW + 0.15)
+via(steering, DUMP_X, DUMP_ROW, 1, 3, 1, 2)
+wire(steering, 3, [(DUMP_X, DUMP_ROW), (DUMP_X, dump_diode.bottom + 0.15)], 0.3)
 via(steering, dump_diode.right, dump_diode.bottom + 0.15, 1, 3)
 x, y = dump_diode.gate_contact(above=False)
 box(steering, METAL[1], x - 0.15, VDDD_RAIL[1] - 0.1, x + 0.15, y)
@@ -389,17 +420,19 @@ place(core, steering, GROUP_X, GROUP_Y)
 # reference's centroid. The source of each bottom device rises straight into
 # its cascode. Every line runs the whole row in the channels beside the
 # devices, so each unit sees the same metal; a unit taps a line only by its
-# own via. The drain leaves through the gap on the centre line.
+# own via. The drain line runs last, with a quiet line between it and iramp,
+# and leaves straight down the gap on the centre line.
 ROLES = ["dummy"] + list("RRRSRRRRSRRR") + ["dummy"]
 SINK_PITCH = 12.0
 SINK_X0 = CENTRE_X - len(ROLES) * SINK_PITCH / 2
-LOWER_Y = GROUP_Y + 21.0
+LOWER_Y = GROUP_Y + CHANNEL_TOP + 1.6
 LOWER_TOP = LOWER_Y + 2.0
 UPPER_Y = LOWER_TOP + 2.6
 UPPER_TOP = UPPER_Y + 2.0
 GATE_LINE, REF_LINE, TAIL_LINE = LOWER_TOP + 0.42, LOWER_TOP + 1.1, LOWER_TOP + 1.8
-CGATE_LINE, IRAMP_LINE, DRAIN_LINE = UPPER_TOP + 0.42, UPPER_TOP + 1.1, UPPER_TOP + 2.2
-SINK_RING = (SINK_X0 - 1.6, LOWER_Y - 1.6, SINK_X0 + len(ROLES) * SINK_PITCH + 1.6, UPPER_TOP + 4.0)
+CGATE_LINE, IRAMP_LINE = UPPER_TOP + 0.42, UPPER_TOP + 1.1
+SHIELD_LINE, DRAIN_LINE = UPPER_TOP + 2.2, UPPER_TOP + 3.3
+SINK_RING = (SINK_X0 - 1.6, LOWER_Y - 1.6, SINK_X0 + len(ROLES) * SINK_PITCH + 1.6, UPPER_TOP + 5.1)
 LINE_X = (SINK_X0 - 0.5, SINK_X0 + len(ROLES) * SINK_PITCH + 0.5)
 
 ptap_ring(core, *SINK_RING)
@@ -444,14 +477,14 @@ for line, start, end in ((TAIL_LINE, first - 0.6, last + 0.9), (DRAIN_LINE, firs
         wire(core, 2, [(outer, line), (inner, line)], 0.39)
         via(core, outer, line, 1, 2)
 
-# drain down the centre gap to A's steering switch
-DRAIN_JOG = GROUP_Y + 18.0
-via(core, CENTRE_X, DRAIN_LINE, 2, 3)
-wire(core, 3, [(CENTRE_X, DRAIN_LINE), (CENTRE_X, DRAIN_JOG)], 0.3)
-via(core, CENTRE_X, DRAIN_JOG, 2, 3)
-wire(core, 2, [(CENTRE_X, DRAIN_JOG), (GROUP_X + DRAIN_X, DRAIN_JOG)], 0.3)
-via(core, GROUP_X + DRAIN_X, DRAIN_JOG, 2, 3)
-wire(core, 3, [(GROUP_X + DRAIN_X, DRAIN_JOG), (GROUP_X + DRAIN_X, GROUP_Y + DRAIN_EXIT_Y)], 0.3)
+# quiet line between iramp and the drain, on the ring at both ends
+wire(core, 2, [(SINK_RING[0] + 0.5, SHIELD_LINE), (SINK_RING[2] - 0.5, SHIELD_LINE)], 0.39)
+for outer in (SINK_RING[0] + 0.5, SINK_RING[2] - 0.5):
+    via(core, outer, SHIELD_LINE, 1, 2)
+
+# drain straight down the centre gap and the gap in A's rails to the steering switch
+via(core, CENTRE_X, DRAIN_LINE, 2, 3, 2, 2)
+wire(core, 3, [(CENTRE_X, DRAIN_LINE), (CENTRE_X, GROUP_Y + DRAIN_EXIT_Y)], 0.3)
 
 # ----------------------------------------------------------------------------
 # Gate filters at the left end of the sink
@@ -501,40 +534,128 @@ for tab_x, line, reach in ((GATE_CAP_X + 1.0, GATE_LINE, LINE_X[0]), (SINK_RING[
 box(core, METAL[6], CASCODE_CAP_X + 16.0, CAP_Y - 1.0, SINK_RING[2] + 3.05, CAP_Y + 3.05)
 
 # ----------------------------------------------------------------------------
-# Buses on the left of the array, and the ports
+# Power-down and filter bypass, left of the gate capacitor
+# ----------------------------------------------------------------------------
+# The en and bypass inverters sit on the drivers' rails at the left. The ref
+# pull-down, the bypass switch and its dummy sit on a quiet rail of their
+# own, 5.6 um clear of the inverters' taps, which joins the sink's ring at
+# its corner. ref and gate rise to them on Metal3 from their lines.
+POWER_Y = CAP_Y
+EN_X, BYPASS_X = -35.0, -32.0
+POWER_RAIL_X = (-37.0, -30.4)
+QUIET_RAIL_X = (-25.0, -13.3)
+PULL_DOWN_X, BYPASS_SWITCH_X, BYPASS_DUMMY_X = -24.0, -22.0, -20.0
+REF_RISER_X, GATE_RISER_X = -16.4, -15.2
+REF_TRACK, GATE_TRACK = POWER_Y + 1.6, POWER_Y + 2.8
+ANALOG_Y = POWER_Y + 3.8
+EN_N_TRACK, BYPASS_N_TRACK, BYPASS_TRACK = POWER_Y + 5.6, POWER_Y + 6.4, POWER_Y + 8.0
+POWER_VSS, POWER_VDDD = (POWER_Y, POWER_Y + 1.0), (POWER_Y + 6.2, POWER_Y + 7.2)
+
+# inverters
+en_in, en_out = inverter(core, EN_X, "n0p3", "p0p6", POWER_Y + 1.4, POWER_Y + 3.1, POWER_Y + 2.5,
+                         POWER_VSS[1], POWER_VDDD[0])
+bypass_in, bypass_out = inverter(core, BYPASS_X, "n0p3", "p0p6", POWER_Y + 1.4, POWER_Y + 3.1, POWER_Y + 2.5,
+                                 POWER_VSS[1], POWER_VDDD[0])
+for rail in (POWER_VSS, POWER_VDDD):
+    box(core, METAL[1], POWER_RAIL_X[0], rail[0], POWER_RAIL_X[1], rail[1])
+place(core, kit["ptap"], EN_X + 1.05, POWER_VSS[0])
+place(core, kit["ntap"], EN_X + 1.05, POWER_VDDD[0])
+box(core, NWELL, POWER_RAIL_X[0] - 0.2, POWER_Y + 2.7, POWER_RAIL_X[1] + 0.2, POWER_VDDD[1] + 0.3)
+
+# quiet rail, down to the sink ring's corner
+box(core, METAL[1], QUIET_RAIL_X[0], POWER_Y, QUIET_RAIL_X[1], POWER_Y + 1.0)
+place(core, kit["ptap"], -18.0, POWER_Y)
+box(core, METAL[1], QUIET_RAIL_X[1] - 1.0, SINK_RING[3] - 1.0, QUIET_RAIL_X[1], POWER_Y + 1.0)
+box(core, METAL[1], QUIET_RAIL_X[1] - 1.0, SINK_RING[3] - 1.0, SINK_RING[0] + 1.0, SINK_RING[3])
+
+# pull-down on ref, bypass switch from ref to gate, dummy on gate
+pull_down = Mos(core, "n0p15", PULL_DOWN_X, ANALOG_Y)
+bypass_switch = Mos(core, "n0p3", BYPASS_SWITCH_X, ANALOG_Y)
+bypass_dummy = Mos(core, "n0p15", BYPASS_DUMMY_X, ANALOG_Y)
+pull_down.column("left", POWER_Y + 1.0)
+for device, side, track in ((pull_down, "right", REF_TRACK), (bypass_switch, "left", REF_TRACK),
+                            (bypass_switch, "right", GATE_TRACK)):
+    via(core, *device.column(side, track), 1, 2, 1, 2)
+bypass_dummy.column("left", GATE_TRACK)
+bypass_dummy.column("right", GATE_TRACK)
+box(core, METAL[1], bypass_dummy.left - 0.08, GATE_TRACK - 0.4, bypass_dummy.right + 0.08, GATE_TRACK + 0.4)
+via(core, bypass_dummy.gate, GATE_TRACK, 1, 2, 1, 2)
+wire(core, 2, [(pull_down.right, REF_TRACK), (REF_RISER_X, REF_TRACK)], 0.39)
+wire(core, 2, [(bypass_switch.right, GATE_TRACK), (GATE_RISER_X, GATE_TRACK)], 0.39)
+
+# ref and gate up from their lines
+for riser_x, line, track in ((REF_RISER_X, REF_LINE, REF_TRACK), (GATE_RISER_X, GATE_LINE, GATE_TRACK)):
+    via(core, riser_x, line, 2, 3)
+    wire(core, 3, [(riser_x, line), (riser_x, track)], 0.3)
+    via(core, riser_x, track, 2, 3, 2, 2)
+
+# en_n, bypass_n and bypass to the three gates, each over its own track
+for start, track, device in ((en_out, EN_N_TRACK, pull_down), (bypass_out, BYPASS_N_TRACK, bypass_dummy)):
+    via(core, *start, 2, 3, 1, 2)
+    wire(core, 3, [start, (start[0], track)], 0.3)
+    via(core, start[0], track, 2, 3)
+    wire(core, 2, [(start[0], track), (device.gate, track)], 0.3)
+via(core, bypass_in[0], BYPASS_TRACK, 2, 3)
+wire(core, 3, [(bypass_in[0], BYPASS_TRACK), bypass_in], 0.3)
+via(core, *bypass_in, 2, 3, 1, 2)
+for device, track in ((pull_down, EN_N_TRACK), (bypass_dummy, BYPASS_N_TRACK), (bypass_switch, BYPASS_TRACK)):
+    x, y = device.gate_contact()
+    via(core, x, y, 1, 3)
+    wire(core, 3, [(x, y), (x, track)], 0.3)
+    via(core, x, track, 2, 3)
+
+# ----------------------------------------------------------------------------
+# Buses, and the ports at the block's edges
 # ----------------------------------------------------------------------------
 # Every return reaches its bus on its own Metal2: the switch rings and the
 # sink ring on the quiet bus, the drivers' rails on their own bus. The two
-# vss buses meet only at the port.
-BUS = {"vsense": -34.0, "quiet": -36.5, "drivers": -39.0, "vddd": -41.5, "ped": -44.0}
-BUS_WIDTH = {"vsense": 0.5, "quiet": 1.2, "drivers": 1.2, "vddd": 1.2, "ped": 0.5}
+# vss buses meet only at the port. A's driver rails are fed from the right,
+# so the sink's drain crosses none of them; B's rails join the two sides.
+# Every control input runs to an edge, A's and B's at the same length.
+BUS = {"vsense": -34.0, "quiet": -36.5, "drivers": -39.0, "vddd": -41.5,
+       "vddd_right": 157.0, "drivers_right": 159.5, "ped": 162.0}
+BUS_WIDTH = {"vsense": 0.5, "quiet": 1.2, "drivers": 1.2, "vddd": 1.2,
+             "vddd_right": 1.2, "drivers_right": 1.2, "ped": 0.5}
+LEFT_EDGE, RIGHT_EDGE = BUS["vddd"] - 1.5, BUS["ped"] + 2.5
 reach = {net: [] for net in BUS}
 
 
 def run(net, x, y, width=1.0):
-    """Metal2 from (x, y) left to its bus column."""
+    """Metal2 from (x, y) across to its bus column."""
     wire(core, 2, [(x, y), (BUS[net], y)], width)
     via(core, BUS[net], y, 2, 3, 2, 2 if width >= 0.8 else 1)
     reach[net].append(y)
 
 
+def pin(net, x, y, edge):
+    """Metal2 from (x, y) out to the block's edge, labelled there."""
+    wire(core, 2, [(x, y), (edge, y)], 0.3)
+    label(core, net, 2, edge + (0.2 if edge < x else -0.2), y)
+
+
 for side in ("a", "b"):
-    run("vsense", *group_point(RING[0] - 0.5, SENSE_Y, side), 0.3)
+    run("vsense", *group_point(RING[0] - 0.5, SENSE_Y, side))
     group_via(RING[0] + 0.5, TOP_STRAP_Y, 1, 2, side, 2, 2)
     run("quiet", *group_point(RING[0] + 0.5, TOP_STRAP_Y, side))
-    left = STEER_LEFT if side == "a" else RAIL_X[0]
     for net, rail in (("drivers", VSS_RAIL), ("vddd", VDDD_RAIL)):
-        group_via(left + 0.5, sum(rail) / 2, 1, 2, side, 2, 2)
-        run(net, *group_point(left + 0.5, sum(rail) / 2, side))
-    x = drivers[4][0][0]
-    group_via(x, PED_RUN_Y, 2, 3, side)
-    run("ped", *group_point(x, PED_RUN_Y, side), 0.3)
-    label(core, "trk_" + side, 3, *group_point(drivers[0][0][0], INPUT_TOP - 0.2, side))
-    label(core, "bot_" + side, 3, *group_point(drivers[2][0][0], INPUT_TOP - 0.2, side))
+        if side == "b":
+            group_via(RAIL_X[0] + 0.5, sum(rail) / 2, 1, 2, side, 2, 2)
+            run(net, *group_point(RAIL_X[0] + 0.5, sum(rail) / 2, side))
+        group_via(RAIL_X[1] - 0.5, sum(rail) / 2, 1, 2, side, 2, 2)
+        run(net + "_right", *group_point(RAIL_X[1] - 0.5, sum(rail) / 2, side))
+    run("ped", *group_point(drivers[4][0][0], RUN_Y["ped"], side), 0.3)
+    pin("trk_" + side, *group_point(drivers[0][0][0], RUN_Y["trk"], side), RIGHT_EDGE)
+    pin("bot_" + side, *group_point(drivers[2][0][0], RUN_Y["bot"], side), RIGHT_EDGE)
 
+for net, rail in (("drivers", VSS_RAIL), ("vddd", VDDD_RAIL)):
+    group_via(STEER_LEFT + 0.5, sum(rail) / 2, 1, 2, "a", 2, 2)
+    run(net, *group_point(STEER_LEFT + 0.5, sum(rail) / 2, "a"))
 via(core, SINK_RING[0] + 0.5, LOWER_Y - 1.1, 1, 2, 2, 2)
 run("quiet", SINK_RING[0] + 0.5, LOWER_Y - 1.1)
 run("vddd", *VDDD_TIE, 0.3)
+for net, rail in (("drivers", POWER_VSS), ("vddd", POWER_VDDD)):
+    via(core, POWER_RAIL_X[0] + 0.5, sum(rail) / 2, 1, 2, 2, 2)
+    run(net, POWER_RAIL_X[0] + 0.5, sum(rail) / 2)
 
 for net, x in BUS.items():
     wire(core, 3, [(x, min(reach[net]) - 0.5), (x, max(reach[net]) + 0.5)], BUS_WIDTH[net])
@@ -543,11 +664,14 @@ label(core, "vss", 3, (BUS["quiet"] + BUS["drivers"]) / 2, CENTRE_Y)
 for net in ("vsense", "vddd", "ped"):
     label(core, net, 3, BUS[net], CENTRE_Y)
 
+pin("vped", *group_point(VPED_X, SENSE_Y, "a"), RIGHT_EDGE)
+pin("ramp", *group_point(ramp_in[0], RUN_Y["ramp"], "a"), LEFT_EDGE)
+pin("en", *en_in, LEFT_EDGE)
+pin("bypass", bypass_in[0], BYPASS_TRACK, LEFT_EDGE)
+wire(core, 2, [(bypass_in[0], BYPASS_TRACK), (bypass_switch.gate, BYPASS_TRACK)], 0.3)
 label(core, "va", 6, CENTRE_X, TRUNK_Y + 1.0)
 label(core, "vb", 6, CENTRE_X, 2 * CENTRE_Y - TRUNK_Y - 1.0)
-label(core, "vped", 2, *group_point(VPED_X - 0.1, SENSE_Y, "a"))
 label(core, "iramp", 2, EXIT_X - 1.0, IRAMP_LINE)
-label(core, "ramp", 3, *group_point(ramp_in[0], INPUT_TOP + 0.8, "a"))
 
 if __name__ == "__main__":
     library.write_gds(sys.argv[1] if len(sys.argv) > 1 else TARGET)
