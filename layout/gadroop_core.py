@@ -24,6 +24,9 @@ VIA_ENCLOSURE = {1: (0.1, 0.1), 2: (0.1, 0.1), 3: (0.1, 0.1), 4: (0.1, 0.1), 5: 
 METAL_WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64}
 
 GRID = 0.005
+LINE_WIDTH = 0.39
+PAD_HALF = 0.195
+TAP_OFFSET = 1.05
 
 
 def snap(value):
@@ -71,7 +74,7 @@ def poly_contact(cell, x, y):
     box(cell, POLY, x - 0.32, y - 0.15, x + 0.32, y + 0.15)
     for offset in (-0.17, 0.17):
         box(cell, CONT, x + offset - 0.08, y - 0.08, x + offset + 0.08, y + 0.08)
-    box(cell, METAL[1], x - 0.4, y - 0.195, x + 0.4, y + 0.195)
+    box(cell, METAL[1], x - 0.4, y - PAD_HALF, x + 0.4, y + PAD_HALF)
 
 
 def ptap_ring(cell, x0, y0, x1, y1, width=1.0):
@@ -242,6 +245,7 @@ RAIL_X = (0.5, 20.0)
 DRIVER_X, DRIVER_PITCH = 1.53, 3.2
 STEER_PAD_X, STEER_GATE_X = -0.3, -1.7
 SENSE_X, TOP_X, PLATE_X, VPED_X = 3.7, 4.2, 14.9, 21.0
+TOP_STACK_Y = -3.3
 
 # control inputs leave the drivers at these heights for the block's edge
 RUN_Y = {"trk": 21.5, "bot": 23.0, "ped": 24.5, "ramp": 23.0}
@@ -252,9 +256,9 @@ drivers = []
 for index in range(6):
     x = DRIVER_X + index * DRIVER_PITCH
     drivers.append(inverter(switches, x, "n0p5", "p1", NMOS_Y, PMOS_Y, MIDDLE_Y, VSS_RAIL[1], VDDD_RAIL[0]))
-    place(switches, kit["ptap"], x + 1.05, VSS_RAIL[0])
+    place(switches, kit["ptap"], x + TAP_OFFSET, VSS_RAIL[0])
     if index % 2 == 0:
-        place(switches, kit["ntap"], x + 1.05, VDDD_RAIL[0])
+        place(switches, kit["ntap"], x + TAP_OFFSET, VDDD_RAIL[0])
 box(switches, METAL[1], RAIL_X[0], VSS_RAIL[0], RAIL_X[1], VSS_RAIL[1])
 box(switches, METAL[1], RAIL_X[0], VDDD_RAIL[0], RAIL_X[1], VDDD_RAIL[1])
 box(switches, NWELL, RAIL_X[0] - 0.2, PMOS_Y - 0.4, RAIL_X[1], VDDD_RAIL[1] + 0.3)
@@ -285,9 +289,9 @@ for device, side in ((steer, "right"), (tracking_p, "left"), (tracking_n, "right
     via(switches, *device.column(side, TOP_STRAP_Y), 1, 2, 2, 2)
 wire(switches, 2, [(steer.right, TOP_STRAP_Y), (tracking_n.right, TOP_STRAP_Y)], 0.3)
 via(switches, TOP_X, TOP_STRAP_Y, 2, 3, 2, 2)
-wire(switches, 3, [(TOP_X, TOP_STRAP_Y), (TOP_X, -3.3)], 0.8)
-via(switches, TOP_X, -3.3, 3, 6, 2, 2)
-box(switches, METAL[6], TOP_X - 1.05, TRUNK_LOCAL - 0.5, TOP_X + 1.05, -3.3)
+wire(switches, 3, [(TOP_X, TOP_STRAP_Y), (TOP_X, TOP_STACK_Y)], 0.8)
+via(switches, TOP_X, TOP_STACK_Y, 3, 6, 2, 2)
+box(switches, METAL[6], TOP_X - 1.05, TRUNK_LOCAL - 0.5, TOP_X + 1.05, TOP_STACK_Y)
 
 # steering switch: the far side leaves at the left, the gate on Metal2
 steer.column("left", DRAIN_EXIT_Y)
@@ -452,33 +456,39 @@ for index, role in enumerate(ROLES):
         continue
 
     # diodes and dummies: each gate tied across to its own column
-    box(core, METAL[1], lower.left - 0.08, lower_gate[1] - 0.195, lower_gate[0], lower_gate[1] + 0.195)
-    upper.column("right", upper_gate[1] + 0.195)
-    box(core, METAL[1], upper_gate[0], upper_gate[1] - 0.195, upper.right + 0.08, upper_gate[1] + 0.195)
+    box(core, METAL[1], lower.left - 0.08, lower_gate[1] - PAD_HALF, lower_gate[0], lower_gate[1] + PAD_HALF)
+    upper.column("right", upper_gate[1] + PAD_HALF)
+    box(core, METAL[1], upper_gate[0], upper_gate[1] - PAD_HALF, upper.right + 0.08, upper_gate[1] + PAD_HALF)
     if role == "R":
         via(core, lower.left, REF_LINE, 1, 2)
         via(core, *upper.column("right", IRAMP_LINE), 1, 2)
     else:
-        lower.column("right", lower_gate[1] + 0.195)
-        box(core, METAL[1], lower_gate[0], lower_gate[1] - 0.195, lower.right + 0.08, lower_gate[1] + 0.195)
-        upper.column("left", upper_gate[1] + 0.195)
-        box(core, METAL[1], upper.left - 0.08, upper_gate[1] - 0.195, upper_gate[0], upper_gate[1] + 0.195)
+        lower.column("right", lower_gate[1] + PAD_HALF)
+        box(core, METAL[1], lower_gate[0], lower_gate[1] - PAD_HALF, lower.right + 0.08, lower_gate[1] + PAD_HALF)
+        upper.column("left", upper_gate[1] + PAD_HALF)
+        box(core, METAL[1], upper.left - 0.08, upper_gate[1] - PAD_HALF, upper_gate[0], upper_gate[1] + PAD_HALF)
 
 for line in (GATE_LINE, REF_LINE, CGATE_LINE, IRAMP_LINE):
-    wire(core, 2, [(LINE_X[0], line), (LINE_X[1], line)], 0.39)
+    wire(core, 2, [(LINE_X[0], line), (LINE_X[1], line)], LINE_WIDTH)
 
 # The tail and drain lines join the two sink halves only. Their ends beyond
 # the halves are dummy segments on the ring, so every unit still sees the
 # line, while the drain node, which joins node A during the ramp, stays short.
 first, last = (SINK_X0 + index * SINK_PITCH + 0.66 for index in (ROLES.index("S"), len(ROLES) - 1 - ROLES[::-1].index("S")))
 for line, start, end in ((TAIL_LINE, first - 0.6, last + 0.9), (DRAIN_LINE, first - 0.3, last + 11.3)):
-    wire(core, 2, [(start, line), (end, line)], 0.39)
+    wire(core, 2, [(start, line), (end, line)], LINE_WIDTH)
     for outer, inner in ((SINK_RING[0] + 0.5, start - 0.9), (SINK_RING[2] - 0.5, end + 0.9)):
-        wire(core, 2, [(outer, line), (inner, line)], 0.39)
+        wire(core, 2, [(outer, line), (inner, line)], LINE_WIDTH)
         via(core, outer, line, 1, 2)
 
+# Metal2 over the ring's near side, so the control runs below the ring
+# couple nothing into ref and gate
+box(core, METAL[2], SINK_RING[0], SINK_RING[1], SINK_RING[2], SINK_RING[1] + 1.0)
+for index in range(1, len(ROLES) + 1):
+    via(core, SINK_X0 + index * SINK_PITCH - 0.3, SINK_RING[1] + 0.5, 1, 2, 2, 2)
+
 # quiet line between iramp and the drain, on the ring at both ends
-wire(core, 2, [(SINK_RING[0] + 0.5, SHIELD_LINE), (SINK_RING[2] - 0.5, SHIELD_LINE)], 0.39)
+wire(core, 2, [(SINK_RING[0] + 0.5, SHIELD_LINE), (SINK_RING[2] - 0.5, SHIELD_LINE)], LINE_WIDTH)
 for outer in (SINK_RING[0] + 0.5, SINK_RING[2] - 0.5):
     via(core, outer, SHIELD_LINE, 1, 2)
 
@@ -495,10 +505,10 @@ filter_cascode = Mos(core, "n0p15_l10", FILTER_X, IRAMP_LINE - 0.15)
 EXIT_X = SINK_RING[0] - 0.5
 
 # ref and gate on the reference filter's two ends, iramp on its gate
-wire(core, 2, [(LINE_X[0], REF_LINE), (filter_ref.right, REF_LINE)], 0.39)
+wire(core, 2, [(LINE_X[0], REF_LINE), (filter_ref.right, REF_LINE)], LINE_WIDTH)
 via(core, filter_ref.right, REF_LINE, 1, 2)
 filter_ref.column("left", GATE_LINE)
-wire(core, 2, [(LINE_X[0], GATE_LINE), (filter_ref.left, GATE_LINE)], 0.39)
+wire(core, 2, [(LINE_X[0], GATE_LINE), (filter_ref.left, GATE_LINE)], LINE_WIDTH)
 via(core, filter_ref.left, GATE_LINE, 1, 2)
 x, y = filter_ref.gate_contact()
 via(core, x, y, 1, 3)
@@ -506,10 +516,10 @@ wire(core, 3, [(x, y), (x, IRAMP_LINE)], 0.3)
 via(core, x, IRAMP_LINE, 2, 3)
 
 # iramp and cgate on the cascode filter's ends, vddd on its gate
-wire(core, 2, [(LINE_X[0], IRAMP_LINE), (x, IRAMP_LINE)], 0.39)
+wire(core, 2, [(LINE_X[0], IRAMP_LINE), (x, IRAMP_LINE)], LINE_WIDTH)
 via(core, filter_cascode.right, IRAMP_LINE, 1, 2)
 filter_cascode.column("left", CGATE_LINE)
-wire(core, 2, [(LINE_X[0], CGATE_LINE), (filter_cascode.left, CGATE_LINE)], 0.39)
+wire(core, 2, [(LINE_X[0], CGATE_LINE), (filter_cascode.left, CGATE_LINE)], LINE_WIDTH)
 via(core, filter_cascode.left, CGATE_LINE, 1, 2)
 VDDD_TIE = filter_cascode.gate_contact(height=0.6)
 via(core, *VDDD_TIE, 1, 2)
@@ -530,7 +540,7 @@ for tab_x, line, reach in ((GATE_CAP_X + 1.0, GATE_LINE, LINE_X[0]), (SINK_RING[
     via(core, tab_x, stack_y, 3, 6, 2, 2)
     wire(core, 3, [(tab_x, stack_y), (tab_x, line)], 0.8)
     via(core, tab_x, line, 2, 3)
-    wire(core, 2, [(tab_x, line), (reach, line)], 0.39)
+    wire(core, 2, [(tab_x, line), (reach, line)], LINE_WIDTH)
 box(core, METAL[6], CASCODE_CAP_X + 16.0, CAP_Y - 1.0, SINK_RING[2] + 3.05, CAP_Y + 3.05)
 
 # ----------------------------------------------------------------------------
@@ -550,17 +560,16 @@ REF_TRACK, GATE_TRACK = POWER_Y + 1.6, POWER_Y + 2.8
 ANALOG_Y = POWER_Y + 3.8
 EN_N_TRACK, BYPASS_N_TRACK, BYPASS_TRACK = POWER_Y + 5.6, POWER_Y + 6.4, POWER_Y + 8.0
 POWER_VSS, POWER_VDDD = (POWER_Y, POWER_Y + 1.0), (POWER_Y + 6.2, POWER_Y + 7.2)
+POWER_ROWS = (POWER_Y + 1.4, POWER_Y + 3.1, POWER_Y + 2.5, POWER_VSS[1], POWER_VDDD[0])
 
 # inverters
-en_in, en_out = inverter(core, EN_X, "n0p3", "p0p6", POWER_Y + 1.4, POWER_Y + 3.1, POWER_Y + 2.5,
-                         POWER_VSS[1], POWER_VDDD[0])
-bypass_in, bypass_out = inverter(core, BYPASS_X, "n0p3", "p0p6", POWER_Y + 1.4, POWER_Y + 3.1, POWER_Y + 2.5,
-                                 POWER_VSS[1], POWER_VDDD[0])
+en_in, en_out = inverter(core, EN_X, "n0p3", "p0p6", *POWER_ROWS)
+bypass_in, bypass_out = inverter(core, BYPASS_X, "n0p3", "p0p6", *POWER_ROWS)
 for rail in (POWER_VSS, POWER_VDDD):
     box(core, METAL[1], POWER_RAIL_X[0], rail[0], POWER_RAIL_X[1], rail[1])
-place(core, kit["ptap"], EN_X + 1.05, POWER_VSS[0])
-place(core, kit["ntap"], EN_X + 1.05, POWER_VDDD[0])
-box(core, NWELL, POWER_RAIL_X[0] - 0.2, POWER_Y + 2.7, POWER_RAIL_X[1] + 0.2, POWER_VDDD[1] + 0.3)
+place(core, kit["ptap"], EN_X + TAP_OFFSET, POWER_VSS[0])
+place(core, kit["ntap"], EN_X + TAP_OFFSET, POWER_VDDD[0])
+box(core, NWELL, POWER_RAIL_X[0] - 0.2, POWER_ROWS[1] - 0.4, POWER_RAIL_X[1] + 0.2, POWER_VDDD[1] + 0.3)
 
 # quiet rail, down to the sink ring's corner
 box(core, METAL[1], QUIET_RAIL_X[0], POWER_Y, QUIET_RAIL_X[1], POWER_Y + 1.0)
@@ -580,8 +589,8 @@ bypass_dummy.column("left", GATE_TRACK)
 bypass_dummy.column("right", GATE_TRACK)
 box(core, METAL[1], bypass_dummy.left - 0.08, GATE_TRACK - 0.4, bypass_dummy.right + 0.08, GATE_TRACK + 0.4)
 via(core, bypass_dummy.gate, GATE_TRACK, 1, 2, 1, 2)
-wire(core, 2, [(pull_down.right, REF_TRACK), (REF_RISER_X, REF_TRACK)], 0.39)
-wire(core, 2, [(bypass_switch.right, GATE_TRACK), (GATE_RISER_X, GATE_TRACK)], 0.39)
+wire(core, 2, [(pull_down.right, REF_TRACK), (REF_RISER_X, REF_TRACK)], LINE_WIDTH)
+wire(core, 2, [(bypass_switch.right, GATE_TRACK), (GATE_RISER_X, GATE_TRACK)], LINE_WIDTH)
 
 # ref and gate up from their lines
 for riser_x, line, track in ((REF_RISER_X, REF_LINE, REF_TRACK), (GATE_RISER_X, GATE_LINE, GATE_TRACK)):
