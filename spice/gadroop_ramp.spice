@@ -76,7 +76,7 @@ XI2P  on    off   vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p
 * threshold): 0.21 nA at ff and 85 C against 1.4 nA at 10 um, 0.02 % of iramp.
 XE1N  en_n  en    vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XI1N
 XE1P  en_n  en    vddd vddd sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XI1P
-XMPD  ref   en_n  vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; off leakage 0.21 nA at ff_hot, pulls ref from 0.27 V in under 1 ns
+XMPD  ref   en_n  vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; off leakage 0.21 nA at ff_hot, the shortest L
 
 * ----------------------------------------------------------------------------
 * Filter bypass
@@ -85,7 +85,7 @@ XMPD  ref   en_n  vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051
 * so the switch is open before the dummy takes its charge back from gate.
 XB1N  bypass_n bypass   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XI1N
 XB1P  bypass_n bypass   vddd vddd sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XI1P
-XMBY  ref      bypass   gate vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; R_on near 10 kOhm at ss_cold, 4 pF charged in about 1 us
-XMBD  gate     bypass_n gate vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; dummy, half of XMBY's charge
+XMBY  ref      bypass   gate vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; R_on 9 kOhm at ss_cold, 36 ns on the 4 pF
+XMBD  gate     bypass_n gate vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; dummy at half XMBY's W takes back its charge, bypass.sp: 0.05 % extracted, -0.15 % without it
 
 .ends gadroop_ramp
