@@ -141,7 +141,9 @@ def ramp_variance(spectrum, capacitance, measure, zero, gap):
 # ----------------------------------------------------------------------------
 
 def subcircuit_devices(netlist, name):
-    """Instance names of the MOS and resistors in one subcircuit."""
+    """Instance names of the MOS and resistors in one subcircuit. A MOS with
+    its drain and source on one net (a charge dummy) is left out, because its
+    channel noise has no path out of that net."""
     devices, inside = [], False
     for line in netlist.splitlines():
         fields = line.split()
@@ -153,7 +155,7 @@ def subcircuit_devices(netlist, name):
             inside = False
         elif inside and fields[0][0] in "xX":
             model = next((field for field in fields[1:] if "=" not in field and DEVICE_MODEL.match(field)), None)
-            if model:
+            if model and not (model.startswith("sg13_") and fields[1] == fields[3]):
                 devices.append(fields[0].lower())
     return devices
 

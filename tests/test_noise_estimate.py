@@ -152,6 +152,7 @@ XMn1 nmid ngate vss vss sg13_hv_nmos w=4u l=2u
 .ends gadroop_bias
 .subckt gadroop_ramp vddd vss out iramp ramp
 XMSa tail gate vss vss sg13_lv_nmos w=2u l=5u
+XMBD gate bypass_n gate vss sg13_lv_nmos w=0.15u l=0.13u
 .ends gadroop_ramp
 """
 
@@ -178,6 +179,11 @@ def test_a_device_missing_from_the_listing_is_named():
     text = listings()
     text["comp_devices.txt"] = text["comp_devices.txt"].replace("xrb", "xrz")
     assert noise_estimate.silent_devices(text, NETLIST) == ["xcomp2.xrb"]
+
+
+def test_a_dummy_with_its_drain_apart_is_named():
+    netlist = NETLIST.replace("XMBD gate bypass_n gate", "XMBD gate bypass_n tail")
+    assert noise_estimate.silent_devices(listings(), netlist) == ["xramp3.xmbd"]
 
 
 def test_a_missing_subcircuit_fails():
