@@ -623,7 +623,7 @@ for device, track in ((pull_down, EN_N_TRACK), (bypass_dummy, BYPASS_N_TRACK), (
 # Every control input runs to an edge, A's and B's at the same length.
 BUS = {"vsense": -34.0, "quiet": -36.5, "drivers": -39.0, "vddd": -41.5,
        "vddd_right": 157.0, "drivers_right": 159.5, "ped": 162.0}
-BUS_WIDTH = {"vsense": 0.5, "quiet": 1.2, "drivers": 1.2, "vddd": 1.2,
+BUS_WIDTH = {"vsense": 1.0, "quiet": 1.2, "drivers": 1.2, "vddd": 1.2,
              "vddd_right": 1.2, "drivers_right": 1.2, "ped": 0.5}
 LEFT_EDGE, RIGHT_EDGE = BUS["vddd"] - 1.5, BUS["ped"] + 2.5
 reach = {net: [] for net in BUS}
