@@ -33,13 +33,28 @@ ain [%vd(rst_n vss) %vd(start vss) %vd(window_done vss)
 * Counting clock, 100 MHz
 * ----------------------------------------------------------------------------
 
-* The clock is a digital source here, because it reaches nothing but the
-* logic. Every corner of an analog source's edge is a breakpoint after which
-* ngspice restarts from a tenth of the step, which more than doubled the
-* time points of a channel run. The first rising edge is at 5 ns.
-aclock vss clk_d clock_source
-.model clock_source d_osc cntl_array=[-1 1] freq_array=[100e6 100e6]
-+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p
+* The clock reaches nothing but the logic, so it is made here from a 10 ns
+* triangle. Every corner of a source is a breakpoint after which ngspice
+* restarts from a tenth of the step, and the four corners of a square clock
+* more than doubled the time points of a channel run. Each clock edge is
+* taken 0.1 V past a corner of the triangle, in the small steps that follow
+* it, because d_cosim cannot take back an event of a step that ngspice then
+* rejects. Two toggles and an exclusive-or turn the corners into edges. The
+* first rising edge is at 5 ns.
+vclock   triangle vss   pwl(0 0 5n {vddd} 10n 0) td=4.58n r=0
+aclocklo [%vd(triangle vss)] [corner_low] clock_low
+aclockhi [%vd(triangle vss)] [corner_high] clock_high
+.model clock_low  adc_bridge in_low=0.1 in_high=0.1 rise_delay=1p fall_delay=1p
+.model clock_high adc_bridge in_low={vddd-0.1} in_high={vddd-0.1} rise_delay=1p fall_delay=1p
+aclocktp corner_high corner_top clock_inverter
+aclockon clock_one clock_pullup
+aclockt1 clock_one corner_low ~clock_one ~clock_one half_low half_low_n clock_toggle
+aclockt2 clock_one corner_top ~clock_one ~clock_one half_top half_top_n clock_toggle
+aclockx  [half_low half_top] clk_d clock_xor
+.model clock_inverter d_inverter rise_delay=1p fall_delay=1p
+.model clock_pullup   d_pullup
+.model clock_toggle   d_tff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
+.model clock_xor      d_xor rise_delay=1p fall_delay=1p
 
 * ----------------------------------------------------------------------------
 * Logic
