@@ -13,6 +13,8 @@
 * ----------------------------------------------------------------------------
 Vdda    vdda   0      {vdd}
 Vddd    vddd   0      {vddd}
+Ven     en_src 0      {vddd}
+Ren     en_src en     1k
 Vhalf   half   0      {vddd/2}
 
 * ----------------------------------------------------------------------------
@@ -35,7 +37,7 @@ XWicomp icomp  0      cparasitic c=10f
 * ----------------------------------------------------------------------------
 * Comparator and its load
 * ----------------------------------------------------------------------------
-XDUT    vdda vddd 0 inp inn icomp out gadroop_comp
+XDUT    vdda vddd 0 inp inn icomp out en gadroop_comp
 
 * synchroniser input, one standard-cell inverter and its wire
 XLN     sync   out    0      0     sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u

@@ -18,6 +18,8 @@
 Vdda    vdda_dc 0       {vdd}
 Vripple vdda    vdda_dc PULSE({-ripple/2} {ripple/2} {phase} 1n 1n 19n 40n)
 Vddd    vddd    0       {vddd}
+Ven     en_src  0       {vddd}
+Ren     en_src  en      1k
 Vhalf   half    0       {vddd/2}
 
 * ----------------------------------------------------------------------------
@@ -44,7 +46,7 @@ XWicomp icomp   0       cparasitic c=10f
 * ----------------------------------------------------------------------------
 * Comparator and its load
 * ----------------------------------------------------------------------------
-XDUT    vdda vddd 0 inp inn icomp out gadroop_comp
+XDUT    vdda vddd 0 inp inn icomp out en gadroop_comp
 
 XLN     sync    out     0       0     sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u
 XLP     sync    out     vddd    vddd  sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u

@@ -14,6 +14,8 @@ Gadroop core: slope of node A over the ramp
 * ----------------------------------------------------------------------------
 Vdda    vdda     0        {vdd}
 Vddd    vddd     0        {vddd}
+Ven     en_src   0        {vddd}
+Ren     en_src   en       1k
 Vdom    dom      0        {v1}
 Rdom    dom      vsense   10
 Cdom    vsense   0        1n
@@ -56,7 +58,7 @@ XDUT    vddd 0 vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp gadroop_
 
 Iicomp  icomp    0        5u
 Ricomp  icomp    0        50Meg
-XCOMP   vdda vddd 0 va vb icomp cmp gadroop_comp
+XCOMP   vdda vddd 0 va vb icomp cmp en gadroop_comp
 XLN     sync     cmp      0        0     sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u
 XLP     sync     cmp      vddd     vddd  sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
 

@@ -15,6 +15,8 @@ Gadroop hold: leakage into node A over the longest window
 * ----------------------------------------------------------------------------
 Vdda     vdda     0        {vdd}
 Vddd     vddd     0        {vddd}
+Ven      en_src   0        {vddd}
+Ren      en_src   en       1k
 
 * ----------------------------------------------------------------------------
 * Sensed domain
@@ -80,7 +82,7 @@ Rramp    ramp_src ramp     1k
 * Core and comparator
 * ----------------------------------------------------------------------------
 XCORE    vddd 0 vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp gadroop_core
-XCOMP    vdda vddd 0 va vb icomp cmp gadroop_comp
+XCOMP    vdda vddd 0 va vb icomp cmp en gadroop_comp
 * estimated wiring between the core and the comparator
 XWva     va       0        cparasitic c=40f
 XWvb     vb       0        cparasitic c=40f

@@ -20,6 +20,8 @@ Gadroop noise: comparator, pedestal tap and sink noise from .noise
 * ----------------------------------------------------------------------------
 Vdda     vdda 0       {vdd}
 Vddd     vddd 0       {vddd}
+Ven      en_src 0     {vddd}
+Ren      en_src en    1k
 Vlow     low  0       0
 
 * ----------------------------------------------------------------------------
@@ -30,7 +32,7 @@ Vlow     low  0       0
 * the open switches.
 Iref2    vdda iref2   5u
 Rref2    vdda iref2   1g
-XBIAS2   vdda 0 iref2 iramp2 icomp2 vped2 gadroop_bias
+XBIAS2   vdda 0 iref2 iramp2 icomp2 vped2 vddd en gadroop_bias
 Rdump2   iramp2 vddd  100k                $ unused ramp reference, held near 1.3 V in saturation
 Vinp2    sp2  0       dc {v1} ac 1
 Rinp2    sp2  inp2    1g noisy=0
@@ -38,7 +40,7 @@ XCinp2   inp2 vped2   cap_cmim w=73u l=73u
 Vinn2    sn2  0       {v1}
 Rinn2    sn2  inn2    1g noisy=0
 XCinn2   inn2 0       cap_cmim w=73u l=73u
-XCOMP2   vdda vddd 0 inp2 inn2 icomp2 cmp2 gadroop_comp
+XCOMP2   vdda vddd 0 inp2 inn2 icomp2 cmp2 en gadroop_comp
 XLN2     sync2 cmp2 0 0       sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u
 XLP2     sync2 cmp2 vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
 Vhalf    half 0       {vddd/2}
@@ -51,7 +53,7 @@ Vhalf    half 0       {vddd/2}
 * capacitor. Hsink turns that current into volts, one for one ampere.
 Iref3    vdda iref3   5u
 Rref3    vdda iref3   1g
-XBIAS3   vdda 0 iref3 iramp3 icomp3 vped3 gadroop_bias
+XBIAS3   vdda 0 iref3 iramp3 icomp3 vped3 vddd en gadroop_bias
 Rcomp3   vdda icomp3  100k                $ unused tail reference, held near 2.8 V in saturation
 XRAMP3   vddd 0 out3 iramp3 vddd gadroop_ramp
 Vout3    node3 0      dc {v1} ac 1
@@ -69,9 +71,9 @@ Rref4    vdda iref4   1g
 Vdom4    dom4 0       {v1}
 Rdom4    dom4 sense4  10
 Cdom4    sense4 0     1n
-XBIAS4   vdda 0 iref4 iramp4 icomp4 vped4 gadroop_bias
+XBIAS4   vdda 0 iref4 iramp4 icomp4 vped4 vddd en gadroop_bias
 XCORE4   vddd 0 sense4 va4 vb4 vped4 iramp4 low vddd vddd vddd low low gadroop_core
-XCOMP4   vdda vddd 0 va4 vb4 icomp4 cmp4 gadroop_comp
+XCOMP4   vdda vddd 0 va4 vb4 icomp4 cmp4 en gadroop_comp
 XWva4    va4 0        cparasitic c=40f
 XWvb4    vb4 0        cparasitic c=40f
 Vforce4  va4 0        dc {v1} ac 1
@@ -90,12 +92,12 @@ Vforceb4 vb4 0        dc {v1} ac 1
 .param tramp      = {tpedestal + 640n}
 Iref5    vdda iref5   5u
 Rref5    vdda iref5   1g
-XBIAS5   vdda 0 iref5 iramp5 icomp5 vped5 gadroop_bias
+XBIAS5   vdda 0 iref5 iramp5 icomp5 vped5 vddd en gadroop_bias
 Rdump5   iramp5 vddd  100k                $ unused ramp reference, as Rdump2
 Bramp5   sa5  0       V = {v1} + 16m * min(max((time - {tpedestal}) / 1n, 0), 1) - {ramp_slope} * max(time - {tramp}, 0)
 Rinp5    sa5  inp5    1k
 Vinn5    inn5 0       {v1}
-XCOMP5   vdda vddd 0 inp5 inn5 icomp5 cmp5 gadroop_comp
+XCOMP5   vdda vddd 0 inp5 inn5 icomp5 cmp5 en gadroop_comp
 XLN5     sync5 cmp5 0 0       sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u
 XLP5     sync5 cmp5 vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
 

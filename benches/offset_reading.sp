@@ -28,11 +28,11 @@ Gadroop offset_reading: 20 mV reading under a comparator offset of either sign
 .param toffset1={tstart+tperiod-1u}
 .param toffset2={tstart+2*tperiod-1u}
 
-.subckt gadroop_offset vdda vddd vss iref vsense trk_a bot_a trk_b bot_b ped ramp cmp
-XBIAS    vdda vss iref iramp icomp vped gadroop_bias
+.subckt gadroop_offset vdda vddd vss iref vsense trk_a bot_a trk_b bot_b ped ramp cmp en
+XBIAS    vdda vss iref iramp icomp vped vddd en gadroop_bias
 XCORE    vddd vss vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp gadroop_core
 Voffset  va inp pwl(0 0 {toffset1} 0 {toffset1+100n} {offset} {toffset2} {offset} {toffset2+100n} {-offset})
-XCOMP    vdda vddd vss inp vb icomp cmp gadroop_comp
+XCOMP    vdda vddd vss inp vb icomp cmp en gadroop_comp
 
 XWva     va vss    cparasitic c=40f
 XWvb     vb vss    cparasitic c=40f
@@ -40,7 +40,7 @@ XWped    vped vss  cparasitic c=20f
 XWramp   iramp vss cparasitic c=20f
 .ends gadroop_offset
 
-XDUT     vdda vddd 0 iref vsense trk_a bot_a trk_b bot_b ped ramp cmp gadroop_offset
+XDUT     vdda vddd 0 iref vsense trk_a bot_a trk_b bot_b ped ramp cmp en gadroop_offset
 
 * The last measurement takes 8 us at ss_cold with 14 mV aiding the pedestal.
 .options method=gear reltol=1e-4

@@ -15,6 +15,8 @@ Gadroop ramp: sink current and compliance at node A of the core
 * ----------------------------------------------------------------------------
 Vdda     vdda 0       {vdd}
 Vddd     vddd 0       {vddd}
+Ven      en_src 0     {vddd}
+Ren      en_src en    1k
 Iref     vdda iref    5u
 Rref     vdda iref    1g
 
@@ -46,9 +48,9 @@ Rbotb    botb_s bot_b 1k
 * ----------------------------------------------------------------------------
 * Channel blocks
 * ----------------------------------------------------------------------------
-XBIAS    vdda 0 iref iramp icomp vped gadroop_bias
+XBIAS    vdda 0 iref iramp icomp vped vddd en gadroop_bias
 XCORE    vddd 0 vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp gadroop_core
-XCOMP    vdda vddd 0 va vb icomp cmp gadroop_comp
+XCOMP    vdda vddd 0 va vb icomp cmp en gadroop_comp
 
 * synchroniser input on the comparator
 XMln     cmp_b cmp 0 0       sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.14p ad=0.14p ps=1.52u pd=1.52u

@@ -8,9 +8,9 @@
 
 .subckt gadroop vdda vddd vss iref vsense trk_a bot_a trk_b bot_b ped ramp cmp en bypass
 
-XBIAS  vdda vss iref iramp icomp vped gadroop_bias
+XBIAS  vdda vss iref iramp icomp vped vddd en gadroop_bias
 XCORE  vddd vss vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp gadroop_core
-XCOMP  vdda vddd vss va vb icomp cmp gadroop_comp
+XCOMP  vdda vddd vss va vb icomp cmp en gadroop_comp
 
 * estimated wiring between the core and the comparator
 XWva   va vss cparasitic c=40f                                             $ 150 um of Metal2 to the comparator

@@ -2,7 +2,7 @@
 * gadroop_bias.spice  Cascoded reference mirrors and pedestal tap
 * ============================================================================
 
-.subckt gadroop_bias vdda vss iref iramp icomp vped
+.subckt gadroop_bias vdda vss iref iramp icomp vped vddd en
 
 * ----------------------------------------------------------------------------
 * NMOS reference, wide-swing cascode
@@ -20,6 +20,18 @@ XMn2c  icomp iref ncomp vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.
 * PMOS turnaround, 5 uA
 XMn3   nturn ngate vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     $ 1:1 with Mn1
 XMn3c  pcasc iref nturn vss sg13_hv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ cascode as Mn1c
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+* With en low, iref and ngate are pulled to vss and every mirror stops, so
+* the PMOS side, the comparator's tail and the pedestal tap follow with no
+* pull-up of their own. The pull-downs are driven from vddd, because a
+* level shifter on vdda would put 3.6 V on sg13_hv gates at ff_hot.
+XMEn   enb   en    vss  vss  sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ inverter on vddd, L 0.5u for low leakage in standby, sizing/tables/gmid_lv_nmos_ff_hot.csv
+XMEp   enb   en    vddd vddd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ as XMEn
+XMDr   iref  enb   vss  vss  sg13_hv_nmos w=2u   l=1u   ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u   $ 16 uA at 1.08 V gate (ss_cold), over the 5 uA reference, sizing/tables/gmid_hv_nmos_ss_cold.csv
+XMDg   ngate enb   vss  vss  sg13_hv_nmos w=1u   l=1u   ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u   $ 8 uA at 1.08 V gate (ss_cold), sizing/tables/gmid_hv_nmos_ss_cold.csv
 
 * ----------------------------------------------------------------------------
 * PMOS mirror from vdda, wide-swing cascode

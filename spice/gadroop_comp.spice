@@ -2,7 +2,7 @@
 * gadroop_comp.spice  Continuous-time comparator, hv preamp, vddd output
 * ============================================================================
 
-.subckt gadroop_comp vdda vddd vss inp inn icomp out
+.subckt gadroop_comp vdda vddd vss inp inn icomp out en
 
 * ----------------------------------------------------------------------------
 * Tail bias from icomp
@@ -68,6 +68,21 @@ XMC1   c     c     vddd  vddd  sg13_lv_pmos w=1u  l=2u    ng=1 as=0.34p ad=0.34p
 XMC2   x     x     c     c     sg13_lv_pmos w=1u  l=2u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ matched to XMC1, own n-well on c
 
 * ----------------------------------------------------------------------------
+* Power-down pull-ups
+* ----------------------------------------------------------------------------
+* With en low the bias block stops the tail, and x and y go to vddd, so the
+* clamp diodes and XM9 have nothing across them and out is low. Holding x
+* low instead would put all of vddd across the clamp diodes.
+* The pull-ups let go about 0.5 us after en rises, once the preamp has woken
+* and XM9 holds y. Released with en directly, y floated at vddd, and the
+* pull-up's channel charge and the rise of n2 through XM10 lifted it to
+* 1.42 V at ff_hot, over the 1.32 V allowed on an sg13_lv gate.
+XRen   en    eng   vdda        rhigh w=0.5u l=365u b=0                                                 $ 1 MOhm
+XCen   eng   vddd  cap_cmim w=18u l=18u                                                                $ 0.49 pF, 0.5 us
+XMPx   x     eng   vddd  vddd  sg13_lv_pmos w=0.15u l=1u  ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ 3 uA on at ss_cold, about 20 pA off at ff_hot, L 1u, sizing/tables/gmid_lv_pmos_*.csv
+XMPy   y     eng   vddd  vddd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 62 uA on at ss_cold, about 1 nA off at ff_hot, stiff so that n2's rise lifts y under 0.2 mV, sizing/tables/gmid_lv_pmos_*.csv
+
+* ----------------------------------------------------------------------------
 * Threshold from vddd and output inverter
 * ----------------------------------------------------------------------------
 XM9    y     x     vddd  vddd  sg13_lv_pmos w=1u    l=0.5u  ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ trips at 0.45 V below vddd, gm/ID 15 at 1 uA, L 0.5u, sizing/tables/gmid_lv_pmos_tt.csv
@@ -85,5 +100,7 @@ XWn2   n2    vss   cparasitic c=2f
 XWx    x     vss   cparasitic c=2f
 XWc    c     vss   cparasitic c=1f
 XWy    y     vss   cparasitic c=1f
+XWen   en    vss   cparasitic c=2f
+XWeng  eng   vss   cparasitic c=1f
 
 .ends gadroop_comp

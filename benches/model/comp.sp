@@ -22,6 +22,8 @@ Gadroop model: comparator offset, fall delay on the ramp, rise delay on the pede
 * ----------------------------------------------------------------------------
 Vdda     vdda 0        {vdd}
 Vddd     vddd 0        {vddd}
+Ven      en_src 0      {vddd}
+Ren      en_src en     1k
 Vhalf    half 0        {vddd/2}
 Iref     vdda iref     5u
 Rref     vdda iref     1g
@@ -43,7 +45,7 @@ Rbotb    bot_s bot_b   1k
 Rped     off_s ped     1k
 Rramp    off_s ramp    1k
 
-XBIAS    vdda 0 iref iramp icomp vped gadroop_bias
+XBIAS    vdda 0 iref iramp icomp vped vddd en gadroop_bias
 XCORE    vddd 0 vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp gadroop_core
 XWva     va 0          cparasitic c=40f
 XWvb     vb 0          cparasitic c=40f
@@ -67,7 +69,7 @@ Vwave    wave sp       pwl(0 {offset+pedestal} {tdown} {offset+pedestal} {tlow} 
 Rsp      wave inp      1k
 XCp      inp 0         cap_cmim w=73u l=73u
 
-XCOMP    vdda vddd 0 inp inn icomp cmp gadroop_comp
+XCOMP    vdda vddd 0 inp inn icomp cmp en gadroop_comp
 
 * next stage, a synchroniser input
 XMln     cmp_b cmp 0 0       sg13_lv_nmos w=0.42u l=0.13u as=0.14p ad=0.14p ps=1.52u pd=1.52u
