@@ -29,10 +29,10 @@ Gadroop offset_reading: 20 mV reading under a comparator offset of either sign
 .param toffset2={tstart+2*tperiod-1u}
 
 .subckt gadroop_offset vdda vddd vss iref vsense trk_a bot_a trk_b bot_b ped ramp cmp en bypass
-XBIAS    vdda vss iref iramp icomp vped gadroop_bias
+XBIAS    vdda vss iref iramp icomp vped vddd en gadroop_bias
 XCORE    vddd vss vsense va vb vped iramp trk_a bot_a trk_b bot_b ped ramp en bypass gadroop_core
 Voffset  va inp pwl(0 0 {toffset1} 0 {toffset1+100n} {offset} {toffset2} {offset} {toffset2+100n} {-offset})
-XCOMP    vdda vddd vss inp vb icomp cmp gadroop_comp
+XCOMP    vdda vddd vss inp vb icomp cmp en gadroop_comp
 
 XWva     va vss    cparasitic c=40f
 XWvb     vb vss    cparasitic c=40f
