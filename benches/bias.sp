@@ -18,8 +18,6 @@ Gadroop bias: reference outputs into the core and the comparator
 Vdda     vdda 0       {vdd}
 Vbias    vdda_bias 0  {vdd}
 Vddd     vddd 0       {vddd}
-Ven      en_src 0     {vddd}
-Ren      en_src en    1k
 Iref     vdda iref    5u
 Rref     vdda iref    1g
 

@@ -14,8 +14,6 @@ Gadroop core: slope of node A over the ramp
 * ----------------------------------------------------------------------------
 Vdda    vdda     0        {vdd}
 Vddd    vddd     0        {vddd}
-Ven     en_src   0        {vddd}
-Ren     en_src   en       1k
 Vdom    dom      0        {v1}
 Rdom    dom      vsense   10
 Cdom    vsense   0        1n

@@ -15,8 +15,6 @@ Gadroop hold: leakage into node A over the longest window
 * ----------------------------------------------------------------------------
 Vdda     vdda     0        {vdd}
 Vddd     vddd     0        {vddd}
-Ven      en_src   0        {vddd}
-Ren      en_src   en       1k
 
 * ----------------------------------------------------------------------------
 * Sensed domain

@@ -15,8 +15,6 @@ Gadroop ramp: sink current and compliance at node A of the core
 * ----------------------------------------------------------------------------
 Vdda     vdda 0       {vdd}
 Vddd     vddd 0       {vddd}
-Ven      en_src 0     {vddd}
-Ren      en_src en    1k
 Iref     vdda iref    5u
 Rref     vdda iref    1g
 

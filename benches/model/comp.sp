@@ -22,8 +22,6 @@ Gadroop model: comparator offset, fall delay on the ramp, rise delay on the pede
 * ----------------------------------------------------------------------------
 Vdda     vdda 0        {vdd}
 Vddd     vddd 0        {vddd}
-Ven      en_src 0      {vddd}
-Ren      en_src en     1k
 Vhalf    half 0        {vddd/2}
 Iref     vdda iref     5u
 Rref     vdda iref     1g
