@@ -130,10 +130,10 @@ sweep: layout
 # ----------------------------------------------------------------------------
 # Datasheet curves and plots, outside CI
 # ----------------------------------------------------------------------------
-# The psrr deck starts its ripple at tstart + tperiod - 100 ns (11.7 us). Its
+# The psrr deck starts its ripple at tstart + tperiod - 100 ns (16.2 us). Its
 # two ripple measurements meet the ripple half a period apart, so starts moved
 # by 0, 5, 10 and 15 ns put their crossings all round the 40 ns period.
-RIPPLE_STARTS := 11.7e-6,11.705e-6,11.71e-6,11.715e-6
+RIPPLE_STARTS := 16.2e-6,16.205e-6,16.21e-6,16.215e-6
 
 curves: rtl layout
 	@mkdir -p build/curves; set -o pipefail; \

@@ -50,7 +50,7 @@ XMln     cmp_b cmp 0 0       sg13_lv_nmos w=0.42u l=0.13u as=0.14p ad=0.14p ps=1
 XMlp     cmp_b cmp vddd vddd sg13_lv_pmos w=0.84u l=0.13u as=0.29p ad=0.29p ps=2.36u pd=2.36u
 
 .options method=gear reltol=1e-4
-.tran 1n {tstop} 0 0.5u
+.tran 1n {tstop} 0 0.1u
 
 .control
 set num_threads=1

@@ -8,8 +8,8 @@
 module gadroop_logic #(
     // Wake-up lengths in clock cycles, set from the wake-up run on the
     // transistors
-    parameter int WAKE_CYCLES   = 300,
-    parameter int BYPASS_CYCLES = 200
+    parameter int WAKE_CYCLES   = 580,
+    parameter int BYPASS_CYCLES = 560
 ) (
     input  logic               clk,
     input  logic               rst_n,

@@ -6,8 +6,8 @@
 `timescale 1ns/1ps
 
 module gadroop_seq #(
-    parameter int WAKE_CYCLES   = 300,
-    parameter int BYPASS_CYCLES = 200
+    parameter int WAKE_CYCLES   = 580,
+    parameter int BYPASS_CYCLES = 560
 ) (
     input  logic clk,
     input  logic rst_n,

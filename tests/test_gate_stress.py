@@ -35,22 +35,24 @@ Xnot an instance
 """
 
 
-def write_raw(path, traces, points=5):
+def write_raw(path, traces, points=5, times=None):
     """An ngspice binary raw file of one real transient with the given node traces."""
+    times = np.linspace(0, 1e-6, points) if times is None else np.asarray(times, dtype=float)
+    points = len(times)
     names = ["time"] + list(traces)
     header = ["Title: known", "Plotname: Transient Analysis", "Flags: real",
               f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
     header += [f"\t{index}\t{'time' if name == 'time' else f'v({name})'}\tvoltage"
                for index, name in enumerate(names)]
-    columns = [np.linspace(0, 1e-6, points)] + [np.asarray(trace, dtype=float) for trace in traces.values()]
+    columns = [times] + [np.asarray(trace, dtype=float) for trace in traces.values()]
     data = np.column_stack(columns).astype("<f8").tobytes()
     path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data)
 
 
-def folder_with(tmp_path, traces, run=RUN, cells=CELLS):
+def folder_with(tmp_path, traces, run=RUN, cells=CELLS, times=None):
     (tmp_path / "run.sp").write_text(run)
     (tmp_path / "cells.spice").write_text(cells)
-    write_raw(tmp_path / "stress.raw", traces)
+    write_raw(tmp_path / "stress.raw", traces, times=times)
     return tmp_path
 
 
@@ -77,20 +79,39 @@ def test_known_answer(tmp_path, monkeypatch, capsys):
     }
     status, figures, text = run_in(folder_with(tmp_path, traces), monkeypatch, capsys)
     assert status == 0, text
-    # lv: X1 of xdut, gate a at its 1.1 V peak against its source on 0
+    # lv: X1 of xdut, gate a at its 1.1 V peak against its lower diffusion on 0
     assert figures["vg_lv_max_v"] == pytest.approx(1.1)
-    assert "sg13_lv gate voltage at xdut.x1" in text
-    # hv: Xh of xdut.xinner, gate a at 0 against its source on supply at 1 V
+    assert "sg13_lv gate-source voltage at xdut.x1" in text
+    # hv: Xh of xdut.xinner, gate a at 0 against its higher diffusion on supply at 1 V
     assert figures["vg_hv_max_v"] == pytest.approx(1.0)
-    assert "sg13_hv gate voltage at xdut.xinner.xh" in text
+    assert "sg13_hv gate-source voltage at xdut.xinner.xh" in text
     assert "3 devices read" in text
 
 
-def test_gate_against_drain_counts(tmp_path, monkeypatch, capsys):
+def test_pmos_source_is_its_higher_diffusion(tmp_path, monkeypatch, capsys):
     traces = {"supply": flat(0.5), "a": flat(0.0), "b": flat(0.0), "xdut.mid": flat(2.6), "xother.mid": flat(0)}
     status, figures, text = run_in(folder_with(tmp_path, traces), monkeypatch, capsys)
     assert status == 0, text
     assert figures["vg_hv_max_v"] == pytest.approx(2.6)
+
+
+def test_off_nmos_under_a_high_drain_is_not_stressed(tmp_path, monkeypatch, capsys):
+    cells = CELLS.replace("X2 out in vdd vdd sg13_lv_pmos", "X2 out in vss vss sg13_lv_nmos")
+    traces = {"supply": flat(0.0), "a": flat(0.0), "b": flat(3.0), "xdut.mid": flat(0), "xother.mid": flat(0)}
+    status, figures, text = run_in(folder_with(tmp_path, traces, cells=cells, run=RUN.replace("Xother", "*")),
+                                   monkeypatch, capsys)
+    assert status == 0, text
+    assert figures["vg_lv_max_v"] == pytest.approx(0.0)
+
+
+def test_a_spike_shorter_than_a_nanosecond_does_not_count(tmp_path, monkeypatch, capsys):
+    times = [0, 1e-9, 1.2e-9, 1.6e-9, 3e-9, 5e-9, 6e-9]
+    spike = [0, 0, 1.5, 0, 1.2, 1.2, 0]
+    traces = {"supply": [0] * 7, "a": spike, "b": [0] * 7, "xdut.mid": [0] * 7, "xother.mid": [0] * 7}
+    status, figures, text = run_in(folder_with(tmp_path, traces, times=times), monkeypatch, capsys)
+    assert status == 0, text
+    assert figures["vg_lv_max_v"] == pytest.approx(1.2)
+    assert figures["vg_hv_max_v"] == pytest.approx(1.2)
 
 
 @pytest.mark.parametrize("first, second", [(1.1, 1.3), (1.3, 1.1)])
