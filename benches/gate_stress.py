@@ -213,10 +213,12 @@ def main(arguments):
         if flavour not in worst:
             print(f"gate_stress: no sg13_{flavour} device under {' '.join(names)}", file=sys.stderr)
             return 1
+    # The rows are stated to 10 mV, and a gate held at vddd reads the rail
+    # itself, so the figure is given to 1 mV and the exact value beside it.
     for flavour in ("hv", "lv"):
         value, path = worst[flavour]
-        print(f"gate_stress: largest sg13_{flavour} gate-source voltage at {path}")
-        print(f"vg_{flavour}_max_v = {value:.4f}")
+        print(f"gate_stress: largest sg13_{flavour} gate-source voltage {value:.5f} V at {path}")
+        print(f"vg_{flavour}_max_v = {value:.3f}")
     print(f"gate_stress: {len(found)} devices read")
     return 0
 

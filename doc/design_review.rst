@@ -339,10 +339,14 @@ found. The table has the same columns as the first.
        needed 169 us to come within 1 % and 244 us within 0.1 %, because
        of its gate filter.
      - serious
-     - Not fixed in this revision. The power-down mode with its filter
-       bypass and wake counter (Gadroop architecture, section 8.1) carries
-       it, and it is listed open as power_down.
-     - none yet; the datasheet states the settling
+     - The power-down mode. A switch across the filter resistor holds the
+       gate on the reference while the channel is off and for the first
+       560 cycles of a wake-up, and ready rises after 580 cycles. Every
+       channel run now starts powered down and wakes before its first
+       reading.
+     - row wake_reading (first reading against a settled copy, every
+       corner); row wake_time; ``wake_sink`` bench (sink current through a
+       wake-up, outside CI)
    * - 32
      - A 200 mV droop at ss_cold read 895 counts with no flag, 2 % above
        the gain at 20 mV.
@@ -356,3 +360,138 @@ found. The table has the same columns as the first.
        bench clock has 1 ns edges, and the listed clipped case runs the
        2 us window.
      - CI time in the README
+
+4 Review of the power-down mode
+===============================
+
+The plan for a power-down mode and the tracking loop was read by a reviewer
+who had only the specification and the plan, and the power-down cases below
+were found. The table has the same columns as the first. The tracking loop's
+cases are not entered, because the loop is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 34
+     - A level shifter on vdda puts 3.6 V across the conducting PMOS and
+       every switch that it drives at ff_hot, against the 3.3 V rule, and
+       it is a latch with no defined state while vdda comes up before
+       vddd.
+     - serious
+     - No level shifter. sg13_hv NMOS driven from an inverter on vddd pull
+       iref and ngate to vss, so every mirror stops.
+     - rows gate_stress_hv and gate_stress_hv_standby (ff_hot), rows
+       gate_stress_lv and gate_stress_lv_standby (every corner): the
+       largest gate-source voltage held for 1 ns, from the whole
+       transient of the wake and standby benches
+   * - 35
+     - Diverting iref inside the bias block keeps the 5 uA reference
+       branch flowing, 50 times the standby budget.
+     - serious
+     - The testbench reference branch has its own enable, driven by the
+       channel's en, and its current is counted with vdda.
+     - rows standby_tt and standby
+   * - 36
+     - A pull-down on the sink's filtered gate leaks about 0.1 nA at
+       ff_hot across 4 MOhm, about 1 % of the sink current.
+     - moderate
+     - The pull-down sits on the reference node ref. It is a short device
+       (0.15/0.13 um), because long sg13_lv NMOS have the lower threshold
+       and leaked 1.36 nA against 0.21 nA at ff_hot.
+     - rows ramp_sink and gain at every corner; ``bypass`` bench
+   * - 37
+     - Taking reset as en low would change the open-all-switches state of
+       the asynchronous reset.
+     - moderate
+     - Reset keeps its behaviour, and the datasheet says that held nodes
+       float while rst_n is low. After reset the channel is off and wakes
+       when the synchronised en is high.
+     - row reset; row logic (resets in every state, with en low and in a
+       wake-up)
+   * - 38
+     - Holding node x low in standby puts all of vddd across the two clamp
+       diodes: 1.55 uA at tt and 3.16 uA at ff_hot from vddd.
+     - serious
+     - Nodes x and y are pulled to vddd by sg13_lv PMOS gated by en, so
+       the clamp and the threshold device carry nothing and cmp is low.
+     - rows standby_tt and standby (cmp_off_v printed)
+
+5 Review of the channel with vddd rejection and the offset flag
+===============================================================
+
+Three reviewers read the channel that met every row with its vddd rows and
+the offset flag, with its benches, tests and CI, and the cases below were
+found. The table has the same columns as the first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 39
+     - CI installed its Python packages into the system Python, which
+       Debian refuses, so it stopped at its first step on a fresh machine
+       with an empty HOME.
+     - serious
+     - CI makes a virtual environment under build/ and puts it first on
+       the path, so that signoff's command benches find NumPy too.
+     - a clean-clone run of .ci/run with an empty HOME (README, section 4)
+   * - 40
+     - CI took about 300 CPU minutes and 40 minutes on 8 cores, so a
+       2-core machine would not finish it within 120 minutes.
+     - serious
+     - The counting clock is taken from the corners of a triangle, so the
+       solver no longer restarts from a tenth of its step at four corners
+       of every clock cycle, the channel decks step up to 5 ns, and the two
+       configurations run side by side. The wake-up that now starts every
+       channel run costs more than was saved.
+     - listed open as ci_time with the measured figures
+   * - 41
+     - The vddd current (about 11 uA through the comparator's turnaround
+       mirror) was given nowhere.
+     - moderate
+     - The function bench prints the vddd current while converting, the
+       standby bench in power-down, and the wake bench counts vddd in the
+       energy of a wake-up and a reading.
+     - ``function``, ``standby`` and ``wake`` benches (datasheet power
+       table)
+   * - 42
+     - One conversion still moved 0.65 to 0.79 counts per 60 mV of vddd,
+       so vddd_step read -0.646 LSB at tt.
+     - moderate
+     - See the design failures document, section 10.
+     - row vddd_step at every corner
+   * - 43
+     - A's control inputs ran inside the block beside the sink's drain
+       wire, the drain wire ran 0.71 um beside iramp and across A's driver
+       rails, vsense and vb's dummy exit had two cuts, and the quiet ring
+       sat 0.6 um from the drivers' taps.
+     - moderate
+     - Every control input reaches the block edge at equal lengths for A
+       and B, a vss shield runs between the drain wire and iramp (0.26 fF
+       left), the drain crosses no rail, vsense has 1 um straps and 2 by 2
+       vias, and the drivers moved 5 um from the ring.
+     - DRC, LVS and extraction of gadroop_core; row core_gain;
+       ``tests/test_layout_vias.py``
+   * - 44
+     - The logic bench's pedestal monitor failed below CMP_HIGH samples
+       where the design says CMP_HIGH + 1, the model's node-x test
+       repeated the model's formulas, one run-to-done block was copied
+       into seven decks, and the vddd benches did not say that the logic's
+       bridges keep the nominal vddd levels.
+     - minor
+     - The monitor fails below CMP_HIGH + 1, the node-x test asserts the
+       known rise and fall delays, the block is kept once in
+       benches/lib/run_to_done.inc, and both vddd decks state the levels.
+     - row logic; ``tests/test_rtl_benches.py``; rows vddd_ripple and
+       vddd_step

@@ -450,12 +450,12 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-@pytest.mark.parametrize("droop, energy, flags", [(80, 48000, 0), (-8, -6400, 0), (0, 0, 6), (1023, 1046529, 1)])
+@pytest.mark.parametrize("droop, energy, flags", [(80, 48000, 0), (-8, -6400, 0), (0, 0, 6), (1023, 1046529, 1), (0, 0, 8)])
 def test_decoder_reads_twos_complement(tmp_path, droop, energy, flags):
     lines = ["decoder on known bits"]
     lines += [f"Vd{bit} d{bit} 0 {1.2 * level}" for bit, level in enumerate(bits(droop & 0x7FF, 11))]
     lines += [f"Ve{bit} e{bit} 0 {1.2 * level}" for bit, level in enumerate(bits(energy & 0x1FFFFF, 21))]
-    lines += [f"Vflag_{name} {name} 0 {1.2 * ((flags >> bit) & 1)}" for bit, name in enumerate(["overrange", "clip", "timeout"])]
+    lines += [f"Vflag_{name} {name} 0 {1.2 * ((flags >> bit) & 1)}" for bit, name in enumerate(["overrange", "clip", "timeout", "abort"])]
     lines += decoder_lines()
     lines += [".control", "op", "let droop = v(droop_code)", "let energy = v(energy_code)", "let flags = v(flag_code)",
               "print droop energy flags", ".endc", ".end"]

@@ -81,10 +81,10 @@ def test_known_answer(tmp_path, monkeypatch, capsys):
     assert status == 0, text
     # lv: X1 of xdut, gate a at its 1.1 V peak against its lower diffusion on 0
     assert figures["vg_lv_max_v"] == pytest.approx(1.1)
-    assert "sg13_lv gate-source voltage at xdut.x1" in text
+    assert "sg13_lv gate-source voltage 1.10000 V at xdut.x1" in text
     # hv: Xh of xdut.xinner, gate a at 0 against its higher diffusion on supply at 1 V
     assert figures["vg_hv_max_v"] == pytest.approx(1.0)
-    assert "sg13_hv gate-source voltage at xdut.xinner.xh" in text
+    assert "sg13_hv gate-source voltage 1.00000 V at xdut.xinner.xh" in text
     assert "3 devices read" in text
 
 
