@@ -13,7 +13,7 @@ Gadroop function: 20 mV droop at V1 = 0.6 V, sequencer acting
 .options method=gear reltol=1e-4
 * Room for a full 1023-count ramp, since the run ends at done.
 .param tstop={tstart+twindow+16u}
-.tran 1n {tstop}
+.tran 1n {tstop} 0 5n
 
 .control
 set num_threads=1

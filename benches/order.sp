@@ -12,7 +12,7 @@ Gadroop order: 18 mV then 20 mV, sequencer acting
 
 .options method=gear reltol=1e-4
 .param tstop={tstart+tperiod+twindow+7.5u}
-.tran 1n {tstop}
+.tran 1n {tstop} 0 5n
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ Gadroop residual: zero droop through a real window, sequencer acting
 
 .options method=gear reltol=1e-4
 .param tstop={tstart+twindow+7.5u}
-.tran 1n {tstop}
+.tran 1n {tstop} 0 5n
 
 .control
 set num_threads=1

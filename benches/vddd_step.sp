@@ -24,7 +24,7 @@ Gadroop vddd_step: 20 mV reading with a vddd step between its conversions
 
 .options method=gear reltol=1e-4
 .param tstop={tstart+2*tperiod+twindow+7.5u}
-.tran 1n {tstop}
+.tran 1n {tstop} 0 5n
 
 * step on the harness' Vddd, set in the control block
 .csparam rail      = {vddd}

@@ -443,3 +443,55 @@ while both nodes track, so a slow-comparator suite at zero offset rose
 early and did not clip. Those suites use a 6 mV offset, which takes x to
 its bottom rail before the pedestal. A leak of x towards a balance point
 would remove the limitation, which is not built.
+
+10 Power-down and wake-up
+=========================
+
+10.1 Filter bypass opened before the reference had settled
+----------------------------------------------------------
+
+The first wake-up closed the filter bypass for 200 cycles and raised ready
+after 300. The sink's reference node was still 2.5 mV short of its level
+when the bypass opened, and the filtered gate then kept that error, so the
+wake bench read the first 20 mV reading 4.24 LSB above the settled copy at
+tt (``signoff sim`` of the wake bench, extracted core, schematic bias and
+comparator). The wake_sink bench showed why. The 1 uA reference charges
+about 6 pF on ref and iramp, with the 4 pF filter capacitor, so ref slews
+for about 2 us and then settles slowly, and at ss_cold the sink was still
+0.16 % low after 5.7 us. The slow part at ss_cold is the cascode gate's
+filter, whose triode resistor (gate on vddd, about 0.6 V at its source)
+reaches several MOhm at -40 C, so the charge that its 0.5 pF draws through it
+holds the reference stack low for microseconds. The bypass now stays closed
+for 560 cycles and ready rises after 580, which put the first reading within
+0.06 LSB of the settled copy at every corner. A transmission gate across the
+cascode filter, closed with the bypass, brought the sink within 0.05 % by
+5 us at every corner with the bypass open at 3.5 us (wake_sink bench on the
+schematic core). It is not drawn, so the longer wake-up stands.
+
+10.2 Gate stress counted what does not stress a gate
+----------------------------------------------------
+
+The first gate stress figure took each gate against both diffusions, over
+every time point. At ff_hot it read 3.42 V on the bias block's XMn3c in
+standby, whose gate sits on the pulled-down iref while its drain, the PMOS
+cascode gate, rises close to vdda, and 1.324 V on the sink's pull-down,
+whose gate overshoots vddd by 4 mV for well under a nanosecond at the edge
+of its inverter. Neither is a gate-source voltage. The figure now takes the
+source as the lower diffusion of an NMOS and the higher of a PMOS, and the
+largest value held for 1 ns, which left 1.32 V for both flavours at ff_hot
+in standby. In a wake-up the comparator's node y stays 0.4 mV above vddd at
+ff_hot for about 1 us while the preamp wakes, so the lv figure is printed to
+1 mV and its exact value beside it.
+
+10.3 Clock events that the co-simulation could not take back
+-------------------------------------------------------------
+
+A clock made by Icarus itself, and then one from an XSPICE d_osc, each cut
+the time points of a residual run by more than half, but ngspice then
+rejected some steps after Icarus had already taken a clock edge in them,
+and d_cosim printed "time reversal" errors, which void a run. The edges of a
+square clock source are safe because the solver restarts from a tenth of
+its step at each corner, but four corners a cycle cost most of a channel
+run. The clock is now taken 0.1 V past each corner of a 10 ns triangle, two
+corners a cycle, through two toggles and an exclusive-or, which cut a
+residual run at tt from 82 to 50 s of CPU with no reversal.
