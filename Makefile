@@ -140,6 +140,8 @@ curves: rtl layout
 	signoff sim $(CONFIG) psrr --corner tt --samples 0 -j 2 --at fripple=25e6 --at tripple=$(RIPPLE_STARTS) \
 	  --out build/curves/psrr | tee build/curves/psrr.log
 	$(PYTHON) benches/ripple_phase.py build/curves/psrr/spec/psrr build/curves/ripple_phase.csv
+	signoff sim $(CONFIG) wake_sink --corner tt,ss_cold,ff_hot -j 3 --out build/curves/wake_sink \
+	  | tee build/curves/wake_sink.log
 
 plots:
 	$(PYTHON) doc/plots.py $(SIGNOFF_OUT)

@@ -290,6 +290,35 @@ def read_phase_table(path):
     return table
 
 
+def read_wake_sink(path):
+    """Time and sink current of the wake_sink bench's wrdata file, in us and nA."""
+    path = Path(path)
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or not all(re.fullmatch(NUMBER, field) for field in fields):
+            raise PlotError(f"{path}, line {number}: cannot read '{line}'")
+        rows.append((float(fields[0]), float(fields[1])))
+    if len(rows) < 20:
+        raise PlotError(f"{path}: {len(rows)} points")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise PlotError(f"{path}: time does not rise")
+    return table[:, 0] * 1e6, table[:, 1] * 1e9
+
+
+def wake_sink_data(folder):
+    """One trace a corner from make curves, or None when there is none yet."""
+    paths = sorted(Path(folder).glob("spec/wake_sink/*/wake_sink.txt"))
+    if not paths:
+        return None
+    order = {corner: number for number, corner in enumerate(CORNERS)}
+    traces = {path.parent.name.split("_tbypass")[0]: (read_wake_sink(path), path.parent) for path in paths}
+    return dict(sorted(traces.items(), key=lambda item: (order.get(item[0], len(order)), item[0])))
+
+
 def read_sweep(path):
     """Supply, energy code and true energy of one sweep CSV, with the units
     that its column names end in (supply_v, true_energy_fj)."""
@@ -437,11 +466,25 @@ def plot_sweep(sweeps, folder, out, run):
     save(fig, out / "sweep.png", f"{run}; tracking sweep on the model, blocks from {netlists(folders)}")
 
 
+def plot_wake_sink(traces, out, run):
+    fig, axes = figure(2.6)
+    panel = axes[0][0]
+    for corner, ((time, current), _) in traces.items():
+        panel.plot(time, current, color=COLOURS.get(corner), label=corner)
+    panel.set_xlim(0, 12)
+    panel.set_ylim(0, 1.15 * max(float(np.max(current)) for (_, current), _ in traces.values()))
+    panel.set_xlabel("time after the start of the run, en rising at 0.1 us (us)")
+    panel.set_ylabel("sink current (nA)")
+    panel.legend(loc="lower right")
+    folders = [folder for _, folder in traces.values()]
+    save(fig, out / "wake_sink.png", f"{run}; wake_sink bench, node A held at 0.6 V; {netlists(folders)}")
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
-PLOTS = ["counts", "residual", "ripple_phase", "sweep"]
+PLOTS = ["counts", "residual", "ripple_phase", "sweep", "wake_sink"]
 
 
 def main(argv):
@@ -472,6 +515,13 @@ def main(argv):
                     status |= bool(args.plot)
                     continue
                 plot_ripple_phase(args.curves, out, name(args.curves, "make curves"))
+            elif plot == "wake_sink":
+                traces = wake_sink_data(Path(args.curves) / "wake_sink")
+                if traces is None:
+                    print(f"plots: wake_sink.png not made, {args.curves}/wake_sink holds no run yet (make curves)")
+                    status |= bool(args.plot)
+                    continue
+                plot_wake_sink(traces, out, name(args.curves, "make curves"))
             else:
                 sweeps = sweep_data(args.sweep)
                 if sweeps is None:

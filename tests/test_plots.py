@@ -182,12 +182,43 @@ def test_sweep_is_absent_until_its_files_are_there(tmp_path):
     assert list(plots.sweep_data(tmp_path)) == ["tt", "ff_hot"]
 
 
+def write_wake_sink(folder, corner, points):
+    run = folder / "spec" / "wake_sink" / corner
+    run.mkdir(parents=True)
+    (run / "wake_sink.txt").write_text("".join(f" {time:.6e}  {current:.6e}\n" for time, current in points))
+    return run
+
+
+def test_wake_sink_is_read_in_us_and_na_by_corner(tmp_path):
+    points = [(step * 1e-7, 200e-9 * min(1.0, step / 10)) for step in range(30)]
+    write_wake_sink(tmp_path, "ff_hot", points)
+    write_wake_sink(tmp_path, "tt_tbypass_3.6e-06", points)
+    traces = plots.wake_sink_data(tmp_path)
+    assert list(traces) == ["tt", "ff_hot"]
+    (time, current), _ = traces["tt"]
+    assert time[10] == pytest.approx(1.0) and current[10] == pytest.approx(200.0) and current[5] == pytest.approx(100.0)
+
+
+def test_wake_sink_fails_garbled_short_or_backwards(tmp_path):
+    assert plots.wake_sink_data(tmp_path / "none") is None
+    run = write_wake_sink(tmp_path, "tt", [(step * 1e-7, 1e-7) for step in range(30)])
+    text = (run / "wake_sink.txt").read_text()
+    for broken, match in [(text.replace("e-07", "x", 1), "cannot read"), ("\n".join(text.splitlines()[:5]), "points"),
+                          ("\n".join(reversed(text.splitlines())), "does not rise")]:
+        (run / "wake_sink.txt").write_text(broken)
+        with pytest.raises(plots.PlotError, match=match):
+            plots.wake_sink_data(tmp_path)
+
+
 def test_absent_curves_fail_only_when_named(tmp_path, capsys, monkeypatch):
     arguments = [str(tmp_path / "run"), "--curves", str(tmp_path / "curves"), "--sweep", str(tmp_path / "sweep"),
                  "--out", str(tmp_path), "--run", "case"]
     assert plots.main(arguments + ["--plot", "sweep"]) == 1
     assert plots.main(arguments + ["--plot", "ripple_phase"]) == 1
     assert "sweep.png not made" in capsys.readouterr().out
+
+    assert plots.main(arguments + ["--plot", "wake_sink"]) == 1
+    assert "wake_sink.png not made" in capsys.readouterr().out
 
     monkeypatch.setattr(plots, "plot_counts", lambda *arguments: None)
     monkeypatch.setattr(plots, "plot_residual", lambda *arguments: None)
