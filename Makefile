@@ -3,7 +3,9 @@
 # ============================================================================
 
 SHELL       := /bin/bash
-PYTHON      ?= python3
+VENV        := build/venv
+PYTHON      := $(CURDIR)/$(VENV)/bin/python3
+SYSTEM_PYTHON ?= $(firstword $(wildcard /usr/bin/python3) python3)
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIG      := signoff/gadroop.toml
 RTL         := rtl/gadroop_sync.sv rtl/gadroop_counter.sv rtl/gadroop_seq.sv rtl/gadroop_logic.sv
@@ -18,12 +20,27 @@ CROSS_BENCH := comp_offset ramp hold bias core noise
 SWEEP_CORNERS := tt ss_cold ff_hot
 SIGNOFF_OUT := build/signoff/gadroop
 
-.PHONY: all rtl layout layout-plot flow measure check test test-python test-logic signoff pending tables crossings sweep curves plots clean
+.PHONY: all venv rtl layout layout-plot flow measure check test test-python test-logic signoff pending tables crossings sweep curves plots clean
+
+# The virtual environment goes first on the path, so that signoff's command
+# benches and post-scripts find its packages too.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # ----------------------------------------------------------------------------
 # Main job: logic and one measurement at typical
 # ----------------------------------------------------------------------------
 all: rtl measure
+
+# ----------------------------------------------------------------------------
+# Python packages, in a virtual environment under build/
+# ----------------------------------------------------------------------------
+# Debian's python3 refuses packages outside a virtual environment.
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
+	touch $@
 
 rtl: $(VVP)
 
@@ -31,7 +48,7 @@ $(VVP): $(RTL) $(COSIM_TOP)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s gadroop_cosim $(RTL) $(COSIM_TOP)
 
-measure: rtl
+measure: rtl layout
 	signoff sim $(CONFIG) function --corner tt
 
 # ----------------------------------------------------------------------------
@@ -43,7 +60,7 @@ $(DEVICES): layout/gadroop_devices.py
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/gadroop_devices.py $@
 
-$(LAYOUT): layout/gadroop_core.py $(DEVICES)
+$(LAYOUT): layout/gadroop_core.py $(DEVICES) $(VENV)/installed
 	$(PYTHON) layout/gadroop_core.py $@
 
 layout-plot: $(LAYOUT)
@@ -52,7 +69,7 @@ layout-plot: $(LAYOUT)
 # ----------------------------------------------------------------------------
 # Logic through the stock OpenROAD flow, into build/flow
 # ----------------------------------------------------------------------------
-flow:
+flow: venv
 	$(PYTHON) flow/run_flow.py
 
 # ----------------------------------------------------------------------------
@@ -72,7 +89,7 @@ check: rtl layout
 
 test: rtl layout test-python test-logic
 
-test-python:
+test-python: venv
 	$(PYTHON) -m pytest -q tests
 
 test-logic:
@@ -143,13 +160,14 @@ curves: rtl layout
 	signoff sim $(CONFIG) wake_sink --corner tt,ss_cold,ff_hot -j 3 --out build/curves/wake_sink \
 	  | tee build/curves/wake_sink.log
 
-plots:
+plots: venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib pillow
 	$(PYTHON) doc/plots.py $(SIGNOFF_OUT)
 
 # ----------------------------------------------------------------------------
 # Sizing tables (generated, committed)
 # ----------------------------------------------------------------------------
-tables:
+tables: venv
 	$(PYTHON) -m sizing.build_tables
 
 clean:
