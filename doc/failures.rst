@@ -495,3 +495,41 @@ its step at each corner, but four corners a cycle cost most of a channel
 run. The clock is now taken 0.1 V past each corner of a 10 ns triangle, two
 corners a cycle, through two toggles and an exclusive-or, which cut a
 residual run at tt from 82 to 50 s of CPU with no reversal.
+
+10.4 Comparator output node lifted above vddd on wake-up
+--------------------------------------------------------
+
+With en straight on the gates of the pull-ups of nodes x and y, y floated at
+vddd as they released, and the channel charge of the y pull-up with the rise
+of n2 through XM10 lifted y to 1.42 V at ff_hot, over the 1.32 V of an
+sg13_lv gate (comparator and bias block alone, outside the rows). The
+pull-ups now take en through 1 MOhm and 0.49 pF, so they release about
+0.5 us after the preamp has woken, and the y pull-up is stiffer. y then
+stays within 0.4 mV of vddd.
+
+10.5 Reading moved by a vddd step
+---------------------------------
+
+vddd_step read -0.646 LSB at tt, against the 0.6 LSB that keeps 40 % of its
+window spare. The split was taken on the extracted core with vddd 60 mV
+higher in each part alone, given as the effect on a reading at tt, ss_cold
+and ff_hot. The comparator's fall delay gave -0.067, -0.078 and -0.054 LSB.
+The sink's steering edge gave -0.56, -0.09 and -0.63 LSB, because the dump
+node sat one diode below vddd, and the steering node hands node A its
+capacitance times its step as each ramp starts. The switch drivers gave
++0.044, +0.028 and +0.044 LSB. At ss_cold the steering switch is not fully
+on during a ramp and holds its drain one VGS below vddd, which is why that
+corner differs.
+
+Three attempts were made on the largest share, each judged on the
+schematic core with ``signoff sim --schematic``. The first made the dump
+transistor a follower of a level built from a 50 nA copy of the sink
+reference into two diodes (dump at 0.43 to 0.49 V). It read -0.108 LSB at
+tt and -0.054 at ff_hot, but with the extracted drain capacitance added by
+hand ss_cold worsened to -0.363 LSB, because the steering switch then
+follows its own gate there. The second made the steering drivers
+make-before-break, which left the ss_cold edge unchanged (-83.5 uV on node
+A), so it was dropped. The third raised the dump level to 0.53 to 0.62 V,
+above the steering switch's follower level at ss_cold. It read -0.118,
+-0.109 and -0.059 LSB on the schematic, with every other row unchanged, and
+it is the one drawn. The sink draws about 100 nA more from vddd while on.

@@ -95,12 +95,16 @@ e20d1d2, whose layout is the one of section 4's run).
 
 ## 2 Use
 
-The project needs these tools on the path: ngspice 45 with the XSPICE
-d_cosim model, Icarus Verilog, GNU make, Python 3 with pytest, NumPy and
-gdstk, KLayout with its Python in `$PYTHON_EXE`, the IHP SG13G2 kit under
-`$PDK_ROOT`, OpenROAD and Yosys with OpenROAD-flow-scripts under
-`$FLOW_HOME`, and `signoff`, the project's sign-off command. The last line of `signoff run` decides: only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed stands in
+The machine must already have ngspice 45 with the XSPICE d_cosim model,
+Icarus Verilog, KLayout with its Python in `$PYTHON_EXE`, the IHP SG13G2 kit
+under `$PDK_ROOT`, OpenROAD and Yosys with OpenROAD-flow-scripts under
+`$FLOW_HOME`, and `signoff`, the project's sign-off command. `.ci/run`
+installs GNU make and Debian's python3 with its venv module, and stops with a
+message if one of the others is missing. The Makefile makes a virtual
+environment in `build/venv` with pytest, NumPy and gdstk from the package
+registry and puts it first on the path, so the two commands below set
+themselves up. The last line of `signoff run` decides: only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
 
 The main job builds the logic and runs one measurement of a 20 mV droop at
@@ -130,8 +134,8 @@ CI, with its trajectories left in `build/sweep/` and its results kept in
 
     make sweep
 
-`.ci/run` installs what CI needs and calls `make check`. The sizing tables
-in `sizing/tables/` are generated files, rebuilt with `make tables`.
+`.ci/run` calls `make check`. The sizing tables in `sizing/tables/` are
+generated files, rebuilt with `make tables`.
 
 The drawn core (hold capacitors, switches and ramp sink) is built with
 `make layout`, which makes the kit's PCells under KLayout's Python and then
