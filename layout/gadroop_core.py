@@ -614,6 +614,44 @@ for device, track in ((pull_down, EN_N_TRACK), (bypass_dummy, BYPASS_N_TRACK), (
     via(core, x, track, 2, 3)
 
 # ----------------------------------------------------------------------------
+# Transmission gate across the cascode filter
+# ----------------------------------------------------------------------------
+# The gate sits just above the cascode filter, between its two ends, with
+# the PMOS and its well tap at the left. iramp and cgate reach it on short
+# straps below the devices. Its two gate lines drop on Metal3 in the gap
+# left of the quiet rail, so neither crosses ref, gate or their devices.
+GATE_ROW_Y = 131.8
+TG_PMOS_X, TG_NMOS_X, TG_TAP_X = -27.0, -24.3, -29.2
+CGATE_STRAP, IRAMP_STRAP = 130.6, 131.3
+BYPASS_N_DROP, BYPASS_DROP = -27.6, -28.9
+TG_TAP = (TG_TAP_X + 0.5, GATE_ROW_Y + 0.5)
+
+tg_pmos = Mos(core, "p1_l1", TG_PMOS_X, GATE_ROW_Y)
+tg_nmos = Mos(core, "n1_l1", TG_NMOS_X, GATE_ROW_Y)
+place(core, kit["ntap"], TG_TAP_X, GATE_ROW_Y)
+box(core, NWELL, TG_TAP_X - 0.24, GATE_ROW_Y - 0.31, TG_PMOS_X + 1.99, GATE_ROW_Y + 1.31)
+via(core, *TG_TAP, 1, 2, 2, 2)
+
+# cgate on the left columns, iramp on the right, each out to the filter's own end
+for device in (tg_pmos, tg_nmos):
+    via(core, *device.column("left", CGATE_STRAP), 1, 2)
+    via(core, *device.column("right", IRAMP_STRAP), 1, 2)
+via(core, *filter_cascode.column("left", CGATE_STRAP), 1, 2)
+via(core, *filter_cascode.column("right", IRAMP_STRAP), 1, 2)
+wire(core, 2, [(filter_cascode.left, CGATE_STRAP), (tg_nmos.left, CGATE_STRAP)], LINE_WIDTH)
+wire(core, 2, [(tg_pmos.right, IRAMP_STRAP), (filter_cascode.right, IRAMP_STRAP)], LINE_WIDTH)
+
+# bypass_n and bypass down from their tracks
+for device, height, drop, track in ((tg_pmos, 0.6, BYPASS_N_DROP, BYPASS_N_TRACK),
+                                    (tg_nmos, 1.4, BYPASS_DROP, BYPASS_TRACK)):
+    x, y = device.gate_contact(height=height)
+    via(core, x, y, 1, 2)
+    wire(core, 2, [(x, y), (drop, y)], 0.3)
+    via(core, drop, y, 2, 3)
+    wire(core, 3, [(drop, y), (drop, track)], 0.3)
+    via(core, drop, track, 2, 3)
+
+# ----------------------------------------------------------------------------
 # Buses, and the ports at the block's edges
 # ----------------------------------------------------------------------------
 # Every return reaches its bus on its own Metal2: the switch rings and the
@@ -662,6 +700,7 @@ for net, rail in (("drivers", VSS_RAIL), ("vddd", VDDD_RAIL)):
 via(core, SINK_RING[0] + 0.5, LOWER_Y - 1.1, 1, 2, 2, 2)
 run("quiet", SINK_RING[0] + 0.5, LOWER_Y - 1.1)
 run("vddd", *VDDD_TIE, 0.3)
+run("vddd", *TG_TAP)
 for net, rail in (("drivers", POWER_VSS), ("vddd", POWER_VDDD)):
     via(core, POWER_RAIL_X[0] + 0.5, sum(rail) / 2, 1, 2, 2, 2)
     run(net, POWER_RAIL_X[0] + 0.5, sum(rail) / 2)
