@@ -361,12 +361,12 @@ group_via(STEER_GATE_X, GATE_Y, 1, 2, "b", 1, 2)
 group_box(METAL[1], pedestal.right - 0.15, SENSE_Y, pedestal.right + 0.15, RING[1] + 0.5, "b")
 
 # ----------------------------------------------------------------------------
-# Steering inverters, dump switch and dump diode, beside A's drivers
+# Steering inverters, dump switch and dump follower, beside A's drivers
 # ----------------------------------------------------------------------------
 # They have rails of their own, carried out to the left. The gap between
 # their rails and the drivers' lets the sink's drain come down to the
-# steering switch without crossing a rail. The dump diode lies above the
-# vddd rail, the dump switch in the NMOS row.
+# steering switch without crossing a rail. The dump follower stands above
+# the vddd rail, the dump switch in the NMOS row.
 STEER_LEFT, STEER_RIGHT = -17.0, -3.6
 for rail in (VSS_RAIL, VDDD_RAIL):
     group_box(METAL[1], STEER_LEFT, rail[0], STEER_RIGHT, rail[1], "a")
@@ -385,7 +385,7 @@ via(steering, ramp_in[0], RUN_Y["ramp"], 2, 3)
 DUMP_ROW = NMOS_Y + 0.25
 DUMP_X = -6.0
 dump_switch = Mos(steering, "n0p5", -5.2, NMOS_Y)
-dump_diode = Mos(steering, "n0p15_l10", -16.59, VDDD_RAIL[1] + 1.8)
+follower = Mos(steering, "n4_l1", DUMP_X - 1.53, VDDD_RAIL[1] + 1.8)
 
 # off to the dump switch's gate on Metal4, over the second inverter
 x, y = dump_switch.gate_contact()
@@ -405,14 +405,14 @@ via(steering, DRAIN_X, DUMP_ROW, 1, 3, 1, 2)
 wire(steering, 2, [(STEER_PAD_X, DRAIN_EXIT_Y), (DRAIN_X, DRAIN_EXIT_Y)], 0.8)
 via(steering, DRAIN_X, DRAIN_EXIT_Y, 2, 3, 2, 2)
 
-# dump node up to the diode, whose gate and drain sit on vddd
+# dump node up to the follower's source, its drain on vddd
 box(steering, METAL[1], DUMP_X, DUMP_ROW - 0.15, dump_switch.left + 0.08, DUMP_ROW + 0.15)
 via(steering, DUMP_X, DUMP_ROW, 1, 3, 1, 2)
-wire(steering, 3, [(DUMP_X, DUMP_ROW), (DUMP_X, dump_diode.bottom + 0.15)], 0.3)
-via(steering, dump_diode.right, dump_diode.bottom + 0.15, 1, 3)
-x, y = dump_diode.gate_contact(above=False)
-box(steering, METAL[1], x - 0.15, VDDD_RAIL[1] - 0.1, x + 0.15, y)
-dump_diode.column("left", VDDD_RAIL[1] - 0.1, 0.3)
+wire(steering, 3, [(DUMP_X, DUMP_ROW), (DUMP_X, follower.bottom + 0.15)], 0.3)
+via(steering, follower.right, follower.bottom + 0.15, 1, 3)
+follower.column("left", VDDD_RAIL[1] - 0.1, 0.3)
+FOLLOWER_GATE = follower.gate_contact()
+via(steering, *FOLLOWER_GATE, 1, 3)
 
 place(core, steering, GROUP_X, GROUP_Y)
 
@@ -652,6 +652,79 @@ for device, height, drop, track in ((tg_pmos, 0.6, BYPASS_N_DROP, BYPASS_N_TRACK
     via(core, drop, track, 2, 3)
 
 # ----------------------------------------------------------------------------
+# Dump level, below the left end of the sink
+# ----------------------------------------------------------------------------
+# The mirror and the two diodes that set vhold sit in the free corner left of
+# A's switch group, on a quiet rail of their own. ref drops to the mirror
+# from the reference line's end beside the filters. vhold runs to the
+# follower in the free channel under the drivers' runs and rises left of the
+# steering rails, so it crosses the ramp run only once. XMHR has a well of
+# its own on vhold, 4.7 um from the well of the vddd mirror.
+LEVEL_QUIET = (96.0, 97.0)
+LEVEL_NMOS_Y, LEVEL_PMOS_Y = 97.8, 100.8
+LEVEL_VDDD = (103.2, 104.2)
+MIRROR_X, SOURCE_X, LOW_X = -30.0, -23.0, -22.5
+UPPER_DIODE_X, HOLD_TAP_X = -10.5, -12.1
+REF_DROP_X, VHOLD_RISER_X = -13.8, 61.5
+VLOW_TRACK, VHOLD_TRACK = 98.87, 100.0
+
+mirror_n = Mos(core, "n1_l5", MIRROR_X, LEVEL_NMOS_Y)
+lower_diode = Mos(core, "n0p15_l5", LOW_X, LEVEL_NMOS_Y + 0.35)
+mirror_p = Mos(core, "p1_l5", MIRROR_X, LEVEL_PMOS_Y)
+mirror_q = Mos(core, "p1_l5", SOURCE_X, LEVEL_PMOS_Y)
+upper_diode = Mos(core, "p0p15_l5", UPPER_DIODE_X, LEVEL_PMOS_Y + 0.35)
+
+# quiet rail under the NMOS pair, and the vddd rail over the PMOS pair
+box(core, METAL[1], MIRROR_X - 1.0, LEVEL_QUIET[0], LOW_X + 6.5, LEVEL_QUIET[1])
+place(core, kit["ptap"], MIRROR_X + 6.0, LEVEL_QUIET[0])
+via(core, MIRROR_X - 0.5, sum(LEVEL_QUIET) / 2, 1, 2, 2, 2)
+mirror_n.column("right", LEVEL_QUIET[1])
+lower_diode.column("left", LEVEL_QUIET[1])
+box(core, METAL[1], MIRROR_X - 2.5, LEVEL_VDDD[0], SOURCE_X + 0.6, LEVEL_VDDD[1])
+via(core, MIRROR_X - 1.5, sum(LEVEL_VDDD) / 2, 1, 2, 2, 2)
+
+# The well tap stands in the PMOS row, not on the rail, because a well over
+# 3 um tall grows a buried layer that the tap's own leaves too narrow (NBL.a).
+place(core, kit["ntap"], MIRROR_X - 2.0, LEVEL_PMOS_Y)
+box(core, NWELL, MIRROR_X - 2.24, LEVEL_PMOS_Y - 0.31, SOURCE_X + 5.99, LEVEL_PMOS_Y + 1.31)
+box(core, METAL[1], MIRROR_X - 1.92, LEVEL_PMOS_Y + 0.5, MIRROR_X - 1.08, LEVEL_VDDD[0] + 0.1)
+box(core, METAL[1], mirror_p.right - 0.08, LEVEL_PMOS_Y, mirror_q.left + 0.08, LEVEL_VDDD[0] + 0.1)
+
+# pmir: the NMOS drain straight up into the diode, and both PMOS gates
+box(core, METAL[1], mirror_n.left - 0.08, mirror_n.top - 0.1, mirror_n.left + 0.08, mirror_p.bottom + 0.1)
+pmir_y = mirror_p.gate_contact()[1]
+via(core, *mirror_p.column("left", pmir_y), 1, 2)
+for device in (mirror_p, mirror_q):
+    via(core, device.gate, pmir_y, 1, 2)
+wire(core, 2, [(mirror_p.left, pmir_y), (mirror_q.gate, pmir_y)], 0.3)
+mirror_q.gate_contact()
+
+# ref down from the end of its line to the mirror's gate
+x, y = mirror_n.gate_contact(height=0.8)
+via(core, x, y, 1, 3)
+via(core, REF_DROP_X, REF_LINE, 2, 3)
+wire(core, 3, [(REF_DROP_X, REF_LINE), (REF_DROP_X, y), (x, y)], 0.3)
+
+# vlow: both diodes' gates and drains
+x, y = lower_diode.gate_contact()
+lower_diode.column("right", VLOW_TRACK)
+upper_diode.column("right", VLOW_TRACK)
+wire(core, 1, [(x, VLOW_TRACK), (upper_diode.right, VLOW_TRACK)], LINE_WIDTH)
+x, y = upper_diode.gate_contact(above=False)
+box(core, METAL[1], x, y - PAD_HALF, upper_diode.right + 0.08, y + PAD_HALF)
+
+# vhold: the mirror's output, the upper diode's source and its well tap
+place(core, kit["ntap"], HOLD_TAP_X, LEVEL_PMOS_Y)
+box(core, NWELL, HOLD_TAP_X - 0.24, LEVEL_PMOS_Y - 0.24, UPPER_DIODE_X + 6.05, LEVEL_PMOS_Y + 1.24)
+box(core, METAL[1], mirror_q.right - 0.08, LEVEL_PMOS_Y + 0.3, upper_diode.left + 0.08, LEVEL_PMOS_Y + 0.7)
+HOLD_TAP = (HOLD_TAP_X + 0.5, LEVEL_PMOS_Y + 0.5)
+via(core, *HOLD_TAP, 1, 2, 2, 2)
+wire(core, 2, [HOLD_TAP, (HOLD_TAP[0], VHOLD_TRACK), (VHOLD_RISER_X, VHOLD_TRACK)], LINE_WIDTH)
+via(core, VHOLD_RISER_X, VHOLD_TRACK, 2, 3)
+x, y = group_point(*FOLLOWER_GATE, "a")
+wire(core, 3, [(VHOLD_RISER_X, VHOLD_TRACK), (VHOLD_RISER_X, y), (x, y)], 0.3)
+
+# ----------------------------------------------------------------------------
 # Buses, and the ports at the block's edges
 # ----------------------------------------------------------------------------
 # Every return reaches its bus on its own Metal2: the switch rings and the
@@ -701,6 +774,8 @@ via(core, SINK_RING[0] + 0.5, LOWER_Y - 1.1, 1, 2, 2, 2)
 run("quiet", SINK_RING[0] + 0.5, LOWER_Y - 1.1)
 run("vddd", *VDDD_TIE, 0.3)
 run("vddd", *TG_TAP)
+run("quiet", MIRROR_X - 0.5, sum(LEVEL_QUIET) / 2)
+run("vddd", MIRROR_X - 1.5, sum(LEVEL_VDDD) / 2)
 for net, rail in (("drivers", POWER_VSS), ("vddd", POWER_VDDD)):
     via(core, POWER_RAIL_X[0] + 0.5, sum(rail) / 2, 1, 2, 2, 2)
     run(net, POWER_RAIL_X[0] + 0.5, sum(rail) / 2)

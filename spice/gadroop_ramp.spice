@@ -53,11 +53,26 @@ XMCb   drain cgate tail vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.
 * Steering
 * ----------------------------------------------------------------------------
 * The sink never turns off. With ramp low its current comes from the dump
-* diode, which holds drain at 0.48 to 0.84 V, so XMO sits at VGS of -0.4 V
-* or below.
+* follower, which holds drain at 0.50 to 0.58 V over corners, so XMO sits
+* at VGS of -0.5 V or below.
 XMO   out   on    drain vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small drain on out for leakage, R_on well under 10 kOhm
 XMD   dump  off   drain vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; same as XMO, so both edges kick alike
-XMH   vddd  vddd  dump  vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; dump diode, strong inversion at 200 nA, dump 0.48 to 0.84 V over corners
+
+* ----------------------------------------------------------------------------
+* Dump level
+* ----------------------------------------------------------------------------
+* XMH follows vhold, which is built from a copy of the reference current and
+* does not move with vddd. drain hands node A C_drain times its step as each
+* ramp starts, and with XMH's gate on vddd that charge followed vddd between
+* the two conversions of a reading. At ss_cold XMO is not fully on during a
+* ramp and holds drain one VGS below vddd, so dump is set above that level
+* and XMD, matched to XMO, then holds drain at the same level in both states.
+XMH   vddd  vhold dump  vss  sg13_lv_nmos w=4u    l=1u ng=1 as=1.36p  ad=1.36p  ps=8.68u pd=8.68u  ; dump follower, 50 nA/um, gm/ID 30 (tt), VGS 0.12 to 0.34 V with its source at dump, gmid_lv_nmos_*.csv
+XMHM  pmir  ref   vss   vss  sg13_lv_nmos w=1u    l=5u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; half of XMR1a, 50 nA
+XMHP  pmir  pmir  vddd  vddd sg13_lv_pmos w=1u    l=5u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; mirror diode, L 5u for output resistance, gmid_lv_pmos_tt.csv
+XMHQ  vhold pmir  vddd  vddd sg13_lv_pmos w=1u    l=5u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  ; 1:1 with XMHP, 50 nA into vhold
+XMHR  vlow  vlow  vhold vhold sg13_lv_pmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; upper diode, 0.33 uA/um, VSG 0.46 to 0.58 V, gmid_lv_pmos_*.csv
+XMHS  vlow  vlow  vss   vss  sg13_lv_nmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; lower diode, 0.33 uA/um, VGS 0.19 to 0.38 V, gmid_lv_nmos_*.csv
 
 * ----------------------------------------------------------------------------
 * Steering drivers
