@@ -147,10 +147,10 @@ sweep: layout
 # ----------------------------------------------------------------------------
 # Datasheet curves and plots, outside CI
 # ----------------------------------------------------------------------------
-# The psrr deck starts its ripple at tstart + tperiod - 100 ns (16.2 us). Its
+# The psrr deck starts its ripple at tstart + tperiod - 100 ns (14.4 us). Its
 # two ripple measurements meet the ripple half a period apart, so starts moved
 # by 0, 5, 10 and 15 ns put their crossings all round the 40 ns period.
-RIPPLE_STARTS := 16.2e-6,16.205e-6,16.21e-6,16.215e-6
+RIPPLE_STARTS := 14.4e-6,14.405e-6,14.41e-6,14.415e-6
 
 curves: rtl layout
 	@mkdir -p build/curves; set -o pipefail; \

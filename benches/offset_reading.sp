@@ -10,7 +10,7 @@ Gadroop offset_reading: 20 mV reading under a comparator offset of either sign
 
 .param vdd=3.3 vddd=1.2
 .param v1=0.6 v1code=600 droop=20m droop2=20m
-.param tstart=6u tperiod=10.3u twindow=2u
+.param tstart=4.2u tperiod=10.3u twindow=2u
 .param aripple=0 fripple=25e6 tripple=0
 .param offset=9m
 

@@ -5,7 +5,7 @@ Gadroop order: 18 mV then 20 mV, sequencer acting
 
 .param vdd=3.3 vddd=1.2
 .param v1=0.6 v1code=600 droop=18m droop2=20m
-.param tstart=6u tperiod=10.3u twindow=2u
+.param tstart=4.2u tperiod=10.3u twindow=2u
 .param aripple=0 fripple=25e6 tripple=0
 
 .include lib/channel_tb.inc

@@ -9,7 +9,7 @@ Gadroop psrr: 20 mV reading without and with vdda ripple
 
 .param vdd=3.3 vddd=1.2
 .param v1=0.6 v1code=600 droop=20m droop2=20m
-.param tstart=6u tperiod=10.3u twindow=2u
+.param tstart=4.2u tperiod=10.3u twindow=2u
 .param aripple=0.1 fripple=25e6 tripple={tstart+tperiod-100n}
 
 .include lib/channel_tb.inc

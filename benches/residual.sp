@@ -8,7 +8,7 @@ Gadroop residual: zero droop through a real window, sequencer acting
 
 .param vdd=3.3 vddd=1.2
 .param v1=0.6 v1code=600 droop=0 droop2=0
-.param tstart=6u tperiod=100u twindow=2u
+.param tstart=4.2u tperiod=100u twindow=2u
 .param aripple=0 fripple=25e6 tripple=0
 
 .include lib/channel_tb.inc

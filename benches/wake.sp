@@ -15,7 +15,7 @@ Gadroop wake: first reading after a wake-up against a settled copy
 
 * The start comes just after ready, which rises WAKE_CYCLES after the
 * synchronised en (rtl/gadroop_seq.sv). The read-out checks the order.
-.param tstart=6u
+.param tstart=4.2u
 
 .include lib/channel_tb.inc
 

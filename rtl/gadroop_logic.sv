@@ -8,8 +8,8 @@
 module gadroop_logic #(
     // Wake-up lengths in clock cycles, set from the wake-up run on the
     // transistors
-    parameter int WAKE_CYCLES   = 580,
-    parameter int BYPASS_CYCLES = 560
+    parameter int WAKE_CYCLES   = 400,
+    parameter int BYPASS_CYCLES = 350
 ) (
     input  logic               clk,
     input  logic               rst_n,

@@ -6,8 +6,8 @@
 `timescale 1ns/1ps
 
 module gadroop_seq #(
-    parameter int WAKE_CYCLES   = 580,
-    parameter int BYPASS_CYCLES = 560
+    parameter int WAKE_CYCLES   = 400,
+    parameter int BYPASS_CYCLES = 350
 ) (
     input  logic clk,
     input  logic rst_n,

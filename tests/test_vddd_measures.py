@@ -11,7 +11,7 @@ import pytest
 import casedeck
 from test_bench_measures import psrr_nodes, run_readout, waveform
 
-STOP = 36.1e-6
+STOP = 34.3e-6
 
 
 def parameter_lines(bench):
@@ -90,11 +90,11 @@ def test_ripple_fails_without_the_last_ramp(tmp_path):
 # ----------------------------------------------------------------------------
 
 def step_nodes(counts, readings=(80, 80, 80), flags=(0, 0, 0), ramp_end=5.0e-6, v1=0.6, droop_mv=20.0):
-    """Three measurements 10.3 us apart from 6 us, with the measurement ramp
+    """Three measurements 10.3 us apart from 4.2 us, with the measurement ramp
     ending ramp_end after each start and the zero hold 6.3 us after it."""
     ramp, cmp, bot_a, bot_b, vsense, done, droop_code, flag_code = ([] for _ in range(8))
     for measurement in range(3):
-        start = 6e-6 + measurement * 10.3e-6
+        start = 4.2e-6 + measurement * 10.3e-6
         measure, zero = counts[2 * measurement], counts[2 * measurement + 1]
         ramp += [(start + 2.8e-6, 1.2), (start + ramp_end, 0.0), (start + 6.5e-6, 1.2), (start + 7.5e-6, 0.0)]
         cmp += [(start + 2.75e-6, 1.2), (start + 2.8e-6 + measure * 10e-9, 0.0),
