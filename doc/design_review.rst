@@ -339,11 +339,11 @@ found. The table has the same columns as the first.
        needed 169 us to come within 1 % and 244 us within 0.1 %, because
        of its gate filter.
      - serious
-     - The power-down mode. A switch across the filter resistor holds the
-       gate on the reference while the channel is off and for the first
-       560 cycles of a wake-up, and ready rises after 580 cycles. Every
-       channel run now starts powered down and wakes before its first
-       reading.
+     - The power-down mode. A switch across the filter resistor, and a
+       transmission gate across the cascode gate's filter, hold both gates
+       on their references while the channel is off and for the first 350
+       cycles of a wake-up, and ready rises after 400 cycles. Every channel
+       run now starts powered down and wakes before its first reading.
      - row wake_reading (first reading against a settled copy, every
        corner); row wake_time; ``wake_sink`` bench (sink current through a
        wake-up, outside CI)

@@ -461,12 +461,15 @@ for about 2 us and then settles slowly, and at ss_cold the sink was still
 0.16 % low after 5.7 us. The slow part at ss_cold is the cascode gate's
 filter, whose triode resistor (gate on vddd, about 0.6 V at its source)
 reaches several MOhm at -40 C, so the charge that its 0.5 pF draws through it
-holds the reference stack low for microseconds. The bypass now stays closed
-for 560 cycles and ready rises after 580, which put the first reading within
-0.06 LSB of the settled copy at every corner. A transmission gate across the
-cascode filter, closed with the bypass, brought the sink within 0.05 % by
-5 us at every corner with the bypass open at 3.5 us (wake_sink bench on the
-schematic core). It is not drawn, so the longer wake-up stands.
+holds the reference stack low for microseconds. With the bypass closed for
+560 cycles and ready after 580, the first reading came within 0.06 LSB of
+the settled copy at every corner. A transmission gate across the cascode
+filter now closes with the bypass. On the extracted core the sink then came
+within 0.1 % of its settled current 3.5 to 4.0 us after the start of the
+run with the bypass open at 3.6 us (wake_sink bench), against 24 us at
+ss_cold without it, so the bypass now stays closed for 350 cycles and ready
+rises after 400. An NMOS switch alone did not conduct there, because its
+gate at 1.08 V left it near threshold at the 0.6 V of iramp.
 
 10.2 Gate stress counted what does not stress a gate
 ----------------------------------------------------
@@ -533,3 +536,29 @@ A), so it was dropped. The third raised the dump level to 0.53 to 0.62 V,
 above the steering switch's follower level at ss_cold. It read -0.118,
 -0.109 and -0.059 LSB on the schematic, with every other row unchanged, and
 it is the one drawn. The sink draws about 100 nA more from vddd while on.
+
+10.6 Control runs coupling into the sink gate
+---------------------------------------------
+
+In the first redraw with every control input at the block edge, the ped and
+ramp runs passed under the sink's substrate ring and coupled 0.58 and
+0.49 fF into its filtered gate, and core_gain fell by 0.7 % (3.545 to
+4.387 counts/mV). Metal2 over the ring's near side removed the coupling and
+brought the gain back. The new via pads then sat 0.1 um from the ring's
+inner edge (nine M1.b errors), which moving the vsense row and widening the
+ring's left side cleared.
+
+10.7 Buried layer sliver under the dump-level mirror
+----------------------------------------------------
+
+The first draw of the dump-level mirror gave its vddd well a height of
+3.95 um, so the kit's deck generated a buried n-layer under it, which left a
+0.48 um sliver against the tap's own buried layer (NBL.a). The tap was moved
+into the PMOS row and the well is now 1.62 um tall.
+
+10.8 Simulator crash in the logic bench
+---------------------------------------
+
+Icarus 13.0 crashed on a string-valued conditional operator inside an
+automatic task of the power-down suite. The task uses an if and else
+instead.

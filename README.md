@@ -10,6 +10,14 @@ a 16 mV pedestal and discharged by a 200 nA sink, and a 10-bit counter at
 subtracted, and the difference is multiplied by the V1 code, so the reading
 is proportional to V1 (V1 - V2).
 
+The channel powers down while the logic's en input is low. The bias block's
+mirrors, the comparator and the sink then stop, the reference branch is
+switched off, and the logic holds the tracking vector. When en rises, the
+logic closes a bypass across the sink's two gate filters for 350 cycles and
+raises ready after 400, and a start that comes earlier waits for ready. en
+falling during a measurement aborts it and voids the reading with the flag
+abort.
+
 ```
  vsense --+--[TG A]--+-- va --+----------------(+)+
           |          |        +--[steer]-- sink   | gadroop_comp -- cmp --> gadroop_logic
@@ -18,8 +26,8 @@ is proportional to V1 (V1 - V2).
           |          `-[ped]--- vped 16 mV        |                         multiply
           `--[TG B]--+-- vb -------------------(-)+
                   C_B 8p                            trk_a bot_a trk_b bot_b ped ramp <-- logic
-                     +-[bot_b]- vss                 reg_en, run --> regulator and load
-                     `-[ped]--- vss
+                     +-[bot_b]- vss                 en, bypass <-- logic (power-down, wake-up)
+                     `-[ped]--- vss                 reg_en, run --> regulator and load
                                  gadroop_bias: iref -> iramp, icomp, vped
 ```
 
