@@ -8,7 +8,7 @@ Gadroop wake_sink: sink current from power-down to settled
 * Vnode is the sink current. The settled current is taken 30 us after en.
 
 .param vdd=3.3 vddd=1.2
-.param tbypass=2.1u tedge=100p
+.param tbypass=3.64u tedge=100p
 
 .include ../spice/gadroop_bias.spice
 .include ../spice/gadroop_core.spice

@@ -40,7 +40,8 @@ The channel has four analog blocks on the 3.3 V analog rail (vdda) and the
      - spice/gadroop_bias.spice
      - cascoded NMOS and PMOS mirrors from a 5 uA reference; ramp reference
        (1 uA), comparator tail (5 uA), pedestal tap (10 uA in 1.62 kOhm of
-       rppd, filtered by 4 pF)
+       rppd, filtered by 4 pF); sg13_hv pull-downs on iref and ngate for
+       power-down
    * - core
      - spice/gadroop_core.spice, layout/gadroop_core.py
      - two bottom-plate samplers (sg13_lv transmission gates, 2 um by
@@ -50,17 +51,19 @@ The channel has four analog blocks on the 3.3 V analog rail (vdda) and the
    * - ramp sink
      - spice/gadroop_ramp.spice
      - sg13_lv NMOS sink, 5:1 from its reference, cascoded, filtered at its
-       gate by 4 MOhm and 4 pF, steered between node A and a dump node
+       gate by 4 MOhm and 4 pF, steered between node A and a dump node held
+       by a follower at 0.5 to 0.6 V; a pull-down on its reference and a
+       bypass across both gate filters for power-down and wake-up
    * - comparator
      - spice/gadroop_comp.spice
      - sg13_hv PMOS-input preamp with diode loads on vdda, turnaround into
        vddd, 0.18 pF from node x to vddd, a two-diode clamp below vddd, a
        threshold PMOS on vddd against a 1 uA sink, one inverter, no
-       hysteresis
+       hysteresis; nodes x and y pulled to vddd in power-down
    * - logic
      - rtl/gadroop_logic.sv and below
-     - two-flop synchronisers, sequencer, 10-bit counter, subtractor and
-       10 by 11 bit multiplier
+     - two-flop synchronisers, sequencer with its wake counter, 10-bit
+       counter, subtractor and 10 by 11 bit multiplier
 
 2 Operation
 ===========
@@ -122,13 +125,9 @@ would come out wrong. Any flag voids
 the reading, so droop and energy read 0. A measurement with a 2 us window
 takes under 10 us.
 
-The sink's gate filter (about 4 MOhm on 4 pF at tt) is slow to settle
-after power-up. A start-up case run while the drawn channel was reviewed,
-outside the project's benches, ramped the supplies and iref in 10 us at
-ss_cold and found the sink within 1 % after 169 us and within 0.1 % after
-244 us. Every bench starts from the operating point, so the first
-measurement after power-up should wait 250 us. Held nodes float while
-rst_n is low.
+The channel is powered down while the logic's en input is low, and it
+wakes as described in section 12. Held nodes float while rst_n is low,
+because reset opens every switch.
 
 3 Ports and supplies
 ====================
@@ -170,6 +169,12 @@ levels.
    * - cmp
      - output
      - comparator, high while node A is above node B
+   * - en
+     - input
+     - powers the channel while high
+   * - bypass
+     - input
+     - closes the bypass across the sink's two gate filters
 
 The logic's ports are listed below. The outputs are registered.
 
@@ -198,6 +203,9 @@ The logic's ports are listed below. The outputs are registered.
    * - cmp
      - input
      - comparator output, through a two-flop synchroniser
+   * - en
+     - input
+     - the sensor is wanted on, through a two-flop synchroniser
    * - reg_en
      - output
      - regulator enable, low from hold V1 to hold V2
@@ -213,7 +221,13 @@ The logic's ports are listed below. The outputs are registered.
    * - droop[10:0], energy[20:0]
      - output
      - signed reading in counts and its product with v1_code
-   * - overrange, clip, timeout
+   * - analog_en, bypass
+     - output
+     - the channel's en and bypass
+   * - ready
+     - output
+     - the channel is awake and a start is taken
+   * - overrange, clip, timeout, abort
      - output
      - flags of the last measurement
 
@@ -731,3 +745,75 @@ with their reasons.
      - The original loop steps in either direction from a starting point.
        Starting at the top of the domain's range keeps the load at a supply
        where it works, and the 50 mV step of the original is kept.
+   * - a power-down mode with a wake-up of 400 cycles
+     - The sensor draws about 50 uA from its rails while on, beside a
+       domain that may take a few microwatts, and the tracking loop reads
+       only a few times and then rests. Without the filter bypass the sink
+       took 170 us to come within 1 % after power-up.
+
+12 Power-down and wake-up
+=========================
+
+The logic powers the channel down while its synchronised en input is low.
+It then drives the tracking vector with reg_en high, holds ready low and
+ignores start, and its analog_en output, the channel's en, is low. In the
+bias block sg13_hv NMOS, driven from an inverter on vddd, pull iref and
+ngate to vss, so every mirror stops and the pedestal tap falls to vss
+through its resistor. The comparator's nodes x and y are pulled to vddd, so
+its clamp diodes and threshold device carry nothing and cmp is low. The
+sink's reference node is pulled to vss, and the bypass holds both filtered
+gates on their references. The testbench reference branch is switched off
+by the same en, as a reference with a per-branch enable would be. No gate of
+the vdda domain is driven to vdda, so there is no level shifter.
+
+When en rises, analog_en rises three cycles later, bypass stays high for 350
+cycles so that the 4 pF sink gate filter and the 0.5 pF cascode filter
+charge through the bypass, and ready rises after 400 cycles. A start that
+comes earlier waits for ready. en falling during a measurement aborts it:
+reg_en is high again within two cycles, the switch vector returns to
+tracking through the dead cycle, the reading is void with abort set, and
+analog_en falls once the vector is back at tracking. The two lengths are
+parameters of the logic, set from the wake_sink bench, in which the sink
+came within 0.1 % of its settled current @WAKE_SINK@ after en rose with the
+bypass open 3.5 us after en.
+
+Every channel run of the sign-off starts powered down and wakes before its
+first reading, so every row is met on a first reading after a wake-up. The
+figures of the mode are given in the table, from @RUN@. The standby
+current is the mean of vdda, vddd and the reference branch 45 to 50 us
+after en fell, from the transient. The first reading after ready is held
+against a copy of the channel that was on from its operating point in the
+same deck, unrounded. The gate-source voltages are the largest held for
+1 ns over the whole standby and wake benches, with the source taken as the
+lower diffusion of an NMOS and the higher of a PMOS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 14 14 14
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+@POWER_TABLE@
+
+The supply currents are given in the next table, from the same run. The
+energy counts vdda, vddd and the reference branch from en rising to the end
+of one 20 mV reading at V1 = 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+@SUPPLY_TABLE@
+
+The sink current through a wake-up is plotted at each corner, from the
+wake_sink bench with node A held at 0.6 V and the sink steered onto it.
+
+.. image:: wake_sink.png
+   :width: 600px

@@ -472,7 +472,9 @@ def plot_wake_sink(traces, out, run):
     for corner, ((time, current), _) in traces.items():
         panel.plot(time, current, color=COLOURS.get(corner), label=corner)
     panel.set_xlim(0, 12)
-    panel.set_ylim(0, 1.15 * max(float(np.max(current)) for (_, current), _ in traces.values()))
+    # The bypass edge kicks node A's source for a few ns, off the scale.
+    settled = max(float(np.mean(current[time > 0.8 * time[-1]])) for (time, current), _ in traces.values())
+    panel.set_ylim(0, 1.3 * settled)
     panel.set_xlabel("time after the start of the run, en rising at 0.1 us (us)")
     panel.set_ylabel("sink current (nA)")
     panel.legend(loc="lower right")
