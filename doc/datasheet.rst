@@ -277,8 +277,10 @@ are tt (27 C, 3.3 V, 1.2 V), ss_cold (ss devices, worst-case passives,
 =========
 
 Every figure below comes from ``.ci/run`` on a clean clone of commit
-7612e0a, which ended with SIGNOFF PASS for the channel and for the drawn
-core, unless its paragraph names another run. In that run the core (hold
+520161d, which ended with SIGNOFF PASS for the channel and for the drawn
+core, unless its paragraph names another run. Every channel run in it
+starts with the channel powered down and wakes it before the first
+reading. In that run the core (hold
 capacitors, switches and ramp sink) is its extracted layout with
 capacitance only, and the bias block and the comparator are schematics with
 junction areas and estimated wire loads. The logic runs in Icarus inside
@@ -297,33 +299,33 @@ given in the table at each corner.
      - netlist
    * - end-point INL, V1 0.45 / 0.8 V (LSB)
      - at most 2
-     - 0.003 / 0.004
+     - 0.004 / 0.003
      - 0.004 / 0.007
-     - 0.009 / 0.002
+     - 0.008 / 0.005
      - extracted core
    * - gain, V1 0.45 / 0.8 V (counts/mV)
      - 3.2 to 4.8
-     - 4.018 / 3.993
+     - 4.017 / 3.993
      - 4.424 / 4.406
-     - 3.582 / 3.556
+     - 3.581 / 3.555
      - extracted core
    * - raw comparator offset, 30 samples (mV)
      - within 14
-     - -3.85 to 2.85
+     - -3.85 to 2.86
      - -3.95 to 2.75
-     - -3.95 to 2.99
+     - -3.95 to 3.05
      - schematic comparator
    * - residual offset, 30 samples (LSB)
      - within 1
-     - -1 to 0
      - 0
      - 0
+     - -1 to 1
      - extracted core
    * - shift of a 20 mV reading, 25 MHz ripple (LSB)
      - within 1
-     - -0.015
-     - -0.013
-     - -0.026
+     - 0.009
+     - -0.016
+     - 0.009
      - extracted core
    * - vdda current while converting (uA)
      - at most 120
@@ -339,7 +341,7 @@ given in the table at each corner.
      - extracted core
    * - model against transistors, ten readings (LSB)
      - within 1
-     - 0.708
+     - 0.702
      -
      -
      - extracted core, model
@@ -359,17 +361,19 @@ given in the table at each corner.
      - at most 1
      - 0.004
      - 0.007
-     - 0.009
+     - 0.008
      - extracted core
    * - shift of a 20 mV reading, 100 MHz ripple, stretch (LSB)
      - within 1
-     - 0.005
-     - 0.007
-     - -0.024
+     - 0.019
+     - -0.009
+     - 0.022
      - extracted core
 
 The gain keeps 44 % of the half-window of the row at ff_hot and 47 % at
-ss_cold. The rows of the project are given in the next table. The longest
+ss_cold. The residual readings of 30 samples at ff_hot that came out at 1
+and -1 lay between -0.011 and 0.055 LSB unrounded, and are the counter's
+floor of the two crossings. The rows of the project are given in the next table. The longest
 window rows run at ff_hot alone, where node A leaks most, and the noise
 rows are described in section 7.
 
@@ -387,20 +391,20 @@ rows are described in section 7.
      - within 1 / within 0.25
      -
      -
-     - 0 / 0.152
+     - 0 / 0.151
      - extracted core
    * - drift of node A over 4095 cycles (LSB)
      - within 0.25
      - 0.008
      - -0.005
-     - 0.055
+     - 0.056
      - extracted core
    * - shift of an unflagged 20 mV reading under 9, 12 and 14 mV comparator
        offsets of either sign (LSB)
      - within 1
-     - 0.004
-     - 0.025
-     - 0.014
+     - 0.008
+     - -0.036
+     - 0.022
      - extracted core
    * - readings voided under a 9 mV comparator offset of either sign
      - 0
@@ -410,22 +414,22 @@ rows are described in section 7.
      - extracted core
    * - shift of a 20 mV reading, 50 mV of 25 MHz ripple on vddd (LSB)
      - within 1
-     - -0.117
-     - -0.246
-     - 0.230
+     - -0.044
+     - -0.343
+     - -0.079
      - extracted core
    * - shift of a 20 mV reading, 60 mV step of vddd between the
        conversions (LSB)
      - within 1
-     - -0.646
-     - -0.168
-     - -0.604
+     - -0.141
+     - -0.124
+     - -0.068
      - extracted core
    * - reading noise, estimate (LSB rms)
      - at most 0.3
      - 0.256
      - 0.251
-     - 0.258
+     - 0.259
      - extracted core
    * - devices without thermal noise in .noise
      - 0
@@ -435,21 +439,25 @@ rows are described in section 7.
      - schematic blocks
    * - gain of the drawn core alone, V1 0.45 / 0.8 V (counts/mV)
      - 3.2 to 4.8
-     - 4.017 / 3.992
+     - 4.016 / 3.994
      - 4.419 / 4.405
-     - 3.596 / 3.568
+     - 3.592 / 3.564
      - extracted core
+
+The rows of the power-down mode are given in section 12.
 
 The vddd ripple and step are added to the corner's rail, so vddd reaches
 1.37 and 1.38 V at ff_hot while they last. The step rises by 60 mV in the
 re-track of one measurement and falls back in the re-track of the next,
-and the row takes the worse of the two shifts. Of the 0.65 LSB at tt,
-about 0.4 LSB comes from the sink rather than the comparator. The sink's
-steering node is held by a dump diode from vddd outside the ramp, so its
-level follows vddd, and the charge it carries reaches node A as each ramp
-starts (runs of the bench with vddd stepped at the core and at the
-comparator alone, on the comparator before its clamp and the core before
-its redraw).
+and the row takes the worse of the two shifts. The logic's output bridges
+in both benches keep the nominal vddd levels while the rail moves, so the
+core's switch drivers see their inputs at the nominal rail. The sink's
+steering node hands node A its capacitance times its step as each ramp
+starts, and it was once held by a diode from vddd, which put about
+0.56 LSB of a 60 mV step on the reading at tt. The dump node is now held by
+a follower of a level built from a copy of the sink's reference, at 0.5 to
+0.6 V whatever vddd does, and the comparator's fall delay and the switch
+drivers leave under 0.1 LSB each.
 
 Droops beyond the 36 mV of the specification read on the same gain. In
 ``signoff sim`` runs of the function bench at 100 and 200 mV on commit
@@ -499,27 +507,27 @@ of the two ramp times in clock periods.
    * - raw offset, sigma (mV)
      - 1.78
      - 1.77
-     - 1.83
+     - 1.82
    * - raw offset, range (mV)
-     - -3.85 to 2.85
+     - -3.85 to 2.86
      - -3.95 to 2.75
-     - -3.95 to 2.99
+     - -3.95 to 3.05
    * - residual, rounded, range (LSB)
-     - -1 to 0 (three samples at -1)
      - 0
      - 0
+     - -1 to 1 (one sample at each)
    * - residual, unrounded, mean (LSB)
-     - -0.054
-     - 0.016
-     - 0.020
-   * - residual, unrounded, sigma (LSB)
-     - 0.004
-     - 0.003
+     - -0.056
      - 0.021
+     - 0.016
+   * - residual, unrounded, sigma (LSB)
+     - 0.003
+     - 0.005
+     - 0.016
    * - residual, unrounded, range (LSB)
-     - -0.066 to -0.048
-     - 0.011 to 0.022
-     - -0.019 to 0.059
+     - -0.062 to -0.049
+     - 0.013 to 0.031
+     - -0.011 to 0.055
 
 The offset's sigma of 1.8 mV is under the 3 mV that the pedestal allows for
 a 3-sigma die. The unrounded residual stays within 0.07 LSB on every sample,
@@ -537,8 +545,8 @@ the 30 samples is plotted in the figure.
 The sequencer accepts a window of up to 4095 cycles (40.95 us at 100 MHz)
 and sets timeout at 4096. Node A holds V1 through the whole window, so the
 leakage of the held node is checked at that length. At ff_hot, where it is
-largest, a zero droop after a 40.9 us window reads 0 LSB (0.152 LSB
-unrounded), and node A drifts by at most 0.055 LSB over 4095 cycles at any
+largest, a zero droop after a 40.9 us window reads 0 LSB (0.151 LSB
+unrounded), and node A drifts by at most 0.056 LSB over 4095 cycles at any
 corner, V1 of 0.45 or 0.8 V and droop of 0 or 36 mV.
 
 7 Noise
@@ -573,9 +581,9 @@ is given in the table.
      - 38.3
      - 52.3
    * - comparator and pedestal tap, two crossings
-     - 27.4
+     - 27.3
      - 24.1
-     - 34.8
+     - 35.3
    * - sink, both ramps
      - 36.4
      - 34.9
@@ -583,15 +591,16 @@ is given in the table.
    * - total
      - 64.4
      - 57.2
-     - 73.1
+     - 73.3
    * - total (LSB rms)
      - 0.256
      - 0.251
-     - 0.258
+     - 0.259
 
 The estimate stays under the 0.3 LSB rms of the noise budget at every
-corner, and at the four corner crossings it reads 0.224 to 0.291 LSB rms
-(Gadroop corner crossings, section 3).
+corner. At the four corner crossings it read 0.224 to 0.291 LSB rms on the
+channel before its power-down devices (Gadroop corner crossings, section 3),
+and the crossings were not run again.
 
 8 Model and tracking sweep
 ==========================
@@ -600,18 +609,21 @@ The real-number model (model/gadroop_channel.sv) stands in for the analog
 blocks in runs too long for ngspice. Its parameters come from block runs at
 the corner of the run (Gadroop channel model, section 3). Row model holds
 its reading to the transistors' at tt: over the five droops at V1 of 0.45
-and 0.8 V the largest difference is 0.708 LSB, at 36 mV and 0.8 V, because
-the transistors' gain is 4.018 counts/mV at 0.45 V and 3.993 at 0.8 V while
-the model takes 4.012 from the slope near 0.6 V. The model's comparator
+and 0.8 V the largest difference is 0.702 LSB, at 36 mV and 0.8 V, because
+the transistors' gain is 4.017 counts/mV at 0.45 V and 3.993 at 0.8 V while
+the model takes 4.012 from the slope near 0.6 V. The model's logic runs the
+same wake-up as the transistors' before its first reading, and with en low
+its comparator output is low. The model's comparator
 charges a node x between its rails, so a small overdrive on the pedestal
 rises late and leaves x short of its rail as the transistors do (Gadroop
 channel model, section 1).
 
 The 50 mV tracking loop runs on the model around a bench model of a
 sub-threshold load whose energy per operation has its minimum at 0.612 V.
-In one run of ``make sweep`` on commit f0848fa it started at 0.8 V, read
-six supplies and settled at 0.600 V at every corner, 0.24 of a step from
-the minimum, with no flagged reading. The trajectories are plotted in the
+In one run of ``make sweep`` on commit f0848fa, before the power-down mode,
+it started at 0.8 V, read six supplies and settled at 0.600 V at every
+corner, 0.24 of a step from the minimum, with no flagged reading. The sweep
+was not run again. The trajectories are plotted in the
 figure with the load's true energy per operation.
 
 .. image:: sweep.png
@@ -626,8 +638,12 @@ and negative, and with the flagged cases (clip, overrange, timeout, start
 while busy), comparators that rise 270 ns and 310 ns after the ped edge
 (either side of the deadline), offsets of 3, 9 and 14 mV opposing the
 pedestal and 13 mV aiding it, and resets during the window, the pedestal
-and both ramps. It checks each state's whole switch
-vector and length as well as the readings.
+and both ramps. Its power suite drops en in every state of a measurement
+and in the result cycle, starts during the wake-up and while en is low, and
+drops en during the wake-up. It checks each state's whole switch vector and
+length, reg_en within two cycles of en falling, analog_en falling only at
+the tracking vector, and the exact bypass and ready timing, as well as the
+readings.
 
 .. list-table::
    :header-rows: 1
@@ -647,16 +663,16 @@ vector and length as well as the readings.
      - 0
    * - worst setup slack, slow Liberty, 5 % derate (ns)
      - at least 0
-     - 3.425
+     - 3.428
    * - worst hold slack, fast Liberty, 5 % derate (ns)
      - at least 0
-     - 0.126
+     - 0.129
    * - cells, fill left out
      -
-     - 1,577
+     - 1,708
    * - cell area (um2)
      -
-     - 20,900
+     - 22,738
 
 The flow is the kit's stock OpenROAD flow (platform ihp-sg13g2) at 100 MHz
 with the slow and fast Liberty corners. Its slack comes from the flow's own
@@ -665,7 +681,7 @@ extraction of the routed logic.
 10 Layout
 =========
 
-The drawn core takes 43,512 um2. Each hold capacitor is four 1.97 pF units
+The drawn core takes 46,864 um2. Each hold capacitor is four 1.97 pF units
 (36.2 um) in a common-centroid array (BAAB over ABBA). The switch group of
 A, with the tracking gate, the bottom-plate switches and the sink's
 steering switch, sits beside A's top-plate strap, and B's group is its
@@ -675,8 +691,12 @@ RRRSRR, RRSRRR, dummy, with every line in the channels across the whole
 row. The bottom-plate switches and the sink sit in substrate rings on their
 own ground bus, apart from the drivers' bus, and the two meet only at the
 vss port. Every via has at least two cuts, 2 by 2 on the held nodes, the
-plates and the supplies. The extraction gives 58.9 fF of wiring on node A
-and 59.3 fF on node B (``signoff extract`` on commit e20d1d2, the layout of
+plates and the supplies. Every control input reaches the block's edge, at
+equal lengths for A and B, and a vss line shields the sink's drain wire
+from iramp. The power-down devices (the reference pull-down, the two
+filter bypasses and the dump-level mirror) sit beside the filters and below
+the left end of the sink. The extraction gives 59.3 fF of wiring on node A
+and 59.6 fF on node B (``signoff extract`` on commit cb54f70, the layout of
 the CI run), inside the 0.15 pF that the gain budget allows on node A.
 KLayout's DRC gives no error and netgen's LVS matches.
 
@@ -774,16 +794,18 @@ reg_en is high again within two cycles, the switch vector returns to
 tracking through the dead cycle, the reading is void with abort set, and
 analog_en falls once the vector is back at tracking. The two lengths are
 parameters of the logic, set from the wake_sink bench, in which the sink
-came within 0.1 % of its settled current @WAKE_SINK@ after en rose with the
-bypass open 3.5 us after en.
+came within 0.1 % of its settled current 3.4 to 3.9 us (``make curves`` on
+commit a7246e0, extracted core) after en rose with the bypass open 3.5 us
+after en.
 
 Every channel run of the sign-off starts powered down and wakes before its
 first reading, so every row is met on a first reading after a wake-up. The
-figures of the mode are given in the table, from @RUN@. The standby
-current is the mean of vdda, vddd and the reference branch 45 to 50 us
-after en fell, from the transient. The first reading after ready is held
-against a copy of the channel that was on from its operating point in the
-same deck, unrounded. The gate-source voltages are the largest held for
+figures of the mode are given in the table, from ``.ci/run`` on a clean
+clone of commit 520161d. The standby current is the mean of vdda, vddd and
+the reference branch 45 to 50 us after en fell, from the transient, and the
+comparator's output stays under 5 uV there. The first reading after ready is
+held against a copy of the channel that was on from its operating point in
+the same deck, unrounded. The gate-source voltages are the largest held for
 1 ns over the whole standby and wake benches, with the source taken as the
 lower diffusion of an NMOS and the higher of a PMOS.
 
@@ -796,7 +818,31 @@ lower diffusion of an NMOS and the higher of a PMOS.
      - tt
      - ss_cold
      - ff_hot
-@POWER_TABLE@
+   * - standby current, vdda, vddd and reference (nA)
+     - at most 100 at tt, 1000
+     - 8.5
+     - 5.1
+     - 83.6
+   * - wake-up time, en to ready (us)
+     - at most 10
+     - 4.02
+     - 4.02
+     - 4.02
+   * - first reading after ready less the settled copy's (LSB)
+     - within 0.25
+     - -0.008
+     - 0.035
+     - -0.025
+   * - largest sg13_hv gate-source voltage, standby / wake-up (V)
+     - at most 3.3
+     - 1.200 / 1.200
+     - 1.100 / 1.100
+     - 1.320 / 1.320
+   * - largest sg13_lv gate-source voltage, standby / wake-up (V)
+     - at most 1.32
+     - 1.200 / 1.200
+     - 1.080 / 1.081
+     - 1.320 / 1.320
 
 The supply currents are given in the next table, from the same run. The
 energy counts vdda, vddd and the reference branch from en rising to the end
@@ -810,7 +856,30 @@ of one 20 mV reading at V1 = 0.6 V.
      - tt
      - ss_cold
      - ff_hot
-@SUPPLY_TABLE@
+   * - vdda current while converting, reference included (uA)
+     - 36.0
+     - 36.0
+     - 36.1
+   * - vddd current while converting (uA)
+     - 10.6
+     - 10.4
+     - 11.0
+   * - vdda and vddd current on and idle, reference included (uA)
+     - 47.2
+     - 47.1
+     - 47.5
+   * - vdda current in standby, reference included (nA)
+     - 2.5
+     - 2.1
+     - 3.1
+   * - vddd current in standby (nA)
+     - 6.0
+     - 3.0
+     - 80.5
+   * - energy of a wake-up and one 20 mV reading (nJ)
+     - 1.54
+     - 1.44
+     - 1.64
 
 The sink current through a wake-up is plotted at each corner, from the
 wake_sink bench with node A held at 0.6 V and the sink steered onto it.

@@ -44,46 +44,62 @@ on the schematic", because two of the three cells are not drawn.
 
 | row | limit | figure at tt | worst over corners | status |
 |---|---|---|---|---|
-| inl (end-point INL, V1 0.45 and 0.8 V) | at most 2 LSB | 0.004 LSB | 0.009 LSB (ff_hot, 0.45 V) | met, extracted core |
+| inl (end-point INL, V1 0.45 and 0.8 V) | at most 2 LSB | 0.004 LSB | 0.008 LSB (ff_hot, 0.45 V) | met, extracted core |
 | gain | 3.2 to 4.8 counts/mV | 3.99 to 4.02 | 3.56 (ff_hot) to 4.42 (ss_cold) | met, extracted core |
-| offset_raw (30 samples) | within 14 mV | -3.85 to 2.85 mV | -3.95 mV (ss_cold, ff_hot), 2.99 mV (ff_hot) | met, comparator schematic |
-| offset_residual (30 samples) | within 1 LSB | -1 to 0 LSB (-0.066 to -0.048 unrounded) | 0 LSB at ss_cold and ff_hot (at most 0.059 unrounded) | met, extracted core |
-| psrr (25 MHz, two ripple phases) | within 1 LSB | -0.015 LSB | -0.026 LSB (ff_hot) | met, extracted core |
+| offset_raw (30 samples) | within 14 mV | -3.85 to 2.86 mV | -3.95 mV (ss_cold, ff_hot), 3.05 mV (ff_hot) | met, comparator schematic |
+| offset_residual (30 samples) | within 1 LSB | 0 LSB (-0.062 to -0.049 unrounded) | -1 to 1 LSB at ff_hot (at most 0.055 unrounded) | met, extracted core |
+| psrr (25 MHz, two ripple phases) | within 1 LSB | 0.009 LSB | -0.016 LSB (ss_cold) | met, extracted core |
 | supply (vdda current while converting) | at most 120 uA | 36.0 uA | tt only | met, extracted core |
 | order (20 mV less 18 mV) | at least 5 counts | 8 counts | 7 counts (ff_hot) | met, extracted core |
 | ramp_sink (0.82 to 0.40 V, through the core) | at most 1 % | ss_cold only | 0.16 % (ss_cold) | met, extracted core |
 | function_tt | 43200 to 52800 | 47400 | tt only | met, extracted core |
 | function | 38400 to 57600 | 47400 | 52200 (ss_cold), 42000 (ff_hot) | met, extracted core |
-| model (ten readings, V1 0.45 and 0.8 V) | within 1 LSB | 0.71 LSB | tt only | met, extracted core against the model |
+| model (ten readings, V1 0.45 and 0.8 V) | within 1 LSB | 0.70 LSB | tt only | met, extracted core against the model |
 | logic (bench around the model) | 0 failed checks | 0 | RTL, no corner | met, RTL and model in Icarus |
 | reset (around the model) | 0 outputs X or Z | 0 | RTL, no corner | met, RTL and model in Icarus |
-| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 | 0 violations, setup 3.425 ns (slow Liberty), hold 0.126 ns (fast Liberty) | tt only | met, routed logic |
-| inl_stretch (stretch) | at most 1 LSB | 0.004 LSB | 0.009 LSB | met, extracted core |
-| psrr_100m (stretch) | within 1 LSB | 0.005 LSB | -0.024 LSB (ff_hot) | met, extracted core |
-| core_gain (drawn core alone) | 3.2 to 4.8 counts/mV | 3.99 to 4.02 | 3.57 (ff_hot) to 4.42 (ss_cold) | met, extracted core |
+| flow_route, flow_setup, flow_hold | 0 violations, slack at least 0 | 0 violations, setup 3.428 ns (slow Liberty), hold 0.129 ns (fast Liberty) | tt only | met, routed logic |
+| inl_stretch (stretch) | at most 1 LSB | 0.004 LSB | 0.008 LSB | met, extracted core |
+| psrr_100m (stretch) | within 1 LSB | 0.019 LSB | 0.022 LSB (ff_hot) | met, extracted core |
+| core_gain (drawn core alone) | 3.2 to 4.8 counts/mV | 3.99 to 4.02 | 3.56 (ff_hot) to 4.42 (ss_cold) | met, extracted core |
 | offset_residual_long_window (own row, 40.9 us window) | within 1 LSB | ff_hot only | 0 LSB | met, extracted core |
-| offset_residual_long_window_analog (own row, unrounded) | within 0.25 LSB | ff_hot only | 0.152 LSB | met, extracted core |
-| hold_drift_long_window (own row, 4095 cycles) | within 0.25 LSB | 0.008 LSB | 0.055 LSB (ff_hot, V1 0.45 V) | met, extracted core |
-| offset_reading (own row, 9, 12 and 14 mV of either sign, unflagged readings) | within 1 LSB | 0.004 LSB | 0.025 LSB (ss_cold, 12 mV) | met, extracted core |
+| offset_residual_long_window_analog (own row, unrounded) | within 0.25 LSB | ff_hot only | 0.151 LSB | met, extracted core |
+| hold_drift_long_window (own row, 4095 cycles) | within 0.25 LSB | 0.008 LSB | 0.056 LSB (ff_hot, V1 0.45 V) | met, extracted core |
+| offset_reading (own row, 9, 12 and 14 mV of either sign, unflagged readings) | within 1 LSB | 0.008 LSB | -0.036 LSB (ss_cold, 14 mV) | met, extracted core |
 | offset_reading_unflagged (own row, 9 mV of either sign) | 0 flagged readings | 0 | 0 | met, extracted core |
-| vddd_ripple (own row, 50 mV of 25 MHz on vddd) | within 1 LSB | -0.117 LSB | -0.246 LSB (ss_cold) | met, extracted core |
-| vddd_step (own row, 60 mV between the conversions) | within 1 LSB | -0.646 LSB | -0.646 LSB (tt) | met, extracted core |
-| noise (own row, estimate from .noise and kT/C) | at most 0.3 LSB rms | 0.256 LSB rms | 0.258 LSB rms (ff_hot) | met, extracted core |
+| vddd_ripple (own row, 50 mV of 25 MHz on vddd) | within 1 LSB | -0.044 LSB | -0.343 LSB (ss_cold) | met, extracted core |
+| vddd_step (own row, 60 mV between the conversions) | within 1 LSB | -0.141 LSB | -0.141 LSB (tt) | met, extracted core |
+| noise (own row, estimate from .noise and kT/C) | at most 0.3 LSB rms | 0.256 LSB rms | 0.259 LSB rms (ff_hot) | met, extracted core |
 | noise_sources (own row) | 0 silent devices | 0 | 0 | met, schematic bias, comparator and sink |
+| standby_tt (own row, vdda, vddd and reference with en low) | at most 100 nA | 8.5 nA | tt only | met, extracted core |
+| standby (own row) | at most 1 uA | 8.5 nA | 83.6 nA (ff_hot) | met, extracted core |
+| wake_time (own row, en to ready) | at most 10 us | 4.02 us | 4.02 us | met, logic in Icarus |
+| wake_reading (own row, first reading after ready against a settled copy, unrounded) | within 0.25 LSB | -0.008 LSB | 0.035 LSB (ss_cold) | met, extracted core |
+| gate_stress_hv, gate_stress_hv_standby (own rows, held 1 ns) | at most 3.3 V | ff_hot only | 1.320 V, 1.320 V | met, extracted core |
+| gate_stress_lv, gate_stress_lv_standby (own rows, held 1 ns) | at most 1.32 V | 1.200 V, 1.200 V | 1.320 V (ff_hot, the rail itself) | met, extracted core |
 
-The figures come from `.ci/run` on a clean clone of commit 7612e0a (section
+The figures come from `.ci/run` on a clean clone of commit 520161d (section
 4), which ended with SIGNOFF PASS for both `signoff/gadroop.toml` and
-`signoff/gadroop_core.toml`. The figures of core_gain come from the second,
-with the comparator as schematic load. The three flow rows judge the logic
-routed by the stock OpenROAD flow, with parasitics from the flow's own
-extraction, and the slack is taken with one Liberty corner loaded at a time
-and the 5 % derate of `flow/constraint.sdc`. The routed logic has 1,577
-cells (fill left out) in 20,900 um2, and the flow took 577 s on 2 threads
-in that run. All four planted faults were caught: the comparator mirror
-slip by offset_raw (21.1 to 35.7 mV), the pedestal-length slip by the logic
-bench (168 failed checks), the sink cascode slip by row model (4.37 LSB),
-and the plate swap of the layout by LVS. The datasheet is
-`doc/datasheet.rst`.
+`signoff/gadroop_core.toml`. Every channel run starts with the channel
+powered down at its operating point and wakes it before the first reading.
+The figures of core_gain come from the second configuration, with the
+comparator as schematic load. The three flow rows judge the logic routed by
+the stock OpenROAD flow, with parasitics from the flow's own extraction, and
+the slack is taken with one Liberty corner loaded at a time and the 5 %
+derate of `flow/constraint.sdc`. The routed logic has 1,708 cells (fill left
+out) in 22,738 um2, and the flow took 514 s on 2 threads in that run. All
+four planted faults were caught: the comparator mirror slip by offset_raw
+(21.1 to 35.7 mV), the pedestal-length slip by the logic bench (197 failed
+checks), the sink cascode slip by row model (4.37 LSB), and the plate swap
+of the layout by LVS. The comparator offset bench's operating point
+converged only through ngspice's transient fallback in that run (a note of
+signoff), and its offsets come from the DC sweep that follows it. The
+datasheet is `doc/datasheet.rst`.
+
+The lv gate stress at ff_hot is the rail itself, since a gate held at vddd
+reads 1.32 V there. The post-script prints it to 1 mV with its exact value
+beside it: in the wake-up the comparator's node y stays 0.38 mV above vddd
+for about a microsecond (1.32038 V on the output inverter), which the 1 mV
+figure does not show.
 
 A comparator offset that opposes the pedestal by more than about 11 mV
 leaves the comparator too little overdrive to settle before the zero ramp.
@@ -96,10 +112,11 @@ The longest window that the sequencer accepts is 4095 cycles (40.95 us at
 100 MHz). The window time-out voids the reading at 4096 cycles. The three
 project rows on the longest window hold the reading there.
 
-The drawn core takes 43,512 um2. Its extraction gives 58.9 fF of wiring on
-node A (va) and 59.3 fF on node B (vb), against the 0.15 pF that the gain
-budget allows on node A (`signoff extract` of gadroop_core on commit
-e20d1d2, whose layout is the one of section 4's run).
+The drawn core takes 46,864 um2. Its extraction gives 59.3 fF of wiring on
+node A (va) and 59.6 fF on node B (vb), against the 0.15 pF that the gain
+budget allows on node A, and 711 fF in all (`signoff extract` of
+gadroop_core on commit cb54f70, whose layout is the one of section 4's
+run).
 
 ## 2 Use
 
@@ -184,28 +201,45 @@ The table lists where each part of the design is kept.
 
 ## 4 CI
 
-`.ci/run` on a clean clone of commit 7612e0a, with an empty HOME, took
-2386 s (40 minutes) on this 8-core machine and ended with SIGNOFF PASS for
-the channel and for the drawn core, with 262 Python tests and 8 directed
-logic tests passed. It misses the 30 minutes aimed at. The channel's
-ngspice runs took about 260 CPU minutes (residual 113, psrr 44,
-offset_reading 40, vddd_ripple and vddd_step 27, order 12, inl 11, the rest
-12), and the flow 577 s on 2 threads. A 2-core machine would need about
-140 minutes (an estimate from those times, not a run), past the 120 minutes
-that CI allows, so the CI time is listed in `signoff/pending`.
+`.ci/run` on a clean clone of commit 520161d, with an empty HOME and
+Debian's python3 through the Makefile's virtual environment, took 3085 s
+(51 minutes) on this 8-core machine and ended with SIGNOFF PASS for the
+channel and for the drawn core, with 282 Python tests and 10 directed logic
+tests passed. It misses the 30 minutes aimed at. The table gives the time
+that each bench's runs took, summed from the run folders' start and end
+times. The machine carried about nine runs at once on its eight cores, so
+the sum (369 minutes) overstates the CPU time somewhat, and no run of CPU
+time alone was made.
 
-Three changes cut the time of what was there before. The channel benches
-stop once the last result's done has fallen instead of running to a fixed
-stop time, the bench clock has 1 ns edges instead of 100 ps (each clock
-edge is a breakpoint, and the solver restarts from a small step after it),
-and the listed clipped residual case runs the 2 us window instead of the
-40.9 us one. On a copy of one residual run folder at tt (commit 7b1e664,
-2 us window), run with ngspice outside signoff, the first two cut the time
-points from 34,792 to 24,670, and the listed case fell from about 500 s to
-63 s of CPU. The runs added since (offset_reading at 12 and 14 mV, vddd_ripple and
-vddd_step, about 55 CPU minutes) outweigh the saving.
+| bench | runs | run-minutes |
+|---|---|---|
+| residual | 91 | 155 |
+| psrr | 6 | 54 |
+| offset_reading | 9 | 47 |
+| inl | 6 | 22 |
+| vddd_ripple | 3 | 22 |
+| vddd_step | 3 | 15 |
+| wake | 3 | 13 |
+| order | 3 | 12 |
+| flow (2 threads) | 1 | 9 |
+| function | 3 | 6 |
+| model, comp_offset, hold, noise, logic, reset, standby, ramp | | 16 |
 
-The package registry serves pytest, NumPy and gdstk under those names, and
-`.ci/run` installs them with pip. ngspice, Icarus Verilog, KLayout, OpenROAD, Yosys,
-OpenROAD-flow-scripts, the kit and `signoff` come
-with the machine, and `.ci/run` stops with a message if one is missing.
+Two changes cut the time points of a channel run. The counting clock is
+taken 0.1 V past the corners of a 10 ns triangle, through two toggles and an
+exclusive-or, so the solver restarts from a tenth of its step at two corners
+a cycle instead of four, and the decks step up to 5 ns where that moves no
+figure. On a copy of one residual run folder at tt (2 us window), run with
+ngspice outside signoff, the two together cut the time points from 24,031
+to 13,414 and the CPU time from 83 to 51 s. One run at each corner of the
+function, order, residual and vddd_step decks, with the triangle and the
+5 ns step against the square clock and the 1 ns step on the same circuit,
+moved every figure by less than 0.01 LSB, and so did one of the
+vddd_ripple deck with the triangle alone. With the 5 ns step the
+vddd_ripple and psrr shifts moved by up to 0.25 LSB, so both decks keep
+the 1 ns step. The psrr and offset_reading decks took the triangle without
+a comparison run of their own. A clock made inside the co-simulation, or
+by an XSPICE oscillator, cut the time points further, but d_cosim then
+reported time reversals, which void a run. The two configurations run side
+by side. The wake-up that now starts every channel run adds 4.1 us to each,
+which outweighs the saving, so the CI time stays in `signoff/pending`.
