@@ -477,8 +477,9 @@ V1. The counts come from the inl bench of the same run.
 The shift of a 20 mV reading under 100 mV of 25 MHz square ripple on vdda is
 plotted against the phase of the measurement's crossing within the ripple
 period. It comes from one run of ``make curves`` on commit f0848fa at tt,
-which moves the ripple's start by 0, 5, 10 and 15 ns, and stays between
--0.0038 and 0.0042 LSB.
+on the channel before its power-down devices and the triangle clock, which
+moves the ripple's start by 0, 5, 10 and 15 ns, and stays between -0.0038
+and 0.0042 LSB. That curve was not run again.
 
 .. image:: ripple_phase.png
    :width: 600px

@@ -454,7 +454,7 @@ found. The table has the same columns as the first.
        solver no longer restarts from a tenth of its step at four corners
        of every clock cycle, the channel decks step up to 5 ns, and the two
        configurations run side by side. The wake-up that now starts every
-       channel run costs more than was saved.
+       channel run costs more than was saved: CI took 3085 s on 8 cores.
      - listed open as ci_time with the measured figures
    * - 41
      - The vddd current (about 11 uA through the comparator's turnaround
@@ -469,7 +469,11 @@ found. The table has the same columns as the first.
      - One conversion still moved 0.65 to 0.79 counts per 60 mV of vddd,
        so vddd_step read -0.646 LSB at tt.
      - moderate
-     - See the design failures document, section 10.
+     - The sink's dump node is held by a follower of a level built from a
+       copy of the sink reference, at 0.5 to 0.6 V whatever vddd does,
+       after three recorded attempts (Gadroop design failures, section
+       10.5). vddd_step now reads -0.141, -0.124 and -0.068 LSB at tt,
+       ss_cold and ff_hot on the extracted core.
      - row vddd_step at every corner
    * - 43
      - A's control inputs ran inside the block beside the sink's drain
