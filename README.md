@@ -72,7 +72,7 @@ on the schematic", because two of the three cells are not drawn.
 | noise_sources (own row) | 0 silent devices | 0 | 0 | met, schematic bias, comparator and sink |
 | standby_tt (own row, vdda, vddd and reference with en low) | at most 100 nA | 8.5 nA | tt only | met, extracted core |
 | standby (own row) | at most 1 uA | 8.5 nA | 83.6 nA (ff_hot) | met, extracted core |
-| wake_time (own row, en to ready) | at most 10 us | 4.02 us | 4.02 us | met, logic in Icarus |
+| wake_time (own row, en to ready) | at most 10 us | 4.02 us | 4.02 us | met, extracted core |
 | wake_reading (own row, first reading after ready against a settled copy, unrounded) | within 0.25 LSB | -0.008 LSB | 0.035 LSB (ss_cold) | met, extracted core |
 | gate_stress_hv, gate_stress_hv_standby (own rows, held 1 ns) | at most 3.3 V | ff_hot only | 1.320 V, 1.320 V | met, extracted core |
 | gate_stress_lv, gate_stress_lv_standby (own rows, held 1 ns) | at most 1.32 V | 1.200 V, 1.200 V | 1.320 V (ff_hot, the rail itself) | met, extracted core |
