@@ -228,7 +228,9 @@ The results are listed in the table. They come from row model of
 ``.ci/run`` on a clean clone of commit 7612e0a, with the extracted core
 (capacitance only) and the bias block and the comparator as schematics. A
 run of the bench alone with ``signoff sim`` on commit 1e2db99 took 68 s of
-wall time and 117 s of CPU time on this machine.
+wall time and 117 s of CPU time on this machine. The table was not taken
+again after the power-down devices were added. In the clean-clone CI run of
+520161d, with them, row model read 0.702 LSB (0.7024 at 36 mV and 0.8 V).
 
 .. list-table::
    :header-rows: 1
