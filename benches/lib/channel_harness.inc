@@ -41,8 +41,8 @@ Bload    vsense 0       I = {ileak} + v(load_on) * 0.5 * (1 + tanh((v(run) - {vd
 * ----------------------------------------------------------------------------
 * Reset, enable and handshake
 * ----------------------------------------------------------------------------
-* The 100 MHz counting clock is made inside the co-simulation, because it
-* reaches nothing but the logic. The logic's outputs keep their bridges'
+* The 100 MHz counting clock is made inside the logic's subcircuit
+* (gadroop_logic.inc), because it reaches nothing but the logic. The logic's outputs keep their bridges'
 * 100 ps edges and 1 kOhm drive. The channel is powered down at the
 * operating point, and en rises at 100 ns, so every run starts with a
 * wake-up and its first start waits for ready.
