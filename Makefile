@@ -16,7 +16,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DEVICES     := build/layout/gadroop_devices.gds
 LAYOUT      := build/layout/gadroop_core.gds
 CROSSINGS   := crossings/gadroop_crossings.toml
-CROSS_BENCH := comp_offset ramp hold bias core noise
+CROSS_BENCH := comp_offset ramp hold bias core noise standby wake
 SWEEP_CORNERS := tt ss_cold ff_hot
 SIGNOFF_OUT := build/signoff/gadroop
 

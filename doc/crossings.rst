@@ -106,15 +106,26 @@ limits where one applies.
      - comparator, pedestal tap, ramp sink, held nodes
      - estimate of the noise of a 20 mV reading (noise_lsb)
      - at most 0.3 LSB rms
+   * - standby
+     - every block in power-down
+     - vdda, vddd and reference current with en low (standby_na), largest
+       gate-source voltages
+     - at most 1 uA, 3.3 V (hv), 1.32 V (lv)
+   * - wake
+     - the channel and the logic through a wake-up
+     - first reading after ready against a settled copy (shift_lsb),
+       energy, largest gate-source voltages
+     - within 0.25 LSB
 
 3 Results
 =========
 
 The figures below come from one run of ``make crossings`` on commit
-08dea84, whose circuits and layout are those of the CI run of 7612e0a, with
-the extracted core. Each cell gives the worst value, or the two ends of the
-range over V1 (0.45 and 0.8 V) and, for the hold bench, droop (0 and
-36 mV).
+@HEAD@, whose circuits and layout are those of the CI run of 520161d with
+the power-down devices, with the extracted core. The pedestal from the rppd
+tap comes from the earlier run on commit 08dea84 and was not taken again.
+Each cell gives the worst value, or the two ends of the range over V1
+(0.45 and 0.8 V) and, for the hold bench, droop (0 and 36 mV).
 
 .. list-table::
    :header-rows: 1
@@ -186,15 +197,35 @@ range over V1 (0.45 and 0.8 V) and, for the hold bench, droop (0 and
      - -0.06 to 0.04
      - -1.95 to 2.25
    * - drift over 4095 cycles (LSB)
-     - -0.0047 to 0.0008
-     - -0.074 to 0.025
-     - -0.0012 to 0.0009
+     - -0.0046 to 0.0011
+     - -0.073 to 0.024
+     - -0.0010 to 0.0011
      - -0.039 to 0.045
    * - reading noise, estimate (LSB rms)
      - 0.251
      - 0.265
      - 0.224
      - 0.291
+   * - standby current, vdda, vddd and reference (nA)
+     - 5.1
+     - 65.5
+     - 4.3
+     - 84.7
+   * - first reading after ready less the settled copy's (LSB)
+     - 0.035
+     - -0.001
+     - -0.041
+     - -0.030
+   * - energy of a wake-up and one 20 mV reading (nJ)
+     - 1.44
+     - 1.36
+     - 1.36
+     - 1.73
+   * - largest gate-source voltage, sg13_hv / sg13_lv (V)
+     - 1.100 / 1.080
+     - 1.080 / 1.081
+     - 1.094 / 1.083
+     - 1.320 / 1.320
 
 Every block works at every crossing, and every figure meets the limit in
 section 2. The gain spans 3.58 to 4.42 counts/mV against 3.2 to 4.8. The
@@ -210,7 +241,10 @@ worst-case capacitors raise the gain, so that a count is a smaller voltage,
 the devices run hot, and the comparator's share is the largest. The offset
 comes from the nominal comparator. Its spread under mismatch (within 14 mV,
 sigma about 1.8 mV) is judged by the locked row offset_raw at the locked
-corners only, and no mismatch run was made here.
+corners only, and no mismatch run was made here. The standby current is
+highest with fast devices hot, where the sg13_lv drivers and the comparator's
+output stage leak on vddd, and the first reading after a wake-up stays within
+0.05 LSB of the settled copy at every crossing.
 
 4 Command
 =========
