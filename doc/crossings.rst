@@ -121,7 +121,7 @@ limits where one applies.
 =========
 
 The figures below come from one run of ``make crossings`` on commit
-@HEAD@, whose circuits and layout are those of the CI run of 520161d with
+526f629, whose circuits and layout are those of the CI run of 520161d with
 the power-down devices, with the extracted core. The pedestal from the rppd
 tap comes from the earlier run on commit 08dea84 and was not taken again.
 Each cell gives the worst value, or the two ends of the range over V1
