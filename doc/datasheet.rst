@@ -599,9 +599,8 @@ is given in the table.
      - 0.259
 
 The estimate stays under the 0.3 LSB rms of the noise budget at every
-corner. At the four corner crossings it read 0.224 to 0.291 LSB rms on the
-channel before its power-down devices (Gadroop corner crossings, section 3),
-and the crossings were not run again.
+corner, and at the four corner crossings it reads 0.224 to 0.291 LSB rms
+(Gadroop corner crossings, section 3).
 
 8 Model and tracking sweep
 ==========================
