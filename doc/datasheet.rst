@@ -476,10 +476,9 @@ V1. The counts come from the inl bench of the same run.
 
 The shift of a 20 mV reading under 100 mV of 25 MHz square ripple on vdda is
 plotted against the phase of the measurement's crossing within the ripple
-period. It comes from one run of ``make curves`` on commit f0848fa at tt,
-on the channel before its power-down devices and the triangle clock, which
-moves the ripple's start by 0, 5, 10 and 15 ns, and stays between -0.0038
-and 0.0042 LSB. That curve was not run again.
+period. It comes from one run of ``make curves`` on commit a339683 at tt,
+which moves the ripple's start by 0, 5, 10 and 15 ns, and stays between
+-0.0039 and 0.0191 LSB.
 
 .. image:: ripple_phase.png
    :width: 600px
@@ -795,7 +794,7 @@ tracking through the dead cycle, the reading is void with abort set, and
 analog_en falls once the vector is back at tracking. The two lengths are
 parameters of the logic, set from the wake_sink bench, in which the sink
 came within 0.1 % of its settled current 3.4 to 3.9 us (``make curves`` on
-commit a7246e0, extracted core) after en rose with the bypass open 3.5 us
+commit a339683, extracted core) after en rose with the bypass open 3.5 us
 after en.
 
 Every channel run of the sign-off starts powered down and wakes before its
