@@ -54,7 +54,10 @@ let pending = 1
 .control
 write stress.raw
 
-* wake-up time, en to ready
+* woken channel asleep before en, and the wake-up time
+meas tran asleep_a avg i(vdda) from=50n to=95n
+meas tran asleep_d avg i(vddd) from=50n to=95n
+let asleep_ua = -(asleep_a + asleep_d) * 1e6
 meas tran t_en when v(sensor_en)=0.6 rise=1
 meas tran t_ready when v(ready)=0.6 rise=1
 meas tran t_start when v(start)=0.6 rise=1
@@ -83,16 +86,23 @@ echo "woken_lsb = $&woken_lsb"
 echo "settled_lsb = $&settled_lsb"
 echo "energy_nj = $&energy_nj"
 echo "flags = $&flags"
+echo "asleep_ua = $&asleep_ua"
 
 * A start before ready would measure a start that waited, not the first
-* reading after ready.
+* reading after ready, and a channel that was not asleep before en would
+* compare two settled channels. An awake channel draws about 47 uA, and an
+* asleep one under 1 uA while its switch drivers take the reset vector.
 if t_start < t_ready
   echo "wake: start came before ready, reading not taken"
 else
-  if flags < 0.5
-    echo "shift_lsb = $&shift_lsb"
+  if asleep_ua > 5
+    echo "wake: the channel drew over 5 uA before en rose, reading not taken"
   else
-    echo "wake: reading void, flags set"
+    if flags < 0.5
+      echo "shift_lsb = $&shift_lsb"
+    else
+      echo "wake: reading void, flags set"
+    end
   end
 end
 .endc

@@ -496,8 +496,9 @@ and d_cosim printed "time reversal" errors, which void a run. The edges of a
 square clock source are safe because the solver restarts from a tenth of
 its step at each corner, but four corners a cycle cost most of a channel
 run. The clock is now taken 0.1 V past each corner of a 10 ns triangle, two
-corners a cycle, through two toggles and an exclusive-or, which cut a
-residual run at tt from 82 to 50 s of CPU with no reversal.
+corners a cycle, through two toggles and an exclusive-or. With a 5 ns
+largest step as well, that cut a copy of a residual run at tt from 82 to
+50 s of CPU with no reversal.
 
 10.4 Comparator output node lifted above vddd on wake-up
 --------------------------------------------------------

@@ -102,10 +102,15 @@ XMPD  ref   en_n  vss  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051
 * reaches several MOhm at ss and -40 C, and the charge that the 0.5 pF drew
 * through it held the reference stack low for microseconds after the bypass
 * opened. An NMOS alone at 1.08 V does not conduct at the 0.6 V of iramp.
+* Opening both moves the sink by -0.02, +0.07 and -0.16 % at tt, ss_cold and
+* ff_hot 0.3 to 0.5 us later (bypass.sp, extracted). The ff_hot part is the
+* cascode gate's kick, which XRC settles within 0.01 % about 1.4 us after
+* the opening (wake_sink, extracted, ff_hot). The held error stays under
+* 0.04 % at every corner.
 XB1N  bypass_n bypass   vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XI1N
 XB1P  bypass_n bypass   vddd vddd sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as XI1P
 XMBY  ref      bypass   gate vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; R_on 9 kOhm at ss_cold, 36 ns on the 4 pF
-XMBD  gate     bypass_n gate vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; dummy at half XMBY's W takes back its charge, bypass.sp: 0.05 % extracted, -0.15 % without it
+XMBD  gate     bypass_n gate vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; dummy at half XMBY's W takes back its charge, bypass.sp before XMBC: +0.05 % extracted, -0.15 % without the dummy
 XMBC  iramp    bypass   cgate vss  sg13_lv_nmos w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; gate with XMBP, L 1u for the lower threshold, so both halves conduct near 0.6 V at ss_cold
 XMBP  iramp    bypass_n cgate vddd sg13_lv_pmos w=1u    l=1u    ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u ; opposite charge to XMBC's
 
