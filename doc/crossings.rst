@@ -104,8 +104,9 @@ limits where one applies.
      - 3.2 to 4.8 counts/mV
    * - noise
      - comparator, pedestal tap, ramp sink, held nodes
-     - estimate of the noise of a 20 mV reading (noise_lsb)
-     - at most 0.3 LSB rms
+     - estimate of the noise of a 20 mV reading (noise_lsb), a lower
+       bound
+     - at most 0.3 LSB rms, not shown met
    * - standby
      - every block in power-down
      - vdda, vddd and reference current with en low (standby_na), largest
@@ -201,7 +202,7 @@ Each cell gives the worst value, or the two ends of the range over V1
      - -0.073 to 0.024
      - -0.0010 to 0.0011
      - -0.039 to 0.045
-   * - reading noise, estimate (LSB rms)
+   * - reading noise, estimate and lower bound (LSB rms)
      - 0.251
      - 0.265
      - 0.224
@@ -228,19 +229,22 @@ Each cell gives the worst value, or the two ends of the range over V1
      - 1.320 / 1.320
 
 Every block works at every crossing, and every figure meets the limit in
-section 2. The gain spans 3.58 to 4.42 counts/mV against 3.2 to 4.8. The
-lowest pedestal from the rppd tap is 14.4 mV (ss_bcs_cold, V1 = 0.45 V),
+section 2, except that the noise estimate does not show its budget met.
+The gain spans 3.58 to 4.42 counts/mV against 3.2 to 4.8. The lowest
+pedestal from the rppd tap is 14.4 mV (ss_bcs_cold, V1 = 0.45 V),
 where the tap runs 10 uA of an ideal source into a low resistor corner.
 The hold bench feeds a fixed 16.2 mV instead, so its pedestal shows only
 the charge that the switches leave. The largest drift is -0.074 LSB at
 fast_hot_low with V1 at 0.8 V and a 36 mV droop. At the slow crossings the
 leakage is below the resolution of the transient (about 0.05 pA), and the
 figures there only show that it is small. The noise estimate is highest
-at ff_wcs_hot (0.291 LSB rms, 0.009 LSB under the budget), where the
-worst-case capacitors raise the gain, so that a count is a smaller voltage,
-the devices run hot, and the comparator's share is the largest. The offset
-comes from the nominal comparator. Its spread under mismatch (within 14 mV,
-sigma about 1.8 mV) is judged by the locked row offset_raw at the locked
+at ff_wcs_hot (0.291 LSB rms), where the worst-case capacitors raise the
+gain, so that a count is a smaller voltage, the devices run hot, and the
+comparator's share is the largest. It takes the comparator's share over the
+small-signal bandwidth at the DC trip point, which is narrower than the
+bandwidth that governs a crossing on the ramp, so every noise figure here
+is a lower bound. The offset comes from the nominal comparator. Its
+spread under mismatch (within 14 mV, sigma about 1.8 mV) is judged by the locked row offset_raw at the locked
 corners only, and no mismatch run was made here. The standby current is
 highest with fast devices hot, where the sg13_lv drivers and the comparator's
 output stage leak on vddd, and the first reading after a wake-up stays within

@@ -171,7 +171,8 @@ levels.
      - comparator, high while node A is above node B
    * - en
      - input
-     - powers the channel while high
+     - powers the channel while high, and must rise only after vdda and
+       vddd are within their ranges
    * - bypass
      - input
      - closes the bypass across the sink's two gate filters
@@ -205,7 +206,8 @@ The logic's ports are listed below. The outputs are registered.
      - comparator output, through a two-flop synchroniser
    * - en
      - input
-     - the sensor is wanted on, through a two-flop synchroniser
+     - the sensor is wanted on, through a two-flop synchroniser, and must
+       rise only after vdda and vddd are within their ranges
    * - reg_en
      - output
      - regulator enable, low from hold V1 to hold V2
@@ -425,8 +427,8 @@ rows are described in section 7.
      - -0.124
      - -0.068
      - extracted core
-   * - reading noise, estimate (LSB rms)
-     - at most 0.3
+   * - reading noise, estimate and lower bound (LSB rms)
+     - at most 0.3, not shown met
      - 0.256
      - 0.251
      - 0.259
@@ -560,7 +562,11 @@ the four samples (V1 and V2 on A and B, and V1 on both for the zero
 conversion) from the held nodes' capacitance and temperature, the
 comparator at its trip point with capacitor A on the pedestal tap, taken at
 both crossings so that the subtraction cancels its slow noise, and the
-sink's current noise integrated on node A over both ramps. Every MOS and
+sink's current noise integrated on node A over both ramps. The
+comparator's output noise is referred to its input by the gain at 1 Hz at
+the DC trip point. Its share is therefore taken over the small-signal
+bandwidth there, which is narrower than the bandwidth that governs a
+crossing on the ramp, so this share and the total are low. Every MOS and
 resistor of the bias block, the comparator and the sink shows thermal noise
 in the .noise listings, poly resistors included. The time between the two
 crossings comes from the sequencer's state lengths and from the
@@ -592,14 +598,14 @@ is given in the table.
      - 64.4
      - 57.2
      - 73.3
-   * - total (LSB rms)
+   * - total, lower bound (LSB rms)
      - 0.256
      - 0.251
      - 0.259
 
-The estimate stays under the 0.3 LSB rms of the noise budget at every
-corner, and at the four corner crossings it reads 0.224 to 0.291 LSB rms
-(Gadroop corner crossings, section 3).
+The totals in the table, and the 0.224 to 0.291 LSB rms at the four corner
+crossings (Gadroop corner crossings, section 3), are lower bounds, so the
+estimate does not show the 0.3 LSB rms of the noise budget met.
 
 8 Model and tracking sweep
 ==========================
@@ -796,6 +802,11 @@ parameters of the logic, set from the wake_sink bench, in which the sink
 came within 0.1 % of its settled current 3.4 to 3.9 us (``make curves`` on
 commit a339683, extracted core) after en rose with the bypass open 3.5 us
 after en.
+
+en must rise only after vdda and vddd are within their ranges. The wake-up
+is timed from en, while the sink's gate filter charges only once vdda is
+up. If vdda arrives after en, the sink is not settled at ready, and the
+readings that follow are wrong and are not flagged.
 
 Every channel run of the sign-off starts powered down and wakes before its
 first reading, so every row is met on a first reading after a wake-up. The

@@ -426,8 +426,10 @@ cases are not entered, because the loop is not built.
 ===============================================================
 
 Three reviewers read the channel that met every row with its vddd rows and
-the offset flag, with its benches, tests and CI, and the cases below were
-found. The table has the same columns as the first.
+the offset flag, with its benches, tests and CI, and cases 39 to 44 were
+found. Case 45 came later, from transient runs of the comparator and of a late
+vdda that are not part of the project. The table has the same columns as
+the first.
 
 .. list-table::
    :header-rows: 1
@@ -499,3 +501,9 @@ found. The table has the same columns as the first.
        benches/lib/run_to_done.inc, and both vddd decks state the levels.
      - row logic; ``tests/test_rtl_benches.py``; rows vddd_ripple and
        vddd_step
+   * - 45
+     - The comparator's noise is taken at its DC trip point, understating a
+       crossing. vdda rising after en left readings wrong, unflagged.
+     - moderate
+     - Noise is stated as a lower bound, and en must follow both rails.
+     - pending noise_budget, no bench

@@ -16,7 +16,9 @@ switched off, and the logic holds the tracking vector. When en rises, the
 logic closes a bypass across the sink's two gate filters for 350 cycles and
 raises ready after 400, and a start that comes earlier waits for ready. en
 falling during a measurement aborts it and voids the reading with the flag
-abort.
+abort. en must rise only after vdda and vddd are within their ranges,
+because the sink's gate filter charges only once vdda is up, and readings
+after a late vdda are wrong and not flagged.
 
 ```
  vsense --+--[TG A]--+-- va --+----------------(+)+
@@ -68,7 +70,7 @@ on the schematic", because two of the three cells are not drawn.
 | offset_reading_unflagged (own row, 9 mV of either sign) | 0 flagged readings | 0 | 0 | met, extracted core |
 | vddd_ripple (own row, 50 mV of 25 MHz on vddd) | within 1 LSB | -0.044 LSB | -0.343 LSB (ss_cold) | met, extracted core |
 | vddd_step (own row, 60 mV between the conversions) | within 1 LSB | -0.141 LSB | -0.141 LSB (tt) | met, extracted core |
-| noise (own row, estimate from .noise and kT/C) | at most 0.3 LSB rms | 0.256 LSB rms | 0.259 LSB rms (ff_hot) | met, extracted core |
+| noise (own row, estimate from .noise and kT/C) | at most 0.3 LSB rms | 0.256 LSB rms, a lower bound | 0.259 LSB rms (ff_hot), a lower bound | budget not shown met, extracted core (datasheet, section 7) |
 | noise_sources (own row) | 0 silent devices | 0 | 0 | met, schematic bias, comparator and sink |
 | standby_tt (own row, vdda, vddd and reference with en low) | at most 100 nA | 8.5 nA | tt only | met, extracted core |
 | standby (own row) | at most 1 uA | 8.5 nA | 83.6 nA (ff_hot) | met, extracted core |
