@@ -240,12 +240,12 @@ leakage is below the resolution of the transient (about 0.05 pA), and the
 figures there only show that it is small. The noise estimate is highest
 at ff_wcs_hot (0.291 LSB rms), where the worst-case capacitors raise the
 gain, so that a count is a smaller voltage, the devices run hot, and the
-comparator's share is the largest. It takes the comparator's share over the
-small-signal bandwidth at the DC trip point, which is narrower than the
-bandwidth that governs a crossing on the ramp, so every noise figure here
-is a lower bound. The offset comes from the nominal comparator. Its
-spread under mismatch (within 14 mV, sigma about 1.8 mV) is judged by the locked row offset_raw at the locked
-corners only, and no mismatch run was made here. The standby current is
+comparator's share is the largest. Every noise figure here is a lower
+bound, for the reason given in the datasheet (Gadroop energy-per-operation
+sensor, section 7). The offset comes from the nominal comparator. Its
+spread under mismatch (within 14 mV, sigma about 1.8 mV) is judged by the
+locked row offset_raw at the locked corners only, and no mismatch run was
+made here. The standby current is
 highest with fast devices hot, where the sg13_lv drivers and the comparator's
 output stage leak on vddd, and the first reading after a wake-up stays within
 0.05 LSB of the settled copy at every crossing.
